@@ -1,0 +1,146 @@
+# ==============================================================================
+# sizing.py
+# Reads and checks the cell sizing file
+# ==============================================================================
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+KIT      = "sky130A"
+GRID_UM  = 0.005
+DEVICES  = ("pd", "pu", "ax")
+MODEL    = {"pd": "sky130_fd_pr__nfet_01v8",
+            "pu": "sky130_fd_pr__pfet_01v8",
+            "ax": "sky130_fd_pr__nfet_01v8"}
+
+# Smallest W and L that the kit's model bins cover for these devices.
+W_MIN_UM = 0.42
+L_MIN_UM = 0.15
+
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "cells" / "dp8t" / "sizing.toml"
+
+
+class SizingError(ValueError):
+    """A sizing file that can't be used, with its file and line in the message."""
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Sizing:
+    kit: str
+    pd:  Device
+    pu:  Device
+    ax:  Device
+    path: Path
+
+    def device(self, role):
+        return getattr(self, role)
+
+    def as_dict(self):
+        return {role: {"w": self.device(role).w, "l": self.device(role).l} for role in DEVICES}
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def _line_of(text, key, section=None):
+    """First line number of `key =` (inside [section] when given), else 0."""
+    inside = section is None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("["):
+            inside = section is not None and stripped == f"[{section}]"
+            continue
+        if inside and stripped.split("=")[0].strip() == key:
+            return number
+    return 0
+
+
+def _fail(path, text, message, key=None, section=None):
+    line = _line_of(text, key, section) if key else 0
+    where = f"{path}:{line}" if line else f"{path}"
+    raise SizingError(f"{where}: {message}")
+
+
+def _on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def kit_root(kit):
+    """Folder of the kit under PDK_ROOT; an unknown or absent kit is an error."""
+    if kit != KIT:
+        raise SizingError(f"kit '{kit}' is not supported; redportsizer sizes cells on {KIT} only")
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set, so the kit's models can't be found")
+    root = Path(pdk_root) / kit
+    if not (root / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
+        raise SizingError(f"kit {kit} has no libs.tech/combined/sky130.lib.spice under {pdk_root}")
+    return root
+
+
+# ------------------------------------------------------------------------------
+# Loading
+# ------------------------------------------------------------------------------
+
+def load(path=DEFAULT_PATH, check_kit=True):
+    """The sizing in `path`, checked for kit, grid and model bins."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+
+    known = {"kit", "origin", *DEVICES}
+    for key in data:
+        if key not in known:
+            _fail(path, text, f"unknown key '{key}'", key)
+
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        _fail(path, text, "needs kit = \"sky130A\"", "kit")
+    if check_kit:
+        try:
+            kit_root(kit)
+        except SizingError as error:
+            _fail(path, text, str(error), "kit")
+
+    devices = {}
+    for role in DEVICES:
+        table = data.get(role)
+        if not isinstance(table, dict):
+            _fail(path, text, f"needs a [{role}] table with w and l in um")
+        for key in table:
+            if key not in ("w", "l"):
+                _fail(path, text, f"unknown key '{key}' in [{role}]", key, role)
+        values = {}
+        for key, least in (("w", W_MIN_UM), ("l", L_MIN_UM)):
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                _fail(path, text, f"[{role}] {key} must be a number in um, not {value!r}", key if key in table else None, role)
+            value = float(value)
+            if not _on_grid(value):
+                _fail(path, text, f"[{role}] {key} = {value} is off the {GRID_UM} um grid", key, role)
+            if value < least - 1e-9:
+                _fail(path, text, f"[{role}] {key} = {value} um is under the kit's model bins ({least} um)", key, role)
+            values[key] = round(value, 3)
+        devices[role] = Device(values["w"], values["l"])
+
+    return Sizing(kit=kit, path=path, **devices)
