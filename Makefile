@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile
+# Builds the views and layouts of redportsizer
+# ==============================================================================
+
+PYTHON_BASE ?= python3.11
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+SIZING      := cells/dp8t/sizing.toml
+
+CELL_SCH    := build/xschem/dp8t_cell.sch
+CELL_SYM    := build/xschem/dp8t_cell.sym
+CELL_SPICE  := build/xschem/dp8t_cell.spice
+CELL_GDS    := build/gds/dp8t_cell.gds
+
+.PHONY: all venv views layout update-views test signoff clean
+
+all: views layout
+
+# ------------------------------------------------------------------------------
+# Virtual environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Schematic, symbol and netlist
+# ------------------------------------------------------------------------------
+
+views: $(CELL_SPICE)
+
+$(CELL_SCH) $(CELL_SYM) &: $(SIZING) templates/dp8t_cell.sch.j2 templates/dp8t_cell.sym.j2 redportsizer/views.py redportsizer/sizing.py | venv
+	$(PYTHON) -m redportsizer.views render --sizing $(SIZING) --out build/xschem
+
+$(CELL_SPICE): $(CELL_SCH)
+	$(PYTHON) -m redportsizer.views netlist --sch $(CELL_SCH) --out $@
+
+# The committed views are the hand-over copies; sign-off compares them with
+# the ones just rendered.
+update-views: $(CELL_SCH) $(CELL_SYM)
+	cp $(CELL_SCH) $(CELL_SYM) xschem/
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(CELL_GDS)
+
+$(CELL_GDS): $(SIZING) layout/dp8t_cell.py layout/primitives.py layout/rules.py redportsizer/sizing.py | venv
+	$(PYTHON) layout/dp8t_cell.py --sizing $(SIZING) --out $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/dp8t.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+..
+   ==============================================================================
+   tile.rst
+   Rules for the 8x8 dual-port tile, not built yet
+   ==============================================================================
+
+dp8t_tile8x8 rules
+==================
+
+The 8x8 tile ``dp8t_tile8x8`` holds 8 words of 8 ``dp8t_cell`` bits and two
+independent ports, A and B. It is not built yet, so every rule below is a
+requirement on the tile, its benches and its hand-over views, and the rows of
+``signoff/pending`` that name the tile stay open until it is built and meets them.
+
+1 Ports
+-------
+
+Each port has its own clock and its own inputs. The pins of one port are
+listed below, and port B repeats them with the suffix B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - port clock; bitlines precharge while low, the wordline is on while high
+   * - A[2:0]
+     - input
+     - word address
+   * - WE
+     - input
+     - write enable
+   * - D[7:0]
+     - input
+     - write data
+   * - Q[7:0]
+     - output
+     - read data, held between reads
+
+2 Normal operation
+------------------
+
+The inputs A, WE and D of each port pass through latches that are transparent
+while that port's CLK is low and closed while it is high. The decoder and the
+write driver are driven only from these latches, so an input that changes soon
+after the rising edge of CLK can't move the wordline or the written data.
+
+While CLK is high, the decoded wordline is on. A read discharges one bitline of
+each pair, and both bitlines drive skewed inverters into a set-reset latch, so Q
+moves only when the stored value differs from the last one read. During a write
+the latch inputs are blocked, and Q holds the value of the port's last read. The
+wordline falls at the falling edge of CLK, and only after that does the
+precharge turn on.
+
+3 Collisions and power-up
+-------------------------
+
+A collision is any overlap of the two ports' wordline pulses on one word,
+whatever the phase of the two clocks. A read that collides with a write of the
+other port gives an undefined Q on the reading port, and two colliding writes
+store an undefined value. The Verilog model checks for a collision throughout
+both CLK high phases, not only at rising edges, and the datasheet states the
+rule.
+
+The contents of the array after power-up are unknown. The Verilog model starts
+every word and both Q outputs at X until they are written or read from a written
+word. Circuit simulations of the tile still start from a written state, because a
+bare operating point puts every cell at its metastable point. That state is
+written by the stimulus of the bench itself, or loaded from the bench's own data,
+and never taken from the Verilog model.
+
+4 Pattern bench
+---------------
+
+The pattern bench runs on the extracted tile from a written state at a fixed
+clock period, and counts the bits read back wrong. Besides the reads and writes
+of both ports and the simultaneous reads of one row, it must contain the cases
+below.
+
+1. Inputs A, WE and D of each port change soon after the rising edge of CLK.
+2. Port B reads a word, and port A writes its complement while WLB is still on.
+   The word is then read back. Both data values are written, and the case is
+   repeated with the ports swapped.
+3. Each checked bit differs from the previous Q of the port that reads it, for
+   both data values, so that a read too slow to trip the output latch counts as
+   an error.
+4. A write of 0 is followed by a read of a word holding 1, at the shortest
+   low phase of CLK that the Liberty files allow.
+
+5 Liberty
+---------
+
+Every Liberty corner carries, per port, CLK to Q delay and output transition
+against input slew and load, pin capacitances, and the minimum high and low
+pulse widths of CLK. The pulse widths are measured by a write followed by a
+read of opposite data in another word. Setup and hold of A, D and WE are
+characterised in a later step, and stay open until then.
