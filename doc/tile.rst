@@ -95,6 +95,8 @@ below.
 
 Every Liberty corner carries, per port, CLK to Q delay and output transition
 against input slew and load, pin capacitances, and the minimum high and low
-pulse widths of CLK. The pulse widths are measured by a write followed by a
-read of opposite data in another word. Setup and hold of A, D and WE are
+pulse widths of CLK. The low width is measured by a write followed by a read
+of opposite data in another word. The high width must also cover a write to a
+word that the other port is reading, which needs a longer wordline pulse than
+a write alone (Section 4, case 2). Setup and hold of A, D and WE are
 characterised in a later step, and stay open until then.

@@ -1,0 +1,189 @@
+..
+   ==============================================================================
+   design_review.rst
+   Findings of the plan reviews and what covers them
+   ==============================================================================
+
+Design review table
+===================
+
+The plan of redportsizer was read twice against its requirements before the
+cell was drawn. Each finding is kept here with the case that fails, its
+severity, the fix taken or the reason for none, and the test or run that covers
+it. Where that test belongs to a part that is not built yet, the part is named
+and the finding stays open on ``signoff/pending`` under that part's row.
+
+1 First review
+--------------
+
+The first review hunted failures of ordinary operation, of limits and mode
+changes, and of budgets. Its nine findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - A GP called inside every bisection makes one read SNM cost 0.2 to 0.9 s
+       per candidate and condition, so the search and the fit take hours
+       against minutes.
+     - high
+     - GP evaluated once per device size and condition on a 126-point bias
+       lattice and cached; Newton steps on analytic ACM derivatives;
+       hyperparameters fitted once and reused; 400 to 600 active points.
+     - Timed benchmark of one generation and of ``make fit``. Part not built
+       yet: the sizer (``redportsizer:surrogate:*`` on the pending list).
+   * - 2
+     - The CI budget had no line for the tile, its Liberty or its sign-off,
+       and ``make`` ran sign-off a second time.
+     - high
+     - ``make`` stops short of sign-off; Liberty limited to delay, transition
+       and pin capacitance; seven tile pattern runs.
+     - ``.ci/run`` prints the wall time of every step (built). The timed
+       first extracted tile transient belongs to the tile, not built yet.
+   * - 3
+     - A Pelgrom fit with a narrow-width term reads sigma VT 36% low at nfet
+       0.42/0.15 um, so a pick at surrogate mean/sigma of 4 is about 3.2 in
+       ngspice.
+     - high
+     - The mismatch fit uses the kit model's three factors with one
+       coefficient per device type; the accuracy study records mean/sigma.
+     - Test of the sigma fit at the four corners of the bounds against
+       1,000-sample runs. Part not built yet: characterisation and fit.
+   * - 4
+     - With a sizing that already meets every row at minimum PD, the fault
+       pulldown_min changes nothing and is not caught.
+     - high
+     - The design space is not narrowed to catch a fault. A fault that the
+       chosen design survives stays in and is listed as a miss with its
+       figure.
+     - The faults check of ``signoff run signoff/dp8t.toml`` (built). The size
+       report's fault figures belong to the sizer, not built yet.
+   * - 5
+     - A bare operating point puts every cell at Q = QB = 0.78 V, so tile
+       leakage reads milliamperes and unwritten words read noise.
+     - medium-high
+     - Every tile simulation starts from a written state, set by its own
+       stimulus or data (see ``doc/tile.rst``, Section 3).
+     - ``tests/test_benches.py`` checks that a bare ``.op`` of the cell lands
+       at mid-rail (built). The check that the tile benches set every Q and
+       QB belongs to the tile, not built yet.
+   * - 6
+     - A latch transparent while CLK is high shows the precharged value for
+       0.1 to 0.3 ns on a second read of the same word.
+     - medium
+     - Both bitlines are sensed into a set-reset latch, and the precharge
+       turns on only after the wordline falls.
+     - Pattern bench with back-to-back reads, and the minimum CLK to Q in the
+       Liberty. Part not built yet: the tile.
+   * - 7
+     - Where the hold curves cross once (fs, 125 C, 0.30 V) the 45-degree
+       rotation still returns +4 mV, so a retention search on a positive SNM
+       stops near its floor.
+     - medium
+     - The SNM function returns zero or less when the curves cross once;
+       retention is found by a 10 mV downward scan.
+     - ``tests/test_snm.py`` with curves simulated at fs, 125 C and 0.30 V
+       (built). The retention bench is not built yet.
+   * - 8
+     - At VDS = 0 the slope factor and specific current are 0/0, and the
+       max-min subset picks those points first, so the fit carries NaN.
+     - medium
+     - VDS starts at 10 mV, and a non-finite training value is refused with
+       its file and point.
+     - Test that a sweep file with a VDS = 0 row or a NaN is refused. Part not
+       built yet: characterisation and fit.
+   * - 9
+     - With the default gmin of 1e-12 S each bitline draws 1.8 pA, so about
+       half of the hold leakage is a simulator artefact.
+     - low
+     - The leakage bench lowers gmin to 1e-15 S.
+     - ``tests/test_benches.py`` compares a hand sum of the operating-point
+       device currents with the leakage bench at tt, 27 C (built).
+
+2 Second review
+---------------
+
+The second review read the tile part of the plan. Each of its six cases
+depends on the tile's latches, clocks, bitline capacitance, wordline timing or
+hand-over views, which are not built yet, so none is covered by a sign-off row
+yet. Case 2 was simulated on the cell alone with stand-ins for the tile
+(``ngspice -b doc/write_under_read.sp`` from the project root, tt, 27 C,
+20 fF per bitline, a 2 kohm resistor as write driver, the schematic netlist).
+With port B reading the word, a write of 0 on port A needed its wordline high
+for 0.25 ns (0.22 ns failed), against 0.05 ns with WLB off, so the case holds
+and the tile's minimum high phase of CLK must cover it at every corner. Each rule
+below is written into ``doc/tile.rst``, and each case is named in the reason of
+the tile row of ``signoff/pending`` that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - A, WE and D are not latched, so an address or data change just after
+       the rising edge of CLK writes a wrong word.
+     - high
+     - Latches on A, WE and D of each port, transparent while CLK is low; the
+       decoder and write driver are fed only from them (``doc/tile.rst``,
+       Section 2).
+     - Pattern bench with inputs changed soon after the rising edge. Not built
+       yet: the tile (``dp8t:spec:array_pattern*``).
+   * - 2
+     - A write on one port to a word that the other port reads can be undone
+       by the reader's discharged bitline once the writing wordline falls.
+     - high
+     - Pattern rows where port B reads a word and port A writes its complement
+       while WLB is on, then reads it back, for both data values and with the
+       ports swapped (``doc/tile.rst``, Section 4). The minimum high pulse
+       width of CLK is measured with this case.
+     - ``doc/write_under_read.sp`` shows the case on the cell. The pattern
+       bench and the pulse widths are not built yet (the tile,
+       ``dp8t:spec:array_pattern*``, ``redportsizer:view:tile_liberty``).
+   * - 3
+     - A write sets the writing port's Q through its bitlines, so a read too
+       slow to trip the output latch goes unseen, and the circuit and the
+       Verilog model disagree.
+     - medium
+     - The latch inputs are blocked during a write and Q holds; every checked
+       bit differs from the port's previous Q (``doc/tile.rst``, Sections 2
+       and 4).
+     - Pattern bench and Verilog model. Not built yet: the tile
+       (``dp8t:spec:array_pattern*``, ``redportsizer:view:tile_verilog``).
+   * - 4
+     - With two clocks there is no common cycle, so a write whose high phase
+       overlaps a read started earlier is not seen as a collision.
+     - medium
+     - A collision is any overlap of the two ports' wordline pulses on one
+       word, checked throughout both CLK high phases (``doc/tile.rst``,
+       Section 3).
+     - Verilog model and datasheet. Not built yet
+       (``redportsizer:view:tile_verilog``, ``redportsizer:view:datasheet``).
+   * - 5
+     - The Liberty has no minimum clock pulse widths, so a low phase too short
+       to precharge a bitline after a write passes timing analysis.
+     - medium
+     - Minimum high and low pulse widths of each CLK at every Liberty corner,
+       measured by a write followed by a read of opposite data in another
+       word (``doc/tile.rst``, Section 5).
+     - Liberty characterisation. Not built yet
+       (``redportsizer:view:tile_liberty``, ``dp8t_tile8x8:liberty:*``).
+   * - 6
+     - A Verilog model that powers up with known contents lets a user's design
+       depend on a value that silicon does not give.
+     - medium
+     - The model starts its words and Q outputs at X; circuit simulations take
+       their written state from their own stimulus (``doc/tile.rst``,
+       Section 3).
+     - Verilog model test. Not built yet
+       (``redportsizer:view:tile_verilog``).
