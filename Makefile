@@ -3,6 +3,8 @@
 # Builds the views and layouts of redportsizer
 # ==============================================================================
 
+export PDK_ROOT ?= /opt/pdk
+
 PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
@@ -37,12 +39,13 @@ views: $(CELL_SPICE)
 $(CELL_SCH) $(CELL_SYM) &: $(SIZING) templates/dp8t_cell.sch.j2 templates/dp8t_cell.sym.j2 redportsizer/views.py redportsizer/sizing.py | venv
 	$(PYTHON) -m redportsizer.views render --sizing $(SIZING) --out build/xschem
 
-$(CELL_SPICE): $(CELL_SCH)
+$(CELL_SPICE): $(CELL_SCH) $(CELL_SYM) redportsizer/views.py
 	$(PYTHON) -m redportsizer.views netlist --sch $(CELL_SCH) --out $@
 
 # The committed views are the hand-over copies; sign-off compares them with
 # the ones just rendered.
 update-views: $(CELL_SCH) $(CELL_SYM)
+	mkdir -p xschem
 	cp $(CELL_SCH) $(CELL_SYM) xschem/
 
 # ------------------------------------------------------------------------------
