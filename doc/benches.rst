@@ -1,0 +1,221 @@
+..
+   ==============================================================================
+   benches.rst
+   Benches of dp8t_cell and their figures
+   ==============================================================================
+
+Benches of dp8t_cell
+====================
+
+The cell ``dp8t_cell`` is measured by four ngspice testbenches in ``benches/``.
+Each is a plain deck that instantiates the cell as ``xdut`` with the ports in
+the order BLA BLBA BLB BLBB WLA WLB VDD VSS, takes its supply from ``{vdd}`` and
+prints its figures as ``name = value``. The decks carry no models and no copy
+of the cell. ``signoff`` supplies the models, temperature, mismatch seed and
+netlist, and ``redportsizer/ngspice.py`` does the same for the tests and the
+sizer.
+
+The decks probe only the ports and the labelled storage nodes ``v(xdut.q)`` and
+``v(xdut.qb)``, so the same decks run on the schematic and on the extracted
+netlist. Every bench first confirms the state it starts from. A bench that can't
+confirm it, or that sees no flip where one is expected, prints no figure, so the
+run fails.
+
+1 Figures
+---------
+
+The benches print the figures listed below. The figures without a row in
+``signoff/dp8t.limits.toml`` show which case set the worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - Meaning
+   * - butterfly
+     - ``read_snm_mv``
+     - mV
+     - read SNM, both wordlines on, smaller lobe
+   * - butterfly
+     - ``hold_snm_mv``
+     - mV
+     - hold SNM, both wordlines off, smaller lobe
+   * - write_trip
+     - ``write_trip_mv``
+     - mV
+     - least bitline write trip of the four ramps
+   * - write_trip
+     - ``write_trip_a_q_mv``, ``write_trip_a_qb_mv``, ``write_trip_b_q_mv``, ``write_trip_b_qb_mv``
+     - mV
+     - write trip of each port (A, B) and ramped side (Q, QB)
+   * - read_current
+     - ``read_current_ua``
+     - uA
+     - smaller read current of the two ports
+   * - read_current
+     - ``read_current_a_ua``, ``read_current_b_ua``
+     - uA
+     - read current of port A (BLA) and port B (BLB)
+   * - leakage
+     - ``hold_leakage_pa``
+     - pA
+     - larger hold leakage of the two stored values
+   * - leakage
+     - ``hold_leakage_q_low_pa``, ``hold_leakage_q_high_pa``
+     - pA
+     - hold leakage with Q low and with Q high
+
+2 Butterfly
+-----------
+
+The four bitlines are held at VDD. A voltage source is connected to Q through
+a resistor of 1 mOhm and swept from 0 V to VDD in 5 mV steps, and QB is
+recorded. The resistor is then raised to 1 TOhm, which releases Q, and the same
+sweep forces QB and records Q. The pair of sweeps is run with both wordlines on
+(read) and again with both off (hold). The deck writes the four curves with
+``wrdata`` into its run folder (``read_q.dat``, ``read_qb.dat``,
+``hold_q.dat``, ``hold_qb.dat``).
+
+The post script ``benches/butterfly_post.py`` reads the curves from
+``$SIGNOFF_DIR`` and passes them to ``redportsizer/snm.py``, the same function
+that the sizer uses. The SNM is the side of the largest square in the smaller
+lobe, found by the 45-degree rotation of Seevinck. Each lobe is bounded by the
+saddle nearest to its stable state, and a pair of curves with no saddle (one
+stable state) gives zero. The script confirms that each forced sweep moves the
+other node across half the supply, which a source that missed its node would
+not do. A missing, empty or garbled curve file, or a sweep that fails this
+check, makes the script exit non-zero with no figure printed.
+
+Note that the read curves at sf and -40 C have a gain under one at mid-rail,
+which adds a third stable point between the two lobes. Its small lobes are not
+the margin of either stored value, and the function ignores them.
+
+3 Write trip
+------------
+
+The write trip is taken from four quasi-static transient ramps, one for each
+port (A, B) and each bitline side (Q, QB). Each ramp starts from an ``.ic``
+state in which the ramped side is high. The ramped port's wordline is on, the
+other port's wordline is off and every bitline except the ramped one is held at
+VDD. After 20 ns the ramped bitline falls from VDD to 0 V in 1 us, with a
+maximum time step of 1 ns. The four ramps are stepped with ``alterparam`` and
+``reset``, which keep a mismatch sample's devices.
+
+A ramp counts only when Q - QB at 15 ns has the sign of its starting state and
+at least half the supply in size, and 20 ns after the ramp ends has the
+opposite sign, again by at least half the supply. The write trip of the ramp is the voltage of
+the ramped bitline when Q and QB cross. A DC sweep of the bitline on the closed
+latch is not used, because ngspice jumps between the three equilibria from one
+point to the next.
+
+4 Read current
+--------------
+
+Both wordlines are on and the four bitlines are held at VDD. A ``.nodeset``
+starts the operating point with Q low, and the state is confirmed by
+QB - Q being at least half the supply. The read current of each port is the
+current drawn from the bitline on the Q side (BLA for port A, BLB for port B).
+
+5 Hold leakage
+--------------
+
+Both wordlines are off and the four bitlines are held at VDD. The operating
+point is taken once with Q low and once with Q high, each started by a
+``.nodeset`` and confirmed by Q - QB having the stored sign and at least half
+the supply in size. The leakage is the current drawn from the VDD supply and
+the four bitline sources together, which holds the off currents of the
+pull-up, the pull-down and both access devices on the low side.
+
+gmin is lowered to 1e-15 S, because the default of 1e-12 S adds about as much
+current as the devices leak. Without the lowered gmin the same deck reads
+29.3 pA at tt and 27 C instead of 14.9 pA (``redportsizer.ngspice.run`` on the
+netlist that ``redportsizer.ngspice.cell_netlist`` writes from the sizing).
+
+6 Results on the schematic
+--------------------------
+
+The tables below give the figures of the schematic netlist
+(``build/xschem/dp8t_cell.spice``) at 1.8 V. Each line was made by
+``signoff sim signoff/dp8t.toml BENCH --schematic --corner CORNER``, which runs
+every row of the bench at that corner. The read SNM and write trip are listed at
+-40 C and 125 C, where the specification sets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_snm_mv, -40 C
+     - read_snm_mv, 125 C
+     - hold_snm_mv, -40 C
+     - hold_snm_mv, 125 C
+     - write_trip_mv, -40 C
+     - write_trip_mv, 125 C
+   * - tt
+     - 343.93
+     - 284.06
+     - 721.36
+     - 663.29
+     - 634.02
+     - 608.56
+   * - ss
+     - 382.78
+     - 327.23
+     - 736.88
+     - 682.96
+     - 579.76
+     - 540.90
+   * - sf
+     - 268.11
+     - 207.15
+     - 644.19
+     - 626.83
+     - 788.24
+     - 760.11
+   * - fs
+     - 410.72
+     - 352.98
+     - 759.41
+     - 681.66
+     - 487.71
+     - 466.12
+   * - ff
+     - 302.16
+     - 246.25
+     - 700.69
+     - 642.55
+     - 678.48
+     - 656.92
+
+The read current is set at -40 C and the hold leakage at 27 C. The same
+commands give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_current_ua, -40 C
+     - hold_leakage_pa, 27 C
+   * - tt
+     - 127.98
+     - 14.84
+   * - ss
+     - 103.66
+     - 3.17
+   * - sf
+     - 147.91
+     - 4.09
+   * - fs
+     - 108.60
+     - 376.41
+   * - ff
+     - 156.13
+     - 174.96
+
+With 40 mismatch samples at tt and 27 C (``signoff sim signoff/dp8t.toml BENCH
+--schematic --corner tt``), sigma/mean of the read SNM is 0.057 at 1.4 V and
+0.064 at 1.2 V, and of the write trip 0.106 at 1.4 V and 0.148 at 1.2 V.
+
+The four ramps of a symmetric cell agree within about 2 mV, which is the
+resolution that the 1 ns time step gives the write trip.

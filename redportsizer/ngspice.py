@@ -1,0 +1,184 @@
+# ==============================================================================
+# ngspice.py
+# Runs a bench deck in ngspice, returns its figures
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from redportsizer import sizing
+
+LIBRARY   = Path("libs.tech") / "combined" / "sky130.lib.spice"
+CORNERS   = ("tt", "ss", "ff", "sf", "fs")
+CELL      = "dp8t_cell"
+PORTS     = "BLA BLBA BLB BLBB WLA WLB VDD VSS"
+TIMEOUT_S = 120
+
+# same reading of the kit's models as the sign-off runs
+SPICEINIT = """set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR  = re.compile(r"\berror\b|\bfailed!|simulation interrupted", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """A run that can't be used: bad input, an ngspice error or a missing figure."""
+
+
+# ------------------------------------------------------------------------------
+# Cell netlist
+# ------------------------------------------------------------------------------
+
+def cell_netlist(cell):
+    """dp8t_cell as a subcircuit for a sizing, for runs outside the drawn views."""
+    pd, pu, ax = cell.pd, cell.pu, cell.ax
+    rows = [
+        ("XPU1",  "Q    QB  VDD  VDD", sizing.MODEL["pu"], pu),
+        ("XPD1",  "Q    QB  VSS  VSS", sizing.MODEL["pd"], pd),
+        ("XPU2",  "QB   Q   VDD  VDD", sizing.MODEL["pu"], pu),
+        ("XPD2",  "QB   Q   VSS  VSS", sizing.MODEL["pd"], pd),
+        ("XAXA1", "BLA  WLA Q    VSS", sizing.MODEL["ax"], ax),
+        ("XAXA2", "BLBA WLA QB   VSS", sizing.MODEL["ax"], ax),
+        ("XAXB1", "BLB  WLB Q    VSS", sizing.MODEL["ax"], ax),
+        ("XAXB2", "BLBB WLB QB   VSS", sizing.MODEL["ax"], ax),
+    ]
+    lines = [f"* {CELL} from {cell.path}", f".subckt {CELL} {PORTS}"]
+    lines += [f"{name:<6} {nets}  {model}  w={device.w:.3f} l={device.l:.3f} nf=1"
+              for name, nets, model, device in rows]
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def _bench_body(path):
+    """Lines of a bench after its title line, up to its .end."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: can't be read ({error.strerror})") from None
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path}:1: a bench starts with a title line beginning with '*'")
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            break
+        body.append(line)
+    return body
+
+
+def _check_cell(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: can't be read ({error.strerror})") from None
+    if not re.search(rf"^\s*\.subckt\s+{CELL}\b", text, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"{path}: holds no '.subckt {CELL}'")
+
+
+def deck(bench, cell, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT):
+    """The text of a run: kit models at `corner`, temperature, supply, cell and bench."""
+    try:
+        root = sizing.kit_root(kit)
+    except sizing.SizingError as error:
+        raise SimulationError(str(error)) from None
+    if corner not in CORNERS:
+        raise SimulationError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
+    _check_cell(cell)
+    lines = [f"* {Path(bench).stem} at {corner}, {vdd:g} V, {temp:g} C",
+             f".lib {root / LIBRARY} {corner}",
+             f".temp {temp:g}",
+             f".param vdd={vdd:g}",
+             f".include {Path(cell).resolve()}"]
+    lines += _bench_body(bench)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def figures(text, source):
+    """Every 'name = number' line of `text`; a name printed twice is an error."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found:
+            raise SimulationError(f"{source}:{number}: figure '{name}' printed twice")
+        found[name] = value
+    return found
+
+
+def _errors(text, source):
+    for number, line in enumerate(text.splitlines(), start=1):
+        if ERROR.search(line):
+            raise SimulationError(f"{source}:{number}: {line.strip()}")
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(bench, cell, folder, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT,
+        expect=(), post=None):
+    """Figures of one run of `bench` on the netlist `cell`, in the empty or new `folder`.
+
+    `post` is a command run from the project's root after ngspice, with
+    SIGNOFF_DIR set to the run folder; its figures join the deck's."""
+    text = deck(bench, cell, corner, temp, vdd, kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if any(folder.iterdir()):
+        raise SimulationError(f"{folder}: run folder is not empty")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
+    log = folder / "run.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder / 'run.sp'}: ngspice ran past {TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    _errors(output, log)
+    if result.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    found = figures(output, log)
+
+    if post:
+        root = Path(__file__).resolve().parent.parent
+        try:
+            finished = subprocess.run(post, cwd=root, env=environment, capture_output=True,
+                                      text=True, timeout=TIMEOUT_S)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SimulationError(f"{' '.join(map(str, post))}: {error}") from None
+        post_log = folder / "post.log"
+        post_log.write_text(finished.stdout + finished.stderr)
+        if finished.returncode != 0:
+            raise SimulationError(f"{post_log}: post script exited with {finished.returncode}: "
+                                  f"{finished.stderr.strip()}")
+        for name, value in figures(finished.stdout, post_log).items():
+            if name in found:
+                raise SimulationError(f"{post_log}: figure '{name}' printed by the deck as well")
+            found[name] = value
+
+    missing = [name for name in expect if name not in found]
+    if missing:
+        raise SimulationError(f"{log}: no figure {', '.join(missing)}")
+    return found
