@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from redportsizer import sizing
+from redportsizer import sizing, views
 
 LIBRARY   = Path("libs.tech") / "combined" / "sky130.lib.spice"
 CORNERS   = ("tt", "ss", "ff", "sf", "fs")
@@ -37,17 +37,8 @@ class SimulationError(RuntimeError):
 
 def cell_netlist(cell):
     """dp8t_cell as a subcircuit for a sizing, for runs outside the drawn views."""
-    pd, pu, ax = cell.pd, cell.pu, cell.ax
-    rows = [
-        ("XPU1",  "Q    QB  VDD  VDD", sizing.MODEL["pu"], pu),
-        ("XPD1",  "Q    QB  VSS  VSS", sizing.MODEL["pd"], pd),
-        ("XPU2",  "QB   Q   VDD  VDD", sizing.MODEL["pu"], pu),
-        ("XPD2",  "QB   Q   VSS  VSS", sizing.MODEL["pd"], pd),
-        ("XAXA1", "BLA  WLA Q    VSS", sizing.MODEL["ax"], ax),
-        ("XAXA2", "BLBA WLA QB   VSS", sizing.MODEL["ax"], ax),
-        ("XAXB1", "BLB  WLB Q    VSS", sizing.MODEL["ax"], ax),
-        ("XAXB2", "BLBB WLB QB   VSS", sizing.MODEL["ax"], ax),
-    ]
+    rows = [(f"X{name}", f"{drain:<4} {gate:<3} {source:<4} {bulk}", sizing.MODEL[role], cell.device(role))
+            for name, role, drain, gate, source, bulk, _, _ in views.DEVICES]
     lines = [f"* {CELL} from {cell.path}", f".subckt {CELL} {PORTS}"]
     lines += [f"{name:<6} {nets}  {model}  w={device.w:.3f} l={device.l:.3f} nf=1"
               for name, nets, model, device in rows]

@@ -182,3 +182,18 @@ def test_leakage_matches_sum_of_device_currents(tmp_path, cell):
 
     assert hand["pu_off_pa"] > hand["pd_off_pa"] > 0
     assert hand["sum_off_pa"] == pytest.approx(bench["hold_leakage_q_low_pa"], rel=0.03)
+
+
+@pytest.mark.parametrize("bench, figure", [("read_current", "read_current_ua"), ("leakage", "hold_leakage_pa")])
+@pytest.mark.parametrize("margin, confirmed", [(0.2555, True), (0.2445, False)])
+def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confirmed):
+    # (Q - QB) / vdd is 2 * margin: 0.511 must be confirmed, 0.489 must not
+    text = (CASES / "bench_state_edge.spice").read_text()
+    edge = tmp_path / "edge.spice"
+    edge.write_text(text.replace("margin=0.25\n", f"margin={margin}\n"))
+    if confirmed:
+        found = ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+        assert found[figure] > 0
+    else:
+        with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
+            ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))

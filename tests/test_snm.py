@@ -220,3 +220,14 @@ def test_post_without_run_folder_fails():
     finished = post(None)
     assert finished.returncode != 0
     assert "SIGNOFF_DIR is not set" in finished.stderr
+
+
+@pytest.mark.parametrize("low_end, passes", [(0.49, True), (0.51, False)])
+def test_post_needs_response_across_half_supply(tmp_path, low_end, passes):
+    # half of the 1 V sweep is 0.5 V; the response of read_qb.dat ends just either side
+    write_butterfly(tmp_path, knee(0.4, 0.6), knee(0.4, 0.6))
+    weak = np.interp(SWEEP, [0.0, 0.4, 0.6, 1.0], [1.0, 1.0, low_end, low_end])
+    write_curve(tmp_path / "read_qb.dat", "v(xdut.qb)", SWEEP, "v(xdut.q)", weak)
+    finished = post(tmp_path)
+    assert (finished.returncode == 0) == passes, finished.stderr
+    assert ("read_snm_mv" in finished.stdout) == passes
