@@ -219,3 +219,10 @@ With 40 mismatch samples at tt and 27 C (``signoff sim signoff/dp8t.toml BENCH
 
 The four ramps of a symmetric cell agree within about 2 mV, which is the
 resolution that the 1 ns time step gives the write trip.
+
+Note that the xschem netlist keeps the kit symbol's default source and drain
+resistance (``nrd`` and ``nrs`` of 0.29/W squares), which the extracted
+netlist does not carry. The schematic read current at ss and -40 C is
+therefore lower than the extracted one, 103.66 uA against 113.45 uA from the
+whole run of ``signoff run signoff/dp8t.toml``. Sign-off judges the extracted
+figure.
