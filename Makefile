@@ -15,7 +15,7 @@ CELL_SYM    := build/xschem/dp8t_cell.sym
 CELL_SPICE  := build/xschem/dp8t_cell.spice
 CELL_GDS    := build/gds/dp8t_cell.gds
 
-.PHONY: all venv views layout update-views test signoff clean
+.PHONY: all venv views layout update-views test signoff mc clean
 
 all: views layout
 
@@ -66,6 +66,15 @@ test: venv
 
 signoff: all
 	signoff run signoff/dp8t.toml
+
+# Long Monte Carlo of the mismatch rows on the extracted cell, outside CI
+MC_SAMPLES ?= 300
+
+mc: all
+	signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.4
+	signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.4
+	signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.2
+	signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.2
 
 clean:
 	rm -rf build
