@@ -12,8 +12,8 @@ from redportsizer import sizing, views
 
 LIBRARY   = Path("libs.tech") / "combined" / "sky130.lib.spice"
 CORNERS   = ("tt", "ss", "ff", "sf", "fs")
-CELL      = "dp8t_cell"
-PORTS     = "BLA BLBA BLB BLBB WLA WLB VDD VSS"
+CELL      = views.CELL
+PORTS     = " ".join(views.PORTS)
 TIMEOUT_S = 120
 
 # same reading of the kit's models as the sign-off runs
