@@ -41,7 +41,6 @@ DATABASE = 0.001
 # ------------------------------------------------------------------------------
 
 NWELL_WIDTH          = 0.84     # nwell.1
-NWELL_SPACE          = 1.27     # nwell.2a
 NWELL_ENCLOSE_PDIFF  = 0.18     # difftap.8
 NWELL_SPACE_NDIFF    = 0.34     # difftap.9
 NWELL_ENCLOSE_NTAP   = 0.18     # difftap.10
@@ -59,8 +58,6 @@ TAP_AREA             = 0.07011  # nsd.10b, psd.10b
 # Implants
 # ------------------------------------------------------------------------------
 
-IMPLANT_WIDTH        = 0.38     # nsdm.2, psdm.2
-IMPLANT_SPACE        = 0.38     # nsdm.1, psdm.1
 IMPLANT_ENCLOSE_DIFF = 0.125    # nsd.5a, psd.5a
 
 # ------------------------------------------------------------------------------
@@ -79,7 +76,6 @@ POLY_EXTEND_GATE     = 0.13     # poly.8
 # ------------------------------------------------------------------------------
 
 LICON_SIZE             = 0.17   # licon.1
-LICON_SPACE            = 0.17   # licon.2
 DIFF_ENCLOSE_LICON     = 0.04   # licon.5a
 DIFF_ENCLOSE_LICON_END = 0.06   # licon.5c
 TAP_ENCLOSE_LICON_END  = 0.12   # licon.7
@@ -89,9 +85,6 @@ POLY_LICON_SPACE_PDIFF = 0.235  # licon.9
 LICON_SPACE_GATE       = 0.055  # licon.11
 POLY_LICON_SPACE_DIFF  = 0.19   # licon.14
 NPC_ENCLOSE_POLY_LICON = 0.10   # licon.15
-NPC_SPACE_DIFF_LICON   = 0.09   # licon.13 (licon.4 in the mr deck)
-NPC_WIDTH              = 0.27   # npc.1
-NPC_SPACE              = 0.27   # npc.2
 
 # ------------------------------------------------------------------------------
 # Local interconnect (li1)
@@ -108,7 +101,6 @@ LI_AREA              = 0.0561   # li.6
 
 MCON_SIZE              = 0.17   # ct.1
 MCON_SPACE             = 0.19   # ct.2
-MET1_WIDTH             = 0.14   # m1.1
 MET1_SPACE             = 0.14   # m1.2
 MET1_ENCLOSE_MCON      = 0.03   # m1.4
 MET1_ENCLOSE_MCON_END  = 0.06   # m1.5

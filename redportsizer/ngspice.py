@@ -50,12 +50,16 @@ def cell_netlist(cell):
 # Deck
 # ------------------------------------------------------------------------------
 
-def _bench_body(path):
-    """Lines of a bench after its title line, up to its .end."""
+def _read(path):
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text()
     except OSError as error:
         raise SimulationError(f"{path}: can't be read ({error.strerror})") from None
+
+
+def _bench_body(path):
+    """Lines of a bench after its title line, up to its .end."""
+    lines = _read(path).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise SimulationError(f"{path}:1: a bench starts with a title line beginning with '*'")
     body = []
@@ -67,11 +71,7 @@ def _bench_body(path):
 
 
 def _check_cell(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SimulationError(f"{path}: can't be read ({error.strerror})") from None
-    if not re.search(rf"^\s*\.subckt\s+{CELL}\b", text, re.IGNORECASE | re.MULTILINE):
+    if not re.search(rf"^\s*\.subckt\s+{CELL}\b", _read(path), re.IGNORECASE | re.MULTILINE):
         raise SimulationError(f"{path}: holds no '.subckt {CELL}'")
 
 

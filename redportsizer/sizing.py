@@ -47,9 +47,6 @@ class Sizing:
     def device(self, role):
         return getattr(self, role)
 
-    def as_dict(self):
-        return {role: {"w": self.device(role).w, "l": self.device(role).l} for role in DEVICES}
-
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -96,7 +93,7 @@ def kit_root(kit):
 # Loading
 # ------------------------------------------------------------------------------
 
-def load(path=DEFAULT_PATH, check_kit=True):
+def load(path=DEFAULT_PATH):
     """The sizing in `path`, checked for kit, grid and model bins."""
     path = Path(path)
     try:
@@ -116,11 +113,10 @@ def load(path=DEFAULT_PATH, check_kit=True):
     kit = data.get("kit")
     if not isinstance(kit, str):
         _fail(path, text, "needs kit = \"sky130A\"", "kit")
-    if check_kit:
-        try:
-            kit_root(kit)
-        except SizingError as error:
-            _fail(path, text, str(error), "kit")
+    try:
+        kit_root(kit)
+    except SizingError as error:
+        _fail(path, text, str(error), "kit")
 
     devices = {}
     for role in DEVICES:
