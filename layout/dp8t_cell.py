@@ -30,6 +30,7 @@ CELL_NAME = "dp8t_cell"
 
 HALF_CONTACT  = CONTACT // 2
 GATE_SPACE    = nm(rules.LICON_SPACE_GATE)
+LICON_SPACE   = nm(rules.LICON_SPACE)
 DIFF_ENCLOSE  = nm(rules.DIFF_ENCLOSE_LICON)
 DIFF_END      = nm(rules.DIFF_ENCLOSE_LICON_END)
 DIFF_SPACE    = nm(rules.DIFF_SPACE)
@@ -55,6 +56,7 @@ MET1_END      = nm(rules.MET1_ENCLOSE_MCON_END)
 MET1_SPACE    = nm(rules.MET1_SPACE)
 MCON_SPACE    = nm(rules.MCON_SPACE)
 TRACK         = MCON + 2 * MET1_ENCLOSE
+TWO_CONTACTS  = 2 * DIFF_END + 2 * CONTACT + LICON_SPACE
 TRACK_PITCH   = TRACK + MET1_SPACE
 
 # ------------------------------------------------------------------------------
@@ -83,11 +85,17 @@ class Floorplan:
         self.core_bottom   = self.supply_row[0] - DIFF_ENCLOSE
         self.axb1_top      = self.core_bottom - DIFF_SPACE
         self.axb1_row      = self._span(self.axb1_top - DIFF_ENCLOSE - CONTACT)
+
+        # An access device narrower than two contacts widens its diffusion
+        # beside the contact rows of its free ends, clear of the wordline, so
+        # that each bitline and the AXB1 drain take two contacts.
+        self.end_width     = max(ax[0], TWO_CONTACTS)
+        end_gap            = GATE_SPACE if ax[0] >= TWO_CONTACTS else POLY_DIFF + DIFF_ENCLOSE
         self.word_bottom   = max(self.core_top + POLY_DIFF,
-                                 -self.axb1_row[0] + GATE_SPACE,
+                                 -self.axb1_row[0] + end_gap,
                                  -self.axb1_top + GATE_REACH)
         self.word_top      = self.word_bottom + ax[1]
-        self.bitline_row   = self._span(self.word_top + GATE_SPACE)
+        self.bitline_row   = self._span(self.word_top + end_gap)
         self.diff_top      = self.bitline_row[1] + DIFF_ENCLOSE
         self.axa1_bottom   = self.gate_bottom + longest + POLY_DIFF
         self.word_contact  = self._span(max(self.storage_row[1] + LI_SPACE, self.word_bottom))
@@ -95,8 +103,13 @@ class Floorplan:
         self.ptap_row      = self._span(max(self.word_top + POLY_TAP, self.nwell_top + WELL_PTAP))
         self.ntap_row      = (-self.ptap_row[1], -self.ptap_row[0])
         self.nwell_bottom  = self.ntap_row[0] - WELL_NTAP
-        rail_bottom        = max(self.bitline_row[1], self.ptap_row[1], self.word_contact[1]) + LI_SPACE
+        # the rail's mcons keep half their spacing from the top edge, so that a
+        # row mirrored above may abut, and hang below the rail by the rest
+        edge               = max(MET1_END, draw.ceil_grid(MCON_SPACE / 2))
+        hang               = MCON + edge - LI_WIDTH
+        rail_bottom        = max(self.bitline_row[1] + hang, self.ptap_row[1], self.word_contact[1]) + LI_SPACE
         self.rail          = (rail_bottom, rail_bottom + LI_WIDTH)
+        self.rail_mcon     = (self.rail[1] - edge - MCON, self.rail[1] - edge)
         self.top           = self.rail[1]
         self.bottom        = min(self.nwell_bottom, -self.diff_top - DIFF_SPACE // 2)
 
@@ -113,23 +126,27 @@ class Floorplan:
         self.width         = 2 * self.pfet_left + pu[0]
         self.nwell_reach   = nwell_reach
 
-        # met1 tracks: BLA, BLB, VSS on the left (and turned on the right)
+        # met1 tracks: BLA, VSS, BLB on the left (and turned on the right), so
+        # that a supply track lies between the bitlines of the two ports
         word_stub          = (self.gap_contact[0] - MET1_ENCLOSE, self.gap_contact[1] + MET1_ENCLOSE)
-        vss_right          = word_stub[0] - MET1_SPACE
-        self.tracks        = {"VSS": (vss_right - TRACK, vss_right)}
-        self.tracks["BLB"] = self._shifted(self.tracks["VSS"], -TRACK_PITCH)
-        self.tracks["BLA"] = self._shifted(self.tracks["BLB"], -TRACK_PITCH)
+        blb_right          = word_stub[0] - MET1_SPACE
+        self.tracks        = {"BLB": (blb_right - TRACK, blb_right)}
+        self.tracks["VSS"] = self._shifted(self.tracks["BLB"], -TRACK_PITCH)
+        self.tracks["BLA"] = self._shifted(self.tracks["VSS"], -TRACK_PITCH)
         stub_height        = draw.ceil_grid(rules.MET1_AREA / rules.DATABASE ** 2 / TRACK + 1)
         stub_reach         = draw.ceil_grid((stub_height - CONTACT) / 2)
         self.word_stub     = (word_stub[0], self.word_contact[0] - stub_reach,
                               word_stub[1], self.word_contact[1] + stub_reach)
 
-        # contacts in x
-        self.pd1_contact   = self.column_left + pd[0] - DIFF_END - CONTACT
-        self.bla_contact   = centred(self.column_left, self.column_left + ax[0], CONTACT)
-        self.blb_contact   = self._centre(self.tracks["BLB"]) - LI_END - HALF_CONTACT
-        axb1_left          = centred(self.blb_contact, self.blb_contact + CONTACT, ax[0])
-        self.axb1_left     = max(DIFF_SPACE // 2, min(axb1_left, column_right - ax[0]))
+        # contacts in x; the source and drain rows of PD1 take as many
+        # contacts as its width holds, to keep the pull-down's series resistance low
+        self.pd1_contacts  = self._spread(self.column_left, pd[0])
+        self.pd1_contact   = self.pd1_contacts[-1]
+        self.axb1_left     = column_right - ax[0]
+        self.axa1_end      = (self.column_left, self.column_left + self.end_width)
+        self.axb1_end      = (column_right - self.end_width, column_right)
+        self.bla_contacts  = self._spread(self.column_left, self.end_width)
+        self.blb_contacts  = self._spread(self.axb1_end[0], self.end_width)
         self.pu1_contact   = centred(self.pfet_left, self.pfet_left + pu[0], CONTACT)
         self.vdd_track     = (self.pu1_contact - MET1_ENCLOSE, self.pu1_contact + CONTACT + MET1_ENCLOSE)
 
@@ -142,6 +159,17 @@ class Floorplan:
     @staticmethod
     def _span(low):
         return low, low + CONTACT
+
+    @staticmethod
+    def _spread(left, width):
+        """Left edges of the licons that fit in a row of diffusion, evenly spaced."""
+        first = left + DIFF_END
+        last = left + width - DIFF_END - CONTACT
+        count = (last - first) // (CONTACT + LICON_SPACE) + 1
+        if count == 1:
+            return [last]
+        step = draw.floor_grid((last - first) / (count - 1))
+        return [first + index * step for index in range(count - 1)] + [last]
 
     @staticmethod
     def _shifted(span, offset):
@@ -193,21 +221,21 @@ def draw_half(canvas, plan):
     draw.nfet(canvas, left, gate_bottom, pd[0], pd[1],
               below=gate_bottom - plan.core_bottom,
               above=plan.core_top - gate_bottom - pd[1],
-              contacts=[(plan.pd1_contact, plan.supply_row[0], "y"),
-                        (plan.pd1_contact, plan.storage_row[0], "x")])
+              contacts=[(x, row, along) for x in plan.pd1_contacts
+                        for row, along in ((plan.supply_row[0], "y"), (plan.storage_row[0], "x"))])
 
     # AXA1: BLA over WLA, sharing Q with PD1
     draw.nfet(canvas, left, plan.word_bottom, ax[0], ax[1],
               below=plan.word_bottom - plan.axa1_bottom,
-              above=plan.diff_top - plan.word_top,
-              contacts=[(plan.bla_contact, plan.bitline_row[0], "x")])
+              above=plan.diff_top - plan.word_top)
+    draw_end(canvas, plan.axa1_end, plan.bitline_row[0], plan.bla_contacts)
 
     # AXB1: own diffusion under PD1, gate on WLB
     draw.nfet(canvas, plan.axb1_left, -plan.word_top, ax[0], ax[1],
               below=plan.diff_top - plan.word_top,
-              above=plan.axb1_top + plan.word_top - ax[1],
-              contacts=[(plan.blb_contact, -plan.bitline_row[1], "x"),
-                        (plan.blb_contact, plan.axb1_row[0], "x")])
+              above=plan.axb1_top + plan.word_top - ax[1])
+    draw_end(canvas, plan.axb1_end, -plan.bitline_row[1], plan.blb_contacts)
+    draw_end(canvas, plan.axb1_end, plan.axb1_row[0], plan.blb_contacts)
 
     # PU1: VDD below gate QB, Q above; the VDD contact is drawn once for both
     draw.pfet(canvas, plan.pfet_left, gate_bottom, pu[0], pu[1],
@@ -229,30 +257,46 @@ def draw_half(canvas, plan):
     draw.metal_contact(canvas, plan.gap_contact[0], plan.word_contact[0])
     canvas.box(rules.MET1, *plan.word_stub)
 
-    # li1: Q row, AXB1 drain, QB column in the far gap
-    canvas.box(rules.LI, plan.pd1_contact - LI_END, plan.storage_row[0],
-               plan.pu1_contact + CONTACT + LI_END, plan.storage_row[1])
-    canvas.box(rules.LI, plan.blb_contact - LI_END, plan.axb1_row[0],
-               plan.gap_contact[1], plan.axb1_row[1])
-    canvas.box(rules.LI, far_contact, -plan.storage_row[1], far_contact + CONTACT, -plan.axb1_row[0])
+    # li1: Q row, AXB1 drain, QB column in the far gap; the AXB1 drain and
+    # the column are as wide as their neighbours allow, because they carry
+    # the read current of the access device that shares no diffusion with PD
+    row_right = contact_pad(plan.pu1_contact, plan.storage_row[0], "x")[2]
+    source_bottom = contact_pad(plan.pd1_contact, plan.supply_row[0], "y")[1]
+    canvas.box(rules.LI, plan.pd1_contacts[0] - LI_END, plan.storage_row[0], row_right, plan.storage_row[1])
+    canvas.box(rules.LI, plan.blb_contacts[0] - LI_END, plan.axb1_row[0],
+               plan.gap_contact[1], source_bottom - LI_SPACE)
+    canvas.box(rules.LI, row_right + LI_SPACE, -plan.storage_row[1], far_contact + CONTACT, -plan.axb1_row[0])
 
     # li1 and mcon to the tracks: BLA, BLB, VSS
     bla = plan.tracks["BLA"][0] + MET1_ENCLOSE
     blb = plan.tracks["BLB"][0] + MET1_ENCLOSE
     vss = plan.tracks["VSS"][0] + MET1_ENCLOSE
-    li_pad(canvas, plan.bla_contact, bla, plan.bitline_row[0], grow=-1)
-    li_pad(canvas, plan.blb_contact, blb, -plan.bitline_row[1], grow=1)
-    canvas.box(rules.LI, min(plan.pd1_contact, vss), plan.supply_row[0] - LI_END,
-               max(plan.pd1_contact, vss) + CONTACT, plan.supply_row[1] + LI_END)
+    li_pad(canvas, plan.bla_contacts, bla, plan.bitline_row[0], grow=-1)
+    li_pad(canvas, plan.blb_contacts, blb, -plan.bitline_row[1], grow=1)
+    canvas.box(rules.LI, min(plan.pd1_contacts[0] - LI_END, vss), plan.supply_row[0],
+               max(plan.pd1_contact + CONTACT + LI_END, vss + CONTACT), plan.supply_row[1])
     draw.metal_contact(canvas, bla, plan.bitline_row[0])
     draw.metal_contact(canvas, blb, -plan.bitline_row[1])
     draw.metal_contact(canvas, vss, plan.supply_row[0])
 
 
-def li_pad(canvas, contact, mcon, bottom, grow):
-    """Li1 joining a contact and an mcon on one row, grown away from the rail for area."""
-    left = min(contact - LI_END, mcon)
-    right = max(contact + CONTACT + LI_END, mcon + CONTACT)
+def contact_pad(left, bottom, along):
+    """The li1 pad that a diffusion contact at (left, bottom) draws."""
+    pad = draw.enclosure(left, bottom, CONTACT, 0, LI_END, along)
+    return draw.grown_to_area(pad, rules.LI_AREA, along)
+
+
+def draw_end(canvas, span, bottom, contacts):
+    """Diffusion of an access device's free end across `span`, with its row of contacts."""
+    canvas.box(rules.DIFF, span[0], bottom - DIFF_ENCLOSE, span[1], bottom + CONTACT + DIFF_ENCLOSE)
+    for contact in contacts:
+        draw.diff_contact(canvas, contact, bottom, li_along="x")
+
+
+def li_pad(canvas, contacts, mcon, bottom, grow):
+    """Li1 joining a row of contacts and an mcon, grown away from the rail for area."""
+    left = min(contacts[0] - LI_END, mcon)
+    right = max(contacts[-1] + CONTACT + LI_END, mcon + CONTACT)
     height = draw.ceil_grid(rules.LI_AREA / rules.DATABASE ** 2 / (right - left) + 1)
     extra = max(0, height - CONTACT)
     low, high = (bottom - extra, bottom + CONTACT) if grow < 0 else (bottom, bottom + CONTACT + extra)
@@ -288,13 +332,11 @@ def draw_shared(canvas, plan):
     for polygon in (kdb.Region(outline) - kdb.Region(implant)).each():
         canvas.shapes(rules.NSDM).insert(polygon)
 
-    # VSS rail on li1, reached from both VSS tracks; the mcons keep half their
-    # spacing from the top edge so that a cell mirrored above may abut
-    canvas.box(rules.LI, 0, plan.rail[0], plan.width, plan.rail[1])
-    edge = max(MET1_END, draw.ceil_grid(MCON_SPACE / 2))
-    for left in (plan.tracks["VSS"][0] + MET1_ENCLOSE, plan.turned_x(plan.tracks["VSS"][1] - MET1_ENCLOSE)):
-        bottom = plan.rail[1] - edge - MCON
-        canvas.box(rules.MCON, left, bottom, left + MCON, bottom + MCON)
+    # VSS rail on li1 from the substrate tap to the left VSS track
+    canvas.box(rules.LI, 0, plan.rail[0], contact + CONTACT, plan.rail[1])
+    bottom, top = plan.rail_mcon
+    for left in (plan.tracks["VSS"][0] + MET1_ENCLOSE,):
+        canvas.box(rules.MCON, left, bottom, left + MCON, top)
         canvas.box(rules.LI, left, bottom, left + MCON, plan.rail[1])
 
     # met1 tracks, full height
@@ -307,11 +349,10 @@ def draw_shared(canvas, plan):
 
 
 def draw_ports(canvas, plan):
-    turned = {"BLA": "BLBB", "BLB": "BLBA"}
+    turned = {"BLA": "BLBB", "BLB": "BLBA", "VSS": "VSS"}
     for name, span in plan.tracks.items():
         draw.pin(canvas, name, span[0], plan.bottom, span[1], plan.top)
-        if name in turned:
-            draw.pin(canvas, turned[name], plan.turned_x(span[1]), plan.bottom, plan.turned_x(span[0]), plan.top)
+        draw.pin(canvas, turned[name], plan.turned_x(span[1]), plan.bottom, plan.turned_x(span[0]), plan.top)
     draw.pin(canvas, "VDD", plan.vdd_track[0], plan.bottom, plan.vdd_track[1], plan.top)
     stub = plan.word_stub
     draw.pin(canvas, "WLA", *stub)

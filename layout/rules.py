@@ -76,6 +76,7 @@ POLY_EXTEND_GATE     = 0.13     # poly.8
 # ------------------------------------------------------------------------------
 
 LICON_SIZE             = 0.17   # licon.1
+LICON_SPACE            = 0.17   # licon.2
 DIFF_ENCLOSE_LICON     = 0.04   # licon.5a
 DIFF_ENCLOSE_LICON_END = 0.06   # licon.5c
 TAP_ENCLOSE_LICON_END  = 0.12   # licon.7

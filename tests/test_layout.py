@@ -44,8 +44,9 @@ def run_script(*arguments):
 # Area
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", [None, "layout_pd_1665.toml", "layout_ax_wide.toml", "layout_pd_wide.toml",
-                                  "layout_pd_long.toml", "layout_pu_long.toml"])
+@pytest.mark.parametrize("case", [None, "layout_pd_1360.toml", "layout_ax_wide.toml", "layout_pd_wide.toml",
+                                  "layout_pd_long.toml", "layout_pu_long.toml", "layout_ax_0625.toml",
+                                  "layout_ax_0630.toml"])
 def test_area_equals_drawn_bounding_box(tmp_path, case):
     cell = sizing.load(CASES / case) if case else sizing.load()
     path = dp8t_cell.write(cell, tmp_path / "dp8t_cell.gds")
@@ -61,20 +62,38 @@ def test_project_sizing_meets_area_limit():
 
 
 def test_area_just_within_limit():
-    assert dp8t_cell.area_um2(sizing.load(CASES / "layout_pd_1660.toml")) <= AREA_LIMIT_UM2
+    assert dp8t_cell.area_um2(sizing.load(CASES / "layout_pd_1355.toml")) <= AREA_LIMIT_UM2
 
 
 def test_area_just_past_limit():
-    assert dp8t_cell.area_um2(sizing.load(CASES / "layout_pd_1665.toml")) > AREA_LIMIT_UM2
+    assert dp8t_cell.area_um2(sizing.load(CASES / "layout_pd_1360.toml")) > AREA_LIMIT_UM2
 
 
-@pytest.mark.parametrize("first, second", [("layout_ax_wide.toml", "layout_pd_wide.toml"),
-                                           ("layout_pd_long.toml", "layout_pu_long.toml")])
-def test_larger_of_two_devices_sets_the_size(first, second):
-    one, other = (sizing.load(CASES / name) for name in (first, second))
+def test_larger_of_pd_and_ax_sets_the_width():
+    one, other = (sizing.load(CASES / name) for name in ("layout_ax_wide.toml", "layout_pd_wide.toml"))
+    assert dp8t_cell.width_um(one) == dp8t_cell.width_um(other)
+    assert dp8t_cell.width_um(one) > dp8t_cell.width_um(sizing.load())
+
+
+def test_longer_of_pd_and_pu_sets_the_height():
+    one, other = (sizing.load(CASES / name) for name in ("layout_pd_long.toml", "layout_pu_long.toml"))
     assert dp8t_cell.width_um(one) == dp8t_cell.width_um(other)
     assert dp8t_cell.height_um(one) == dp8t_cell.height_um(other)
     assert dp8t_cell.area_um2(one) > dp8t_cell.area_um2(sizing.load())
+
+
+def test_widened_ends_stop_at_two_contacts():
+    # an access device narrower than two contacts widens its free ends, whose
+    # contact rows then keep the poly-to-diffusion space from the wordline
+    narrow, wide = (dp8t_cell.Floorplan(sizing.load(CASES / name))
+                    for name in ("layout_ax_0625.toml", "layout_ax_0630.toml"))
+    two = 2 * rules.DIFF_ENCLOSE_LICON_END + 2 * rules.LICON_SIZE + rules.LICON_SPACE
+    assert narrow.end_width == wide.end_width == round(two / rules.DATABASE)
+    assert narrow.bitline_row[0] - narrow.word_top == round(
+        (rules.POLY_SPACE_DIFF + rules.DIFF_ENCLOSE_LICON) / rules.DATABASE)
+    assert wide.bitline_row[0] - wide.word_top == round(rules.LICON_SPACE_GATE / rules.DATABASE)
+    assert len(narrow.bla_contacts) == len(wide.bla_contacts) == 2
+    assert narrow.height > wide.height and narrow.width == wide.width
 
 
 # ------------------------------------------------------------------------------

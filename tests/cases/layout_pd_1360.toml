@@ -1,12 +1,12 @@
 # ==============================================================================
-# layout_pd_1665.toml
+# layout_pd_1360.toml
 # PD width at which the area is just past 14 um2
 # ==============================================================================
 
 kit = "sky130A"
 
 [pd]
-w = 1.665
+w = 1.36
 l = 0.15
 
 [pu]

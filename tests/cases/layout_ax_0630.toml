@@ -1,12 +1,12 @@
 # ==============================================================================
-# layout_pd_1660.toml
-# PD width at which the area is just within 14 um2
+# layout_ax_0630.toml
+# AX width that holds two contacts without a widened end
 # ==============================================================================
 
 kit = "sky130A"
 
 [pd]
-w = 1.66
+w = 1.00
 l = 0.15
 
 [pu]
@@ -14,5 +14,5 @@ w = 0.42
 l = 0.15
 
 [ax]
-w = 0.42
+w = 0.63
 l = 0.15
