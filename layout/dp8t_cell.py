@@ -113,6 +113,10 @@ class Floorplan:
         self.top           = self.rail[1]
         self.bottom        = min(self.nwell_bottom, -self.diff_top - DIFF_SPACE // 2)
 
+        # the n-well reaches the bottom edge, where it merges with the well
+        # of the row mirrored below
+        self.nwell_bottom  = self.bottom
+
         # columns of the Q half, rightwards
         self.column_left   = GATE_CAP + POLY_SPACE // 2
         track_span         = 3 * TRACK + 2 * MET1_SPACE + MET1_SPACE // 2

@@ -176,3 +176,26 @@ def test_garbled_sizing_fails(tmp_path):
     completed = run_script("--sizing", str(CASES / "layout_garbled.toml"), "--out", str(tmp_path / "x.gds"))
     assert completed.returncode != 0
     assert "layout_garbled.toml: not valid TOML" in completed.stderr
+
+
+# ------------------------------------------------------------------------------
+# Edges shared with mirrored neighbours
+# ------------------------------------------------------------------------------
+
+def test_nwell_reaches_bottom_edge(project_gds):
+    # rows are mirrored in y, so the wells of two rows merge at their bottom edges
+    _, path = project_gds
+    layout, top = drawn(path)
+    assert region(layout, top, rules.NWELL).bbox().bottom == top.bbox().bottom
+
+
+def test_vss_tracks_are_two_pieces(project_gds):
+    # the two VSS tracks are joined by the level above, each with its own pin
+    _, path = project_gds
+    layout, top = drawn(path)
+    pins = [shape.text for shape in top.shapes(layout.layer(*rules.MET1_LABEL)).each()
+            if shape.text.string == "VSS"]
+    metal = region(layout, top, rules.MET1).merged()
+    pieces = {index for pin in pins for index, piece in enumerate(metal.each())
+              if piece.inside(pin.trans.disp)}
+    assert len(pins) == 2 and len(pieces) == 2
