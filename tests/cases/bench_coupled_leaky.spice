@@ -1,0 +1,20 @@
+* ==============================================================================
+* bench_coupled_leaky.spice
+* dp8t_cell with BLB tied to VSS through 10 kOhm
+* ==============================================================================
+
+* A floating BLB discharges through the resistor in a few ps, so it is near
+* 0 V instead of vdd when port A's bitline falls.
+.subckt dp8t_cell BLA BLBA BLB BLBB WLA WLB VDD VSS
+XPU1   Q    QB  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.420 l=0.150 nf=1
+XPD1   Q    QB  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.000 l=0.150 nf=1
+XPU2   QB   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.420 l=0.150 nf=1
+XPD2   QB   Q   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.000 l=0.150 nf=1
+XAXA1  BLA  WLA Q    VSS  sky130_fd_pr__nfet_01v8  w=0.420 l=0.150 nf=1
+XAXA2  BLBA WLA QB   VSS  sky130_fd_pr__nfet_01v8  w=0.420 l=0.150 nf=1
+XAXB1  BLB  WLB Q    VSS  sky130_fd_pr__nfet_01v8  w=0.420 l=0.150 nf=1
+XAXB2  BLBB WLB QB   VSS  sky130_fd_pr__nfet_01v8  w=0.420 l=0.150 nf=1
+
+* discharge path
+RLEAK  BLB  VSS  10k
+.ends dp8t_cell
