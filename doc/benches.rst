@@ -53,11 +53,11 @@ The benches print the figures listed below. The figures without a row in
    * - read_current
      - ``read_current_ua``
      - uA
-     - smaller read current of the two ports
+     - least read current of the two ports and the two stored values
    * - read_current
-     - ``read_current_a_ua``, ``read_current_b_ua``
+     - ``read_current_a_q_ua``, ``read_current_b_q_ua``, ``read_current_a_qb_ua``, ``read_current_b_qb_ua``
      - uA
-     - read current of port A (BLA) and port B (BLB)
+     - read current of each port (A, B) and read side (Q with Q low, QB with Q high)
    * - leakage
      - ``hold_leakage_pa``
      - pA
@@ -113,10 +113,48 @@ point to the next.
 4 Read current
 --------------
 
-Both wordlines are on and the four bitlines are held at VDD. A ``.nodeset``
-starts the operating point with Q low, and the state is confirmed by
-QB - Q being at least half the supply. The read current of each port is the
-current drawn from the bitline on the Q side (BLA for port A, BLB for port B).
+Both wordlines are on and the four bitlines are held at VDD. The operating
+point is taken once with Q low and once with Q high, each started by a
+``.nodeset`` and stepped with ``alterparam`` and ``reset``. Each state is
+confirmed by Q - QB having the stored sign and at least half the supply in
+size. If either state is not confirmed, the bench prints no figure.
+
+The read current of a port is the current drawn from the bitline on the low
+side of the cell. The four currents are listed below, and ``read_current_ua``
+is the least of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stored value
+     - Bitline
+     - Access device
+   * - ``read_current_a_q_ua``
+     - Q low
+     - BLA
+     - AXA1
+   * - ``read_current_b_q_ua``
+     - Q low
+     - BLB
+     - AXB1
+   * - ``read_current_a_qb_ua``
+     - Q high
+     - BLBA
+     - AXA2
+   * - ``read_current_b_qb_ua``
+     - Q high
+     - BLBB
+     - AXB2
+
+The per-port figures ``read_current_a_ua`` and ``read_current_b_ua`` are no
+longer printed. The least current of a port is the smaller of its Q and QB
+figures.
+
+The project's sizing gives 124.77 uA for each of the four currents at tt,
+1.8 V and 27 C (``redportsizer.ngspice.run`` on the netlist that
+``redportsizer.ngspice.cell_netlist`` writes from the sizing). The four agree
+because that netlist is symmetric.
 
 5 Hold leakage
 --------------
@@ -226,3 +264,65 @@ netlist does not carry. The schematic read current at ss and -40 C is
 therefore lower than the extracted one, 103.66 uA against 113.45 uA from the
 whole run of ``signoff run signoff/dp8t.toml``. Sign-off judges the extracted
 figure.
+
+7 Port coupling
+---------------
+
+The port coupling bench measures how far a write edge on one port pulls down
+the precharged bitlines of the other port. Both wordlines are off and Q is set
+low. The bitline pair of one port (the victim pair) is held at VDD by an
+``.ic`` for the operating point only and then floats through the transient
+with no source connected to it, so it is loaded only by the drains of its
+access devices and by its wiring. The ``.ic`` is given without ``uic``, which
+lets it reach the extracted pieces of each bitline as well.
+
+The other port's bitlines are driven at VDD, and 0.5 ns into the transient one
+of them falls to 0 V in 0.1 ns. Each bitline is driven through a conductance of
+1 S from its own waveform source. The conductance of the victim pair is set to
+zero, because ngspice can't remove a source between cases and a ``.if`` around
+the sources stops ngspice from reading the parameters of the kit. The four
+aggressors are stepped with ``alterparam`` and ``reset`` as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Aggressor
+     - Victim pair
+   * - 0
+     - BLA
+     - BLB, BLBB
+   * - 1
+     - BLBA
+     - BLB, BLBB
+   * - 2
+     - BLB
+     - BLA, BLBA
+   * - 3
+     - BLBB
+     - BLA, BLBA
+
+The dip of a victim bitline is its level at the start of the edge less its
+lowest level in the 3 ns that follow. The dip of a case is the larger of its
+two victim bitlines, and ``coupled_mv`` is the largest of the four cases. Every
+victim bitline must be within 10 mV of VDD at the start of the edge, or else
+the bench prints no figure. The stored value is not checked by this bench.
+
+The bench prints the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``coupled_mv``
+     - mV
+     - largest dip of a floating bitline over the four aggressors
+   * - ``coupled_bla_mv``, ``coupled_blba_mv``, ``coupled_blb_mv``, ``coupled_blbb_mv``
+     - mV
+     - larger dip of the victim pair with BLA, BLBA, BLB or BLBB as aggressor
+
+The limit on ``coupled_mv`` is 90 mV at tt and 27 C. It is a design limit of
+this project, not a requirement of the specification. It is set so that a write
+on one port does not disturb a read on the other port in the 8x8 tile.

@@ -3,6 +3,7 @@
 # Tests of the bench decks and the ngspice runner
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,8 @@ BENCHES = ROOT / "benches"
 CASES   = ROOT / "tests" / "cases"
 POST    = [sys.executable, str(BENCHES / "butterfly_post.py")]
 
+READ_CURRENTS = tuple(f"read_current_{port}_{side}_ua" for side in ("q", "qb") for port in ("a", "b"))
+
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
@@ -26,6 +29,17 @@ def cell(tmp_path_factory):
 
 def unequal(case):
     return CASES / f"bench_unequal_{case}.spice"
+
+
+def held_states(folder):
+    """Q and QB of each operating point that read_current.sp printed, in order."""
+    log = (folder / "run.log").read_text()
+    return [float(value) for value in re.findall(r"^v\(xdut\.qb?\) = (\S+)$", log, re.MULTILINE)]
+
+
+def states_at(q_low, q_high, vdd=1.8):
+    """Q and QB of the Q low state, then of the Q high state, of an edge cell."""
+    return [vdd * (0.5 - q_low), vdd * (0.5 + q_low), vdd * (0.5 + q_high), vdd * (0.5 - q_high)]
 
 
 # ------------------------------------------------------------------------------
@@ -105,9 +119,21 @@ def test_used_run_folder_fails(tmp_path, cell):
 @pytest.mark.parametrize("case, weaker, stronger", [("a", "a", "b"), ("b", "b", "a")])
 def test_read_current_gives_weaker_port(tmp_path, case, weaker, stronger):
     found = ngspice.run(BENCHES / "read_current.sp", unequal(case), tmp_path / "run",
-                        expect=("read_current_ua", "read_current_a_ua", "read_current_b_ua"))
-    assert found[f"read_current_{weaker}_ua"] < 0.9 * found[f"read_current_{stronger}_ua"]
-    assert found["read_current_ua"] == found[f"read_current_{weaker}_ua"]
+                        expect=("read_current_ua", *READ_CURRENTS))
+    for side in ("q", "qb"):
+        assert found[f"read_current_{weaker}_{side}_ua"] < 0.9 * found[f"read_current_{stronger}_{side}_ua"]
+    weakest = min(found[f"read_current_{weaker}_{side}_ua"] for side in ("q", "qb"))
+    assert found["read_current_ua"] == weakest
+
+
+@pytest.mark.parametrize("case, weaker, stronger", [("side_q", "q", "qb"), ("side_qb", "qb", "q")])
+def test_read_current_gives_weaker_side(tmp_path, case, weaker, stronger):
+    found = ngspice.run(BENCHES / "read_current.sp", unequal(case), tmp_path / "run",
+                        expect=("read_current_ua", *READ_CURRENTS))
+    for port in ("a", "b"):
+        assert found[f"read_current_{port}_{weaker}_ua"] < 0.9 * found[f"read_current_{port}_{stronger}_ua"]
+    weakest = min(found[f"read_current_{port}_{weaker}_ua"] for port in ("a", "b"))
+    assert found["read_current_ua"] == weakest
 
 
 @pytest.mark.parametrize("case, weakest", [("a", "a_q"), ("b", "b_qb")])
@@ -197,3 +223,31 @@ def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confir
     else:
         with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
             ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+
+    # Q low first, then Q high, each at the margin
+    if bench == "read_current":
+        assert held_states(tmp_path / "run") == pytest.approx(states_at(margin, margin), abs=1e-3)
+
+
+@pytest.mark.parametrize("bench, figure", [("read_current", "read_current_ua"), ("leakage", "hold_leakage_pa")])
+@pytest.mark.parametrize("q_low, q_high, confirmed", [
+    (0.2555, 0.3000, True),
+    (0.2445, 0.3000, False),
+    (0.3000, 0.2555, True),
+    (0.3000, 0.2445, False),
+])
+def test_state_check_sits_at_half_supply_in_each_state(tmp_path, bench, figure, q_low, q_high, confirmed):
+    # one state at the edge, the other well clear of it
+    text = (CASES / "bench_unequal_side_edge.spice").read_text()
+    edge = tmp_path / "edge.spice"
+    edge.write_text(text.replace("q_low=0.25 q_high=0.25\n", f"q_low={q_low} q_high={q_high}\n"))
+    if confirmed:
+        found = ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+        assert found[figure] > 0
+    else:
+        with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
+            ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+
+    # Q low first, then Q high, each at its own margin
+    if bench == "read_current":
+        assert held_states(tmp_path / "run") == pytest.approx(states_at(q_low, q_high), abs=1e-3)
