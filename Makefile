@@ -14,8 +14,9 @@ CELL_SCH    := build/xschem/dp8t_cell.sch
 CELL_SYM    := build/xschem/dp8t_cell.sym
 CELL_SPICE  := build/xschem/dp8t_cell.spice
 CELL_GDS    := build/gds/dp8t_cell.gds
+ARRAY_GDS   := build/array/dp8t_array.gds
 
-.PHONY: all venv views layout update-views test signoff mc clean
+.PHONY: all venv views layout array update-views test signoff mc clean
 
 all: views layout
 
@@ -56,6 +57,12 @@ layout: $(CELL_GDS)
 
 $(CELL_GDS): $(SIZING) layout/dp8t_cell.py layout/primitives.py layout/rules.py redportsizer/sizing.py | venv
 	$(PYTHON) layout/dp8t_cell.py --sizing $(SIZING) --out $@
+
+# 8x8 array in the tile's placement, for studies of the cell in an array
+array: $(ARRAY_GDS)
+
+$(ARRAY_GDS): $(CELL_GDS) layout/dp8t_array.py
+	$(PYTHON) layout/dp8t_array.py --cell $(CELL_GDS) --size 8x8 --columns mirror --rows mirror --out $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

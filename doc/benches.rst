@@ -7,7 +7,7 @@
 Benches of dp8t_cell
 ====================
 
-The cell ``dp8t_cell`` is measured by four ngspice testbenches in ``benches/``.
+The cell ``dp8t_cell`` is measured by five ngspice testbenches in ``benches/``.
 Each is a plain deck that instantiates the cell as ``xdut`` with the ports in
 the order BLA BLBA BLB BLBB WLA WLB VDD VSS, takes its supply from ``{vdd}`` and
 prints its figures as ``name = value``. The decks carry no models and no copy
@@ -66,6 +66,14 @@ The benches print the figures listed below. The figures without a row in
      - ``hold_leakage_q_low_pa``, ``hold_leakage_q_high_pa``
      - pA
      - hold leakage with Q low and with Q high
+   * - port_coupling
+     - ``coupled_mv``
+     - mV
+     - largest dip of a floating bitline pair from the other port's edge
+   * - port_coupling
+     - ``coupled_bla_mv``, ``coupled_blba_mv``, ``coupled_blb_mv``, ``coupled_blbb_mv``
+     - mV
+     - dip with BLA, BLBA, BLB or BLBB as the aggressor
 
 2 Butterfly
 -----------
@@ -153,8 +161,8 @@ figures.
 
 The project's sizing gives 124.77 uA for each of the four currents at tt,
 1.8 V and 27 C (``redportsizer.ngspice.run`` on the netlist that
-``redportsizer.ngspice.cell_netlist`` writes from the sizing). The four agree
-because that netlist is symmetric.
+``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit b3975be,
+2026-12-24). The four agree because that netlist is symmetric.
 
 5 Hold leakage
 --------------
@@ -168,104 +176,12 @@ pull-up, the pull-down and both access devices on the low side.
 
 gmin is lowered to 1e-15 S, because the default of 1e-12 S adds about as much
 current as the devices leak. Without the lowered gmin the same deck reads
-29.3 pA at tt and 27 C instead of 14.9 pA (``redportsizer.ngspice.run`` on the
-netlist that ``redportsizer.ngspice.cell_netlist`` writes from the sizing).
+29.3 pA at tt and 27 C instead of 14.9 pA (``redportsizer.ngspice.run`` of the
+deck and of a copy without its ``.option gmin`` line, on the netlist that
+``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit 75ab561,
+2026-12-24).
 
-6 Results on the schematic
---------------------------
-
-The tables below give the figures of the schematic netlist
-(``build/xschem/dp8t_cell.spice``) at 1.8 V. Each line was made by
-``signoff sim signoff/dp8t.toml BENCH --schematic --corner CORNER``, which runs
-every row of the bench at that corner. The read SNM and write trip are listed at
--40 C and 125 C, where the specification sets them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - read_snm_mv, -40 C
-     - read_snm_mv, 125 C
-     - hold_snm_mv, -40 C
-     - hold_snm_mv, 125 C
-     - write_trip_mv, -40 C
-     - write_trip_mv, 125 C
-   * - tt
-     - 343.93
-     - 284.06
-     - 721.36
-     - 663.29
-     - 634.02
-     - 608.56
-   * - ss
-     - 382.78
-     - 327.23
-     - 736.88
-     - 682.96
-     - 579.76
-     - 540.90
-   * - sf
-     - 268.11
-     - 207.15
-     - 644.19
-     - 626.83
-     - 788.24
-     - 760.11
-   * - fs
-     - 410.72
-     - 352.98
-     - 759.41
-     - 681.66
-     - 487.71
-     - 466.12
-   * - ff
-     - 302.16
-     - 246.25
-     - 700.69
-     - 642.55
-     - 678.48
-     - 656.92
-
-The read current is set at -40 C and the hold leakage at 27 C. The same
-commands give the figures below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - read_current_ua, -40 C
-     - hold_leakage_pa, 27 C
-   * - tt
-     - 127.98
-     - 14.84
-   * - ss
-     - 103.66
-     - 3.17
-   * - sf
-     - 147.91
-     - 4.09
-   * - fs
-     - 108.60
-     - 376.41
-   * - ff
-     - 156.13
-     - 174.96
-
-With 40 mismatch samples at tt and 27 C (``signoff sim signoff/dp8t.toml BENCH
---schematic --corner tt``), sigma/mean of the read SNM is 0.057 at 1.4 V and
-0.064 at 1.2 V, and of the write trip 0.106 at 1.4 V and 0.148 at 1.2 V.
-
-The four ramps of a symmetric cell agree within about 2 mV, which is the
-resolution that the 1 ns time step gives the write trip.
-
-Note that the xschem netlist keeps the kit symbol's default source and drain
-resistance (``nrd`` and ``nrs`` of 0.29/W squares), which the extracted
-netlist does not carry. The schematic read current at ss and -40 C is
-therefore lower than the extracted one, 103.66 uA against 113.45 uA from the
-whole run of ``signoff run signoff/dp8t.toml``. Sign-off judges the extracted
-figure.
-
-7 Port coupling
+6 Port coupling
 ---------------
 
 The port coupling bench measures how far a write edge on one port pulls down
@@ -326,3 +242,199 @@ The bench prints the figures listed below.
 The limit on ``coupled_mv`` is 90 mV at tt and 27 C. It is a design limit of
 this project, not a requirement of the specification. It is set so that a write
 on one port does not disturb a read on the other port in the 8x8 tile.
+
+7 Results
+---------
+
+The figures of every row are given below at the worst corner that the row
+names, for the schematic netlist, the capacitance-only extraction ("c") and
+the RC extraction ("rc") that sign-off judges. The first column gives the RC
+figures of the cell as landed at commit a614457, before the repairs of the
+third review (``doc/design_review.rst``, Section 3). The runs are listed after
+the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst corner
+     - rc, a614457
+     - Schematic
+     - c
+     - rc
+   * - read_snm (mV)
+     - sf, 125 C
+     - 149.75
+     - 207.15
+     - 213.9
+     - 199.6
+   * - write_trip (mV)
+     - fs, 125 C
+     - 470.08
+     - 466.12
+     - 446.29
+     - 464.92
+   * - read_current (uA)
+     - ss, -40 C
+     - 86.50
+     - 103.66
+     - 113.45
+     - 102.90
+   * - read_snm_mc_1v4 (sigma/mean)
+     - tt, 1.4 V
+     - 0.060
+     - 0.057
+     - 0.059
+     - 0.060
+   * - write_trip_mc_1v4 (sigma/mean)
+     - tt, 1.4 V
+     - 0.111
+     - 0.106
+     - 0.099
+     - 0.098
+   * - cell_area (um2)
+     - bounding box
+     - 10.567
+     - 11.914
+     - 11.914
+     - 11.914
+   * - hold_leakage (pA), stretch
+     - tt, 27 C
+     - 14.85
+     - 14.84
+     - 14.84
+     - 14.84
+   * - read_snm_mc_1v2 (sigma/mean), stretch
+     - tt, 1.2 V
+     - 0.064
+     - 0.064
+     - 0.065
+     - 0.066
+   * - write_trip_mc_1v2 (sigma/mean), stretch
+     - tt, 1.2 V
+     - 0.154
+     - 0.148
+     - 0.138
+     - 0.137
+   * - port_coupling (mV), own limit
+     - tt, 27 C
+     - 685.6
+     - 0.02
+     - 8.66
+     - 15.99
+
+The four access currents of the RC extraction at ss and -40 C are given below.
+Each port's least current is the same, 102.90 uA, because the cell is turned by
+180 degrees about its centre. The access device that shares its diffusion with
+the pull-down (AXA1 and its turned copy AXB2) reads 5.3% more than the one
+that reaches the storage node through contacts and li1 (AXB1 and AXA2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - rc, a614457
+     - rc
+   * - ``read_current_a_q_ua``
+     - 100.52
+     - 108.37
+   * - ``read_current_b_q_ua``
+     - 90.43
+     - 102.90
+   * - ``read_current_a_qb_ua``
+     - 86.50
+     - 102.90
+   * - ``read_current_b_qb_ua``
+     - 96.11
+     - 108.39
+
+The runs that made these figures are listed below. All were run on 2026-12-24
+from the project root.
+
+- rc: ``signoff run signoff/dp8t.toml`` at commit 75ab561, which ended in
+  SIGNOFF OPEN with drc, lvs, pex and all five faults passing.
+- c: ``signoff run build/study/dp8t_c.toml --only spec,pex`` at commit b3975be,
+  where ``build/study/dp8t_c.toml`` is ``signoff/dp8t.toml`` with
+  ``parasitics = "c"``, the name ``dp8t_c`` and no faults. The layout and the
+  benches are the same in both commits.
+- Schematic: ``signoff sim signoff/dp8t.toml BENCH --schematic --corner CORNER``
+  for every bench and corner, and with ``--samples 40 --at vdd=1.4`` or
+  ``vdd=1.2`` at tt for the mismatch rows, at commit b3975be.
+- rc, a614457: ``signoff run signoff/dp8t.toml`` at commit a614457 with
+  ``parasitics = "rc"`` added to its cell. Its read current was printed for Q
+  low only (90.43 uA). The four currents of the table come from
+  ``redportsizer.ngspice.run`` of the present read-current bench on that
+  extraction at ss and -40 C, and the coupling from the present port-coupling
+  bench on it at tt and 27 C.
+
+The schematic netlist has no wiring, so its coupling is only the drift of the
+floating bitlines through the off access devices. Note that the xschem netlist
+keeps the kit symbol's default source and drain resistance (``nrd`` and
+``nrs`` of 0.29/W squares), which the extracted netlist does not carry, so the
+schematic read current lies below the capacitance-only one.
+
+The schematic figures at every corner, from the same ``signoff sim`` runs, are
+given below. The read SNM and write trip are listed at -40 C and 125 C, where
+the specification sets them, the read current at -40 C and the hold leakage at
+27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_snm_mv, -40 C
+     - read_snm_mv, 125 C
+     - hold_snm_mv, -40 C
+     - hold_snm_mv, 125 C
+     - write_trip_mv, -40 C
+     - write_trip_mv, 125 C
+     - read_current_ua, -40 C
+     - hold_leakage_pa, 27 C
+   * - tt
+     - 343.93
+     - 284.06
+     - 721.36
+     - 663.29
+     - 634.02
+     - 608.56
+     - 127.98
+     - 14.84
+   * - ss
+     - 382.78
+     - 327.23
+     - 736.88
+     - 682.96
+     - 579.76
+     - 540.90
+     - 103.66
+     - 3.17
+   * - sf
+     - 268.11
+     - 207.15
+     - 644.19
+     - 626.83
+     - 788.24
+     - 760.11
+     - 147.91
+     - 4.09
+   * - fs
+     - 410.72
+     - 352.98
+     - 759.41
+     - 681.66
+     - 487.71
+     - 466.12
+     - 108.60
+     - 376.41
+   * - ff
+     - 302.16
+     - 246.25
+     - 700.69
+     - 642.55
+     - 678.48
+     - 656.92
+     - 156.13
+     - 174.96
+
+The four ramps of a symmetric cell agree within about 2 mV, which is the
+resolution that the 1 ns time step gives the write trip.

@@ -187,3 +187,78 @@ the tile row of ``signoff/pending`` that will cover it.
        Section 3).
      - Verilog model test. Not built yet
        (``redportsizer:view:tile_verilog``).
+
+3 Third review
+--------------
+
+The third review read and ran the landed cell (commit a614457) as a memory
+designer would, and found four cases, which are given in the table below.
+Each figure names its run in the table or in ``doc/benches.rst``, Section 6.
+The figures of commit a614457 with RC extraction come from ``signoff run
+signoff/dp8t.toml`` on that commit with ``parasitics = "rc"`` added, run on
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - Sign-off simulated the capacitance-only extraction. With RC extraction
+       the read SNM fell from 213.9 mV to 149.75 mV (sf, 125 C) and the read
+       current from 113.4 uA to 90.4 uA (ss, -40 C), because about 355 ohm
+       (Q half) and 512 ohm (QB half) of wiring sat in the pull-down sources
+       and about 240 ohm in each bitline contact.
+     - high
+     - ``parasitics = "rc"`` for every cell of the library. PD takes a
+       contact every 0.35 um of its width on both source and drain. Each VSS
+       track is a pin of its own and the two are joined by the level above,
+       so the QB pull-down no longer reaches VSS through the li1 rail. Each
+       bitline end and the AXB1 drain take two contacts, on a widened end
+       where the access device is narrower than two contacts. The extracted
+       pull-down source resistance is 94 ohm on both halves and each bitline
+       contact 172 to 176 ohm.
+     - ``signoff run signoff/dp8t.toml`` at commit 75ab561: read SNM
+       199.6 mV, read current 102.9 uA, write trip 464.9 mV. Port A and port
+       B agree exactly in their least read current, and the four access
+       currents spread by 5.3% (Section 6 of ``doc/benches.rst``).
+   * - 2
+     - BLA ran beside BLB and BLBA beside BLBB 0.14 um apart. A bitline edge of
+       one port put a dip of up to 685.6 mV on the other port's floating
+       bitlines.
+     - high
+     - The met1 tracks are BLA, VSS, BLB on the left and BLBA, VSS, BLBB on the
+       right, with VDD between BLB and BLBA. The tile mirrors its columns in
+       x and its rows in y (``doc/tile.rst``, Section 6).
+     - Bench ``port_coupling`` with the project's own limit of 90 mV at tt,
+       27 C: 15.99 mV at commit 75ab561. The planted fault
+       ``shield_removed`` exchanges the BLB and VSS tracks and fails
+       ``spec:port_coupling``. DRC of 8 by 8 arrays in each placement
+       (``doc/tile.rst``, Section 6).
+   * - 3
+     - The read current was read with Q low only. In the RC extraction of
+       commit a614457 with AXA2 and AXB2 lengthened to 5 um, that bench still
+       printed 90.43 uA at ss, -40 C, while the present bench reads 11.43 uA
+       with Q high, under the 15 uA limit (``redportsizer.ngspice.run`` of
+       each bench on that netlist, 2026-12-24).
+     - high
+     - The bench reads both stored values and prints the four access currents
+       and the least of them as ``read_current_ua``.
+     - ``tests/test_benches.py``: cells with weaker Q-side and weaker QB-side
+       access devices, in both orders, and the state check just either side
+       of half the supply in each stored value.
+   * - 4
+     - The write-trip bench's start and flip checks could be weakened to a
+       comparison with 0, and the bound on the trip dropped, with every test
+       still passing.
+     - medium
+     - A writable behavioural latch (``tests/cases/bench_latch_write.spice``)
+       with set start and end margins and a trip point on each bitline.
+     - ``tests/test_write_trip.py``: start and end states of 0.511 and 0.489
+       of the supply, trips just above 0 V and at 0 V, each trip matched to
+       its bitline's set point, and copies of the bench with each check
+       weakened, which the cases catch.

@@ -100,3 +100,68 @@ of opposite data in another word. The high width must also cover a write to a
 word that the other port is reading, which needs a longer wordline pulse than
 a write alone (Section 4, case 2). Setup and hold of A, D and WE are
 characterised in a later step, and stay open until then.
+
+6 Cell placement
+----------------
+
+The rows of the array are mirrored in y, so that two rows share the n-well at
+their bottom edges and the VSS rail at their top edges. The columns are mirrored
+in x, so that every column edge has bitlines of one port on both sides (BLA
+beside BLA, BLBB beside BLBB). Inside the cell a VSS track runs between BLA and
+BLB and between BLBA and BLBB, and the VDD track runs between BLB and BLBA, so
+with this placement no bitline of port A runs beside a bitline of port B. Stepped
+columns would put BLA of one column 0.57 um from BLBB of the next with no track
+between them.
+
+Each cell holds two VSS tracks that are joined only by the level above. The left
+track carries the substrate tap and the pull-downs of the Q half, and the right
+track those of the QB half. The tile must tie both tracks of every column to VSS,
+and it is signed off whole, as one layout.
+
+The placement was checked on arrays of 8 by 8 cells placed by
+``layout/dp8t_array.py`` from the cell as drawn at commit b3975be, with the
+kit's KLayout deck (``sky130A_mr.drc`` with feol, beol and offgrid on) and with
+Magic's ``drc(full)`` style. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Columns
+     - Rows
+     - KLayout deck
+     - Magic drc(full)
+   * - mirrored in x
+     - mirrored in y
+     - no violation
+     - no violation
+   * - stepped
+     - mirrored in y
+     - no violation
+     - no violation
+   * - mirrored in x
+     - stepped
+     - 56 nwell.2a, 56 li.3
+     - 112 errors
+   * - stepped
+     - stepped
+     - 56 nwell.2a, 56 li.3
+     - 112 errors
+
+Rows stepped in y put the VSS rail on li1 at the top of one row beside the
+well-tap pad at the bottom of the next, and leave the n-wells of two rows too
+close, so the rows must be mirrored. The commands were run from the project
+root on 2026-12-24, as below, with ``mirror`` or ``step`` for each placement.
+
+.. code-block:: sh
+
+   .venv/bin/python layout/dp8t_array.py --cell build/gds/dp8t_cell.gds \
+       --columns mirror --rows mirror --out build/array/mirror_mirror.gds
+   cd build/array
+   klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+       -rd input=mirror_mirror.gds -rd report=mirror_mirror.lyrdb \
+       -rd feol=true -rd beol=true -rd offgrid=true -rd top_cell=dp8t_array
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+The Magic session read the GDS, loaded ``dp8t_array``, set ``drc style
+drc(full)``, ran ``drc check`` and ``drc catchup``, and printed ``drc list
+count total``.

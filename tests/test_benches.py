@@ -210,6 +210,18 @@ def test_leakage_matches_sum_of_device_currents(tmp_path, cell):
     assert hand["sum_off_pa"] == pytest.approx(bench["hold_leakage_q_low_pa"], rel=0.03)
 
 
+def check_state_edge(tmp_path, bench, figure, edge, confirmed, states):
+    """Runs `bench` on the edge cell: a figure if `confirmed`, else none; Q low first, then Q high."""
+    if confirmed:
+        found = ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+        assert found[figure] > 0
+    else:
+        with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
+            ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
+    if bench == "read_current":
+        assert held_states(tmp_path / "run") == pytest.approx(states, abs=1e-3)
+
+
 @pytest.mark.parametrize("bench, figure", [("read_current", "read_current_ua"), ("leakage", "hold_leakage_pa")])
 @pytest.mark.parametrize("margin, confirmed", [(0.2555, True), (0.2445, False)])
 def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confirmed):
@@ -217,16 +229,7 @@ def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confir
     text = (CASES / "bench_state_edge.spice").read_text()
     edge = tmp_path / "edge.spice"
     edge.write_text(text.replace("margin=0.25\n", f"margin={margin}\n"))
-    if confirmed:
-        found = ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
-        assert found[figure] > 0
-    else:
-        with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
-            ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
-
-    # Q low first, then Q high, each at the margin
-    if bench == "read_current":
-        assert held_states(tmp_path / "run") == pytest.approx(states_at(margin, margin), abs=1e-3)
+    check_state_edge(tmp_path, bench, figure, edge, confirmed, states_at(margin, margin))
 
 
 @pytest.mark.parametrize("bench, figure", [("read_current", "read_current_ua"), ("leakage", "hold_leakage_pa")])
@@ -241,13 +244,4 @@ def test_state_check_sits_at_half_supply_in_each_state(tmp_path, bench, figure, 
     text = (CASES / "bench_unequal_side_edge.spice").read_text()
     edge = tmp_path / "edge.spice"
     edge.write_text(text.replace("q_low=0.25 q_high=0.25\n", f"q_low={q_low} q_high={q_high}\n"))
-    if confirmed:
-        found = ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
-        assert found[figure] > 0
-    else:
-        with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
-            ngspice.run(BENCHES / f"{bench}.sp", edge, tmp_path / "run", expect=(figure,))
-
-    # Q low first, then Q high, each at its own margin
-    if bench == "read_current":
-        assert held_states(tmp_path / "run") == pytest.approx(states_at(q_low, q_high), abs=1e-3)
+    check_state_edge(tmp_path, bench, figure, edge, confirmed, states_at(q_low, q_high))
