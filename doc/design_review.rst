@@ -114,9 +114,10 @@ depends on the tile's latches, clocks, bitline capacitance, wordline timing or
 hand-over views, which are not built yet, so none is covered by a sign-off row
 yet. Case 2 was simulated on the cell alone with stand-ins for the tile
 (``ngspice -b doc/write_under_read.sp`` from the project root, tt, 27 C,
-20 fF per bitline, a 2 kohm resistor as write driver, the schematic netlist).
-With port B reading the word, a write of 0 on port A needed its wordline high
-for 0.25 ns (0.22 ns failed), against 0.05 ns with WLB off, so the case holds
+20 fF per bitline, a 2 kohm resistor as write driver, the xschem netlist, run
+at commit 5be3a0b on 2026-12-24). With port B reading the word, a write of 0 on
+port A needed its wordline high for 0.30 ns (0.25 ns failed), against 0.05 ns
+with WLB off (0.02 ns failed), so the case holds
 and the tile's minimum high phase of CLK must cover it at every corner. Each rule
 below is written into ``doc/tile.rst``, and each case is named in the reason of
 the tile row of ``signoff/pending`` that will cover it.

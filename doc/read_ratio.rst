@@ -46,7 +46,8 @@ With Q low and both wordlines on, the node Q settles where the pull-down current
 equals the current of the two access devices. The pull-down is in its linear
 region and each access device is saturated with its source at Q. The currents
 below come from ngspice operating points of single devices at tt, 27 C and
-1.8 V (``ngspice -b doc/read_ratio.sp``).
+1.8 V (``ngspice -b doc/read_ratio.sp`` from the project root, run at commit
+5be3a0b on 2026-12-24).
 
 .. list-table::
    :header-rows: 1

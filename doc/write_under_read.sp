@@ -5,7 +5,11 @@
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* the xschem netlist of the cell is a top-level body, so it is wrapped here
+.subckt dp8t_cell BLA BLBA BLB BLBB WLA WLB VDD VSS
 .include build/xschem/dp8t_cell.spice
+.ends dp8t_cell
 .temp 27
 .param vdd=1.8 cbl=20f twl=1n wlb_on={vdd}
 
