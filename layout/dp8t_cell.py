@@ -102,7 +102,7 @@ class Floorplan:
         self.nwell_top     = self.core_top + WELL_PDIFF
         self.ptap_row      = self._span(max(self.word_top + POLY_TAP, self.nwell_top + WELL_PTAP))
         self.ntap_row      = (-self.ptap_row[1], -self.ptap_row[0])
-        self.nwell_bottom  = self.ntap_row[0] - WELL_NTAP
+        well_bottom        = self.ntap_row[0] - WELL_NTAP
         # the rail's mcons keep half their spacing from the top edge, so that a
         # row mirrored above may abut, and hang below the rail by the rest
         edge               = max(MET1_END, draw.ceil_grid(MCON_SPACE / 2))
@@ -111,7 +111,7 @@ class Floorplan:
         self.rail          = (rail_bottom, rail_bottom + LI_WIDTH)
         self.rail_mcon     = (self.rail[1] - edge - MCON, self.rail[1] - edge)
         self.top           = self.rail[1]
-        self.bottom        = min(self.nwell_bottom, -self.diff_top - DIFF_SPACE // 2)
+        self.bottom        = min(well_bottom, -self.diff_top - DIFF_SPACE // 2)
 
         # the n-well reaches the bottom edge, where it merges with the well
         # of the row mirrored below
@@ -339,9 +339,9 @@ def draw_shared(canvas, plan):
     # VSS rail on li1 from the substrate tap to the left VSS track
     canvas.box(rules.LI, 0, plan.rail[0], contact + CONTACT, plan.rail[1])
     bottom, top = plan.rail_mcon
-    for left in (plan.tracks["VSS"][0] + MET1_ENCLOSE,):
-        canvas.box(rules.MCON, left, bottom, left + MCON, top)
-        canvas.box(rules.LI, left, bottom, left + MCON, plan.rail[1])
+    vss = plan.tracks["VSS"][0] + MET1_ENCLOSE
+    canvas.box(rules.MCON, vss, bottom, vss + MCON, top)
+    canvas.box(rules.LI, vss, bottom, vss + MCON, plan.rail[1])
 
     # met1 tracks, full height
     for span in plan.tracks.values():
