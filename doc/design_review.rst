@@ -194,7 +194,7 @@ the tile row of ``signoff/pending`` that will cover it.
 
 The third review read and ran the landed cell (commit a614457) as a memory
 designer would, and found four cases, which are given in the table below.
-Each figure names its run in the table or in ``doc/benches.rst``, Section 6.
+Each figure names its run in the table or in ``doc/benches.rst``, Section 7.
 The figures of commit a614457 with RC extraction come from ``signoff run
 signoff/dp8t.toml`` on that commit with ``parasitics = "rc"`` added, run on
 2026-12-24.
@@ -226,7 +226,7 @@ signoff/dp8t.toml`` on that commit with ``parasitics = "rc"`` added, run on
      - ``signoff run signoff/dp8t.toml`` at commit 75ab561: read SNM
        199.6 mV, read current 102.9 uA, write trip 464.9 mV. Port A and port
        B agree exactly in their least read current, and the four access
-       currents spread by 5.3% (Section 6 of ``doc/benches.rst``).
+       currents spread by 5.3% (Section 7 of ``doc/benches.rst``).
    * - 2
      - BLA ran beside BLB and BLBA beside BLBB 0.14 um apart. A bitline edge of
        one port put a dip of up to 685.6 mV on the other port's floating
