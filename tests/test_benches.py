@@ -116,24 +116,19 @@ def test_used_run_folder_fails(tmp_path, cell):
 # Worst of each bench, unequal cells in both orders
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, weaker, stronger", [("a", "a", "b"), ("b", "b", "a")])
-def test_read_current_gives_weaker_port(tmp_path, case, weaker, stronger):
+@pytest.mark.parametrize("case, weaker, stronger", [
+    ("a",       ("a_q", "a_qb"), ("b_q", "b_qb")),
+    ("b",       ("b_q", "b_qb"), ("a_q", "a_qb")),
+    ("side_q",  ("a_q", "b_q"),  ("a_qb", "b_qb")),
+    ("side_qb", ("a_qb", "b_qb"), ("a_q", "b_q")),
+])
+def test_read_current_gives_weaker_port_or_side(tmp_path, case, weaker, stronger):
+    # the weaker pair of access devices, by port or by side, in both orders
     found = ngspice.run(BENCHES / "read_current.sp", unequal(case), tmp_path / "run",
                         expect=("read_current_ua", *READ_CURRENTS))
-    for side in ("q", "qb"):
-        assert found[f"read_current_{weaker}_{side}_ua"] < 0.9 * found[f"read_current_{stronger}_{side}_ua"]
-    weakest = min(found[f"read_current_{weaker}_{side}_ua"] for side in ("q", "qb"))
-    assert found["read_current_ua"] == weakest
-
-
-@pytest.mark.parametrize("case, weaker, stronger", [("side_q", "q", "qb"), ("side_qb", "qb", "q")])
-def test_read_current_gives_weaker_side(tmp_path, case, weaker, stronger):
-    found = ngspice.run(BENCHES / "read_current.sp", unequal(case), tmp_path / "run",
-                        expect=("read_current_ua", *READ_CURRENTS))
-    for port in ("a", "b"):
-        assert found[f"read_current_{port}_{weaker}_ua"] < 0.9 * found[f"read_current_{port}_{stronger}_ua"]
-    weakest = min(found[f"read_current_{port}_{weaker}_ua"] for port in ("a", "b"))
-    assert found["read_current_ua"] == weakest
+    for weak, strong in zip(weaker, stronger):
+        assert found[f"read_current_{weak}_ua"] < 0.9 * found[f"read_current_{strong}_ua"]
+    assert found["read_current_ua"] == min(found[f"read_current_{weak}_ua"] for weak in weaker)
 
 
 @pytest.mark.parametrize("case, weakest", [("a", "a_q"), ("b", "b_qb")])

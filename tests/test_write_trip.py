@@ -94,26 +94,18 @@ def assert_trips(found, trips):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("margin, confirmed", [(0.2555, True), (0.2445, False)])
-def test_start_state_check_sits_at_half_supply(tmp_path, margin, confirmed):
-    # (Q - QB) / vdd is 2 * margin: 0.511 must be confirmed, 0.489 must not
-    cell = latch(tmp_path, start_margin=margin)
+@pytest.mark.parametrize("state", ["start", "end"])
+def test_state_checks_sit_at_half_supply(tmp_path, state, margin, confirmed):
+    # (Q - QB) / vdd is 2 * margin: 0.511 must be confirmed, 0.489 must not,
+    # at the start of each ramp and again after its flip
+    cell = latch(tmp_path, **{f"{state}_margin": margin})
     if confirmed:
         assert_trips(run(BENCH, cell, tmp_path / "run"), DEFAULT_TRIPS)
     else:
         starts, flips = checks(refused(BENCH, cell, tmp_path / "run"))
-        assert starts == pytest.approx([0.489] * 4, abs=1e-4)
-        assert flips == pytest.approx([-0.6] * 4, abs=1e-4)
-
-
-@pytest.mark.parametrize("margin, confirmed", [(0.2555, True), (0.2445, False)])
-def test_flip_check_sits_at_half_supply(tmp_path, margin, confirmed):
-    cell = latch(tmp_path, end_margin=margin)
-    if confirmed:
-        assert_trips(run(BENCH, cell, tmp_path / "run"), DEFAULT_TRIPS)
-    else:
-        starts, flips = checks(refused(BENCH, cell, tmp_path / "run"))
-        assert starts == pytest.approx([0.6] * 4, abs=1e-4)
-        assert flips == pytest.approx([-0.489] * 4, abs=1e-4)
+        expected = (0.489, -0.6) if state == "start" else (0.6, -0.489)
+        assert starts == pytest.approx([expected[0]] * 4, abs=1e-4)
+        assert flips == pytest.approx([expected[1]] * 4, abs=1e-4)
 
 
 # ------------------------------------------------------------------------------
