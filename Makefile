@@ -15,10 +15,17 @@ CELL_SYM    := build/xschem/dp8t_cell.sym
 CELL_SPICE  := build/xschem/dp8t_cell.spice
 CELL_GDS    := build/gds/dp8t_cell.gds
 ARRAY_GDS   := build/array/dp8t_array.gds
+BOUNDS      := spec/dp8t_bounds.toml
+CHAR_DONE   := build/char/.done
+MODELS_DONE := build/models/.done
 
-.PHONY: all venv views layout array update-views test signoff mc clean
+# ngspice runs at once, and BLAS threads of the fit
+WORKERS     ?= 2
+FIT_THREADS ?= 2
 
-all: views layout
+.PHONY: all venv views layout array characterise fit update-views test signoff mc clean
+
+all: views layout characterise fit
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -28,7 +35,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[test]
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -63,6 +70,26 @@ array: $(ARRAY_GDS)
 
 $(ARRAY_GDS): $(CELL_GDS) layout/dp8t_array.py
 	$(PYTHON) layout/dp8t_array.py --cell $(CELL_GDS) --size 8x8 --columns mirror --rows mirror --out $@
+
+# ------------------------------------------------------------------------------
+# Device sweeps and models
+# ------------------------------------------------------------------------------
+
+characterise: $(CHAR_DONE)
+
+$(CHAR_DONE): $(BOUNDS) templates/characterise.sp.j2 redportsizer/characterise.py redportsizer/bounds.py redportsizer/ngspice.py | venv
+	$(PYTHON) -m redportsizer.characterise --bounds $(BOUNDS) --out build/char --workers $(WORKERS)
+	touch $@
+
+fit: $(MODELS_DONE)
+
+$(MODELS_DONE): $(CHAR_DONE) redportsizer/surrogate/gp.py redportsizer/surrogate/acm.py redportsizer/surrogate/devices.py redportsizer/surrogate/accuracy.py signoff/pending
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.devices --char build/char --out build/models
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.accuracy --char build/char --models build/models \
+	    --report build/models/accuracy.rst --plot build/models/id_vgs.png --pending signoff/pending
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -122,6 +122,30 @@ def _errors(text, source):
 # Run
 # ------------------------------------------------------------------------------
 
+def simulate(text, folder, name="run"):
+    """ngspice's output for the deck `text`, run in `folder` as NAME.sp, logged to NAME.log.
+
+    An error line, a failed step or a non-zero exit is raised with the log's name."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder / (name + '.sp')}: ngspice ran past {TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    _errors(output, log)
+    if result.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    return output
+
+
 def run(bench, cell, folder, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT,
         expect=(), post=None):
     """Figures of one run of `bench` on the netlist `cell`, in the empty or new `folder`.
@@ -133,26 +157,12 @@ def run(bench, cell, folder, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT,
     folder.mkdir(parents=True, exist_ok=True)
     if any(folder.iterdir()):
         raise SimulationError(f"{folder}: run folder is not empty")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(text)
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
+    output = simulate(text, folder)
     log = folder / "run.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder / 'run.sp'}: ngspice ran past {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    _errors(output, log)
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
     found = figures(output, log)
 
     if post:
+        environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
         root = Path(__file__).resolve().parent.parent
         try:
             finished = subprocess.run(post, cwd=root, env=environment, capture_output=True,

@@ -1,0 +1,283 @@
+# ==============================================================================
+# devices.py
+# Device models fitted to the operating-point sweeps
+# ==============================================================================
+
+import argparse
+import sys
+import time
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from redportsizer import characterise
+from redportsizer.surrogate import acm, gp
+
+OUTPUTS        = ("vt", "n", "log_is")
+REFERENCE      = ("tt", 27)
+ACTIVE_POINTS  = 600
+ACTIVE_SEED    = 1
+SWEEP_KEYS     = ("device", "model", "corner", "temp_c", "kit", "w_um", "l_um", "kind",
+                  "vgs", "vds", "vsb", *characterise.QUANTITIES)
+VGS_SPAN       = (0.0, characterise.VGS_STOP)
+VDS_SPAN       = (0.0, characterise.VDS_STOP)
+VSB_SPAN       = (0.0, max(characterise.VSB_VALUES))
+
+
+class ModelError(ValueError):
+    """A sweep or model file that can't be used, named in the message."""
+
+
+# ------------------------------------------------------------------------------
+# Sweep files
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Sweep:
+    path:   Path
+    device: str
+    corner: str
+    temp_c: int
+    w_um:   np.ndarray
+    l_um:   np.ndarray
+    kind:   np.ndarray
+    vgs:    np.ndarray
+    vds:    np.ndarray
+    vsb:    np.ndarray
+    data:   dict
+
+    def point(self, size, index):
+        return (f"W {self.w_um[size]:g} um, L {self.l_um[size]:g} um, VGS {self.vgs[index]:g} V, "
+                f"VDS {self.vds[index]:g} V, VSB {self.vsb[index]:g} V")
+
+
+def _open_npz(path, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            missing = [key for key in keys if key not in archive.files]
+            if missing:
+                raise ModelError(f"{path}: no array {', '.join(missing)}")
+            return {key: archive[key] for key in archive.files}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise ModelError(f"{path}: not a readable npz file ({error})") from None
+
+
+def load_sweep(path):
+    """A sweep file, refused on a missing array, a non-finite value or a VDS = 0 point."""
+    path = Path(path)
+    raw = _open_npz(path, SWEEP_KEYS)
+    sweep = Sweep(path=path, device=str(raw["device"]), corner=str(raw["corner"]),
+                  temp_c=int(raw["temp_c"]), w_um=raw["w_um"], l_um=raw["l_um"], kind=raw["kind"],
+                  vgs=raw["vgs"], vds=raw["vds"], vsb=raw["vsb"],
+                  data={quantity: raw[quantity] for quantity in characterise.QUANTITIES})
+    if sweep.device not in characterise.DEVICES:
+        raise ModelError(f"{path}: device '{sweep.device}' is not one of {', '.join(characterise.DEVICES)}")
+    shape = (len(sweep.w_um), len(sweep.vgs))
+    for name, values in [("l_um", sweep.l_um), ("kind", sweep.kind)]:
+        if values.shape != shape[:1]:
+            raise ModelError(f"{path}: {name} has shape {values.shape}, not {shape[:1]}")
+    for name, values in [("vds", sweep.vds), ("vsb", sweep.vsb)]:
+        if values.shape != shape[1:]:
+            raise ModelError(f"{path}: {name} has shape {values.shape}, not {shape[1:]}")
+    for quantity, values in sweep.data.items():
+        if values.shape != shape:
+            raise ModelError(f"{path}: {quantity} has shape {values.shape}, not {shape}")
+        bad = np.argwhere(~np.isfinite(values))
+        if bad.size:
+            size, index = bad[0]
+            raise ModelError(f"{path}: {quantity} is not finite at {sweep.point(size, index)}")
+    zero = np.flatnonzero(sweep.vds <= 0.0)
+    if zero.size:
+        raise ModelError(f"{path}: VDS = 0 point at {sweep.point(0, zero[0])}; n and IS are "
+                         f"undefined there")
+    return sweep
+
+
+def targets(sweep):
+    """VT, n and log IS at every point, refused where one is not finite."""
+    vt = sweep.data["vth"]
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        n = 1.0 + sweep.data["gmbs"] / sweep.data["gm"]
+        specific = acm.specific_current(sweep.data["id"], sweep.vgs, sweep.vds, vt, n, sweep.temp_c)
+        log_is = np.log(specific)
+    found = {"vt": vt, "n": n, "log_is": log_is}
+    for name, values in found.items():
+        bad = np.argwhere(~np.isfinite(values))
+        if bad.size:
+            size, index = bad[0]
+            raise ModelError(f"{sweep.path}: target {name} is not finite at {sweep.point(size, index)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def box(sweep):
+    """Lower and upper ends of (log W, log L, VGS, VDS, VSB) over the sweep's lattice."""
+    lattice = sweep.kind == "lattice"
+    w, l = sweep.w_um[lattice], sweep.l_um[lattice]
+    low = np.array([np.log(w.min()), np.log(l.min()), VGS_SPAN[0], VDS_SPAN[0], VSB_SPAN[0]])
+    high = np.array([np.log(w.max()), np.log(l.max()), VGS_SPAN[1], VDS_SPAN[1], VSB_SPAN[1]])
+    return low, high
+
+
+def scaled(w_um, l_um, vgs, vds, vsb, low, high):
+    columns = np.broadcast_arrays(np.log(w_um), np.log(l_um), vgs, vds, vsb)
+    return (np.column_stack([np.ravel(c) for c in columns]) - low) / (high - low)
+
+
+def points(sweep, sizes, low, high):
+    """Scaled inputs of every bias point of the sizes `sizes`, size by size."""
+    return np.concatenate([scaled(sweep.w_um[s], sweep.l_um[s], sweep.vgs, sweep.vds, sweep.vsb,
+                                  low, high) for s in sizes])
+
+
+# ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
+@dataclass
+class DeviceModel:
+    """Three conditioned processes of one device, corner and temperature."""
+    device:     str
+    corner:     str
+    temp_c:     int
+    low:        np.ndarray
+    high:       np.ndarray
+    posteriors: dict
+
+    def predict(self, w_um, l_um, vgs, vds, vsb):
+        x = scaled(w_um, l_um, vgs, vds, vsb, self.low, self.high)
+        return {name: posterior.predict(x) for name, posterior in self.posteriors.items()}
+
+    def drain_current(self, w_um, l_um, vgs, vds, vsb):
+        found = self.predict(w_um, l_um, vgs, vds, vsb)
+        shape = np.broadcast(np.asarray(vgs), np.asarray(vds)).shape
+        vgs, vds = (np.ravel(np.broadcast_to(v, shape)) for v in (vgs, vds))
+        return acm.drain_current(np.exp(found["log_is"]), vgs, vds, found["vt"], found["n"], self.temp_c)
+
+    def save(self, path):
+        arrays = {"device": self.device, "corner": self.corner, "temp_c": self.temp_c,
+                  "low": self.low, "high": self.high}
+        for name, posterior in self.posteriors.items():
+            arrays.update({f"{name}_x": posterior.x, f"{name}_alpha": posterior.alpha,
+                           f"{name}_mean": posterior.mean, f"{name}_offset": posterior.offset,
+                           f"{name}_scale": posterior.scale, f"{name}_lml": posterior.lml,
+                           f"{name}_theta": posterior.hyper.vector()})
+        np.savez(path, **arrays)
+
+
+MODEL_KEYS = ("device", "corner", "temp_c", "low", "high",
+              *(f"{name}_{part}" for name in OUTPUTS
+                for part in ("x", "alpha", "mean", "offset", "scale", "lml", "theta")))
+
+
+def load_model(path):
+    raw = _open_npz(path, MODEL_KEYS)
+    posteriors = {}
+    for name in OUTPUTS:
+        x, alpha, theta = raw[f"{name}_x"], raw[f"{name}_alpha"], raw[f"{name}_theta"]
+        if x.ndim != 2 or x.shape[1] != 5 or alpha.shape != (len(x),) or theta.shape != (7,):
+            raise ModelError(f"{path}: {name} arrays have shapes {x.shape}, {alpha.shape}, {theta.shape}")
+        values = [x, alpha, theta] + [raw[f"{name}_{part}"] for part in ("mean", "offset", "scale")]
+        if not all(np.all(np.isfinite(v)) for v in values):
+            raise ModelError(f"{path}: {name} holds a value that is not finite")
+        posteriors[name] = gp.Posterior(x=x, alpha=alpha, mean=float(raw[f"{name}_mean"]),
+                                        offset=float(raw[f"{name}_offset"]),
+                                        scale=float(raw[f"{name}_scale"]),
+                                        hyper=gp.Hyper.from_vector(theta),
+                                        lml=float(raw[f"{name}_lml"]))
+    return DeviceModel(device=str(raw["device"]), corner=str(raw["corner"]), temp_c=int(raw["temp_c"]),
+                       low=raw["low"], high=raw["high"], posteriors=posteriors)
+
+
+def model_path(folder, device, corner, temp_c):
+    return Path(folder) / f"{device}_{corner}_{temp_c}.npz"
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def active_set(sweep, count=ACTIVE_POINTS, seed=ACTIVE_SEED, lengths=None):
+    """Lattice size and bias index of each active point, and the scaling box.
+
+    With `lengths`, distances are taken in units of those kernel lengths."""
+    low, high = box(sweep)
+    lattice = np.flatnonzero(sweep.kind == "lattice")
+    candidates = points(sweep, lattice, low, high)
+    if lengths is not None:
+        candidates = candidates / lengths
+    chosen = gp.maxmin_subset(candidates, count, seed)
+    return lattice[chosen // len(sweep.vgs)], chosen % len(sweep.vgs), low, high
+
+
+def _same_lattice(sweep, reference):
+    if (sweep.device != reference.device or sweep.w_um.shape != reference.w_um.shape
+            or not np.allclose(sweep.w_um, reference.w_um) or not np.allclose(sweep.l_um, reference.l_um)
+            or not np.array_equal(sweep.kind, reference.kind)
+            or not np.allclose(sweep.vgs, reference.vgs) or not np.allclose(sweep.vds, reference.vds)
+            or not np.allclose(sweep.vsb, reference.vsb)):
+        raise ModelError(f"{sweep.path}: sizes or biases differ from {reference.path}")
+
+
+def fit_device(char_dir, out_dir, device, count=ACTIVE_POINTS, seed=ACTIVE_SEED,
+               conditions=None, log=print):
+    """Fit at the reference condition, then condition the other sweeps on its hyperparameters."""
+    conditions = conditions or [(c, t) for c in characterise.CORNERS for t in characterise.TEMPS_C]
+    reference = load_sweep(model_path(char_dir, device, *REFERENCE))
+    sizes, indices, low, high = active_set(reference, count, seed)
+    x = scaled(reference.w_um[sizes], reference.l_um[sizes], reference.vgs[indices],
+               reference.vds[indices], reference.vsb[indices], low, high)
+
+    begin = time.perf_counter()
+    found = targets(reference)
+    hypers = {name: gp.fit_hyper(x, found[name][sizes, indices]) for name in OUTPUTS}
+    log(f"fit: {device} hyperparameters at {REFERENCE[0]}, {REFERENCE[1]} C from {count} points "
+        f"in {time.perf_counter() - begin:.1f} s")
+
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, temp_c in conditions:
+        sweep = load_sweep(model_path(char_dir, device, corner, temp_c))
+        _same_lattice(sweep, reference)
+        found = targets(sweep)
+        posteriors = {name: gp.condition(x, found[name][sizes, indices], hypers[name]) for name in OUTPUTS}
+        model = DeviceModel(device, corner, temp_c, low, high, posteriors)
+        path = model_path(out_dir, device, corner, temp_c)
+        model.save(path)
+        written.append(path)
+    return written
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Gaussian-process models of the device sweeps")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--out", default="build/models")
+    parser.add_argument("--active", type=int, default=ACTIVE_POINTS)
+    parser.add_argument("--devices", nargs="+", default=list(characterise.DEVICES))
+    args = parser.parse_args(argv)
+
+    begin = time.perf_counter()
+    try:
+        written = [path for device in args.devices
+                   for path in fit_device(args.char, args.out, device, args.active)]
+    except (ModelError, gp.GaussianProcessError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    print(f"fit: {len(written)} models in {time.perf_counter() - begin:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
