@@ -146,8 +146,10 @@ def edge_rows(model, sweep):
 # Report
 # ------------------------------------------------------------------------------
 
-def _cell(name, value):
-    return f"{value:.2f}" if name == "vt_median_mv" else f"{100 * value:.1f} %"
+def _cell(name, value, unit=False):
+    if name == "vt_median_mv":
+        return f"{value:.2f} mV" if unit else f"{value:.2f}"
+    return f"{100 * value:.1f} %"
 
 
 def table(rows, heading, run):
@@ -166,8 +168,8 @@ def table(rows, heading, run):
               "   * - Figure", "     - Limit", "     - Worst", "     - Condition"]
     for name, limit, _, title in TARGETS:
         row = worst(rows, name)
-        lines += [f"   * - {title}", f"     - {_cell(name, limit)}",
-                  f"     - {_cell(name, row.figures[name])}", f"     - {row.condition}"]
+        lines += [f"   * - {title}", f"     - {_cell(name, limit, True)}",
+                  f"     - {_cell(name, row.figures[name], True)}", f"     - {row.condition}"]
     return lines
 
 
@@ -306,8 +308,8 @@ def main(argv=None):
     for name, limit, _, title in TARGETS:
         row = worst(rows, name)
         state = "miss" if row.figures[name] > limit else "met"
-        print(f"accuracy: {title:<20} worst {_cell(name, row.figures[name]):>8} "
-              f"(limit {_cell(name, limit)}) at {row.condition}: {state}")
+        print(f"accuracy: {title:<20} worst {_cell(name, row.figures[name], True):>9} "
+              f"(limit {_cell(name, limit, True)}) at {row.condition}: {state}")
     verdict = pending_verdict(found, listed, args.pending)
     if verdict:
         print(f"accuracy: {verdict}", file=sys.stderr)
