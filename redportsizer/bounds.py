@@ -3,7 +3,6 @@
 # Reads and checks the sizing bounds file
 # ==============================================================================
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -92,14 +91,7 @@ def _pair(path, text, role, key, table, grid, least):
 def load(path=DEFAULT_PATH):
     """The bounds in `path`, checked for kit, grid, model bins and order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BoundsError(f"{path}: can't be read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise BoundsError(f"{path}: not valid TOML ({error})") from None
+    text, data = sizing.read_toml(path, BoundsError)
 
     for key in data:
         if key not in ("kit", "grid_um", *sizing.DEVICES):

@@ -76,6 +76,18 @@ def _on_grid(value):
     return abs(steps - round(steps)) < 1e-6
 
 
+def read_toml(path, error=SizingError):
+    """Text and table of a TOML file; an unreadable or garbled file raises `error`."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise error(f"{path}: can't be read ({failure.strerror})") from None
+    try:
+        return text, tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML ({failure})") from None
+
+
 def kit_root(kit):
     """Folder of the kit under PDK_ROOT; an unknown or absent kit is an error."""
     if kit != KIT:
@@ -96,14 +108,7 @@ def kit_root(kit):
 def load(path=DEFAULT_PATH):
     """The sizing in `path`, checked for kit, grid and model bins."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    text, data = read_toml(path)
 
     known = {"kit", "origin", *DEVICES}
     for key in data:
