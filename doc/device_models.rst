@@ -151,9 +151,11 @@ worst figures are a median of 19.2 % and a 95th percentile of 115.2 % below VT
 (nfet, ss, -40 C), and a median of 5.3 % (pfet, sf, -40 C) and a 95th
 percentile of 28.2 % (nfet, ss, -40 C) above VT. The row
 ``redportsizer:surrogate:device_accuracy`` stays on ``signoff/pending`` with
-these figures. The whole table is in ``doc/device_models_table.rst``, written by
-``python -m redportsizer.surrogate.accuracy``, and the figure below compares id
-of one check size at tt, 27 C (nfet, W 1.2 um, L 0.2 um), from the same run.
+these figures. They come from ``make characterise`` and ``make fit`` at commit
+18c42b1 on 2026-12-24. The whole table is in ``doc/device_models_table.rst``,
+written by ``python -m redportsizer.surrogate.accuracy``, and the figure below
+compares id of one check size at tt, 27 C (nfet, W 1.2 um, L 0.2 um), from the
+same run.
 
 .. include:: device_models_table.rst
 
@@ -310,7 +312,7 @@ The following comparisons are tests in ``tests/``, run by ``make test``.
 ------
 
 The wall times of the two steps are given in the table below, from one run at
-commit 030806b on 2026-12-24 on a machine that shows 8 cores to ``nproc``. The
+commit 18c42b1 on 2026-12-24 on a machine that shows 8 cores to ``nproc``. The
 runs were limited to 2 ngspice workers and 2 BLAS threads, the two cores of the
 plan's budget. They are a benchmark, not a timed test. CI prints both times on
 every run.
@@ -322,8 +324,8 @@ every run.
      - Wall time
      - Budget
    * - ``make characterise`` (30 decks, 2 workers)
-     - 66.5 s
+     - 63.2 s
      - 3 min
    * - ``make fit`` (hyperparameters, 30 conditions, accuracy report)
-     - 39.1 s
+     - 34.5 s
      - 3 min
