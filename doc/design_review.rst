@@ -36,8 +36,10 @@ changes, and of budgets. Its nine findings are given in the table below.
      - GP evaluated once per device size and condition on a 126-point bias
        lattice and cached; Newton steps on analytic ACM derivatives;
        hyperparameters fitted once and reused; 400 to 600 active points.
-     - Timed benchmark of one generation and of ``make fit``. Part not built
-       yet: the sizer (``redportsizer:surrogate:*`` on the pending list).
+     - Timed benchmark of ``make fit``: 34.5 s with 600 active points and 2
+       BLAS threads (``doc/device_models.rst`` Section 6). The benchmark of one
+       generation waits for the cell equations and NSGA-II, which are not built
+       yet (``redportsizer:surrogate:*`` on the pending list).
    * - 2
      - The CI budget had no line for the tile, its Liberty or its sign-off,
        and ``make`` ran sign-off a second time.
@@ -96,8 +98,9 @@ changes, and of budgets. Its nine findings are given in the table below.
      - medium
      - VDS starts at 10 mV, and a non-finite training value is refused with
        its file and point.
-     - Test that a sweep file with a VDS = 0 row or a NaN is refused. Part not
-       built yet: characterisation and fit.
+     - ``tests/test_devices.py`` refuses a sweep file with a VDS = 0 point,
+       a non-finite value or a non-finite target, naming the file and point
+       (built).
    * - 9
      - With the default gmin of 1e-12 S each bitline draws 1.8 pA, so about
        half of the hold leakage is a simulator artefact.
