@@ -290,6 +290,18 @@ five inputs don't reach. Even at lattice sizes, where the sweep holds the size
 itself, the id error below VT is 5 to 15 %, so the limit is set by the number of
 points along the bias inputs rather than by the spacing of the lattice.
 
+Log IS is the hardest of the three targets because IS absorbs what VT and n
+leave out. At nfet 0.42/0.15 um, tt, 27 C and VSB 0.9 V, ngspice's vth moves by
+7 mV from VDS 0.01 to 1.8 V, while the current at VGS = 0 rises about 70-fold
+beyond the drain-voltage factor of the ACM relation, an effective threshold
+shift of about 150 mV. The subthreshold slope there gives n = 1.37, against
+1 + gmbs/gm = 1.10. Log IS therefore spans about 5 units across VDS and changes
+its slope in VGS at VT. The stationary kernel fits this with a large noise
+term (standard deviation 0.098 in log IS for the nfet at tt, 27 C). With the
+noise variance held under 1e-5 of the standardised target, the best log
+marginal likelihood falls from 614.8 to 483.3, so the fit is not stuck at a
+poor optimum.
+
 5 Second computations
 ---------------------
 
