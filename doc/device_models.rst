@@ -291,7 +291,8 @@ itself, the id error below VT is 5 to 15 %, so the limit is set by the number of
 points along the bias inputs rather than by the spacing of the lattice.
 
 Log IS is the hardest of the three targets because IS absorbs what VT and n
-leave out. At nfet 0.42/0.15 um, tt, 27 C and VSB 0.9 V, ngspice's vth moves by
+leave out. The figures of this paragraph were read from the sweep and model
+files of the run at commit 18c42b1. At nfet 0.42/0.15 um, tt, 27 C and VSB 0.9 V, ngspice's vth moves by
 7 mV from VDS 0.01 to 1.8 V, while the current at VGS = 0 rises about 70-fold
 beyond the drain-voltage factor of the ACM relation, an effective threshold
 shift of about 150 mV. The subthreshold slope there gives n = 1.37, against
@@ -300,7 +301,8 @@ its slope in VGS at VT. The stationary kernel fits this with a large noise
 term (standard deviation 0.098 in log IS for the nfet at tt, 27 C). With the
 noise variance held under 1e-5 of the standardised target, the best log
 marginal likelihood falls from 614.8 to 483.3, so the fit is not stuck at a
-poor optimum.
+poor optimum. That comparison was run once with a scratch script calling
+``gp.fit_hyper`` on the same 600 points, which is not kept.
 
 5 Second computations
 ---------------------
