@@ -90,6 +90,14 @@ def _generalised_mean(factor, y):
     return float(ones @ solved[:, 0] / (ones @ solved[:, 1]))
 
 
+def _weights_and_value(factor, residual):
+    """K^-1 r and the log marginal likelihood of the residual r."""
+    alpha = linalg.cho_solve(factor, residual, check_finite=False)
+    log_det = 2.0 * np.log(np.diag(factor[0])).sum()
+    value = -0.5 * residual @ alpha - 0.5 * log_det - 0.5 * len(residual) * np.log(2.0 * np.pi)
+    return alpha, float(value)
+
+
 def log_marginal_likelihood(theta, x, y, gradient=True):
     """Log marginal likelihood and its gradient in log hyperparameters.
 
@@ -99,11 +107,7 @@ def log_marginal_likelihood(theta, x, y, gradient=True):
     kernel, factor = _factor(x, hyper)
     if factor is None:
         return (-np.inf, np.zeros_like(theta)) if gradient else -np.inf
-    mean = _generalised_mean(factor, y)
-    residual = y - mean
-    alpha = linalg.cho_solve(factor, residual, check_finite=False)
-    log_det = 2.0 * np.log(np.diag(factor[0])).sum()
-    value = -0.5 * residual @ alpha - 0.5 * log_det - 0.5 * len(y) * np.log(2.0 * np.pi)
+    alpha, value = _weights_and_value(factor, y - _generalised_mean(factor, y))
     if not gradient:
         return value
 
@@ -179,8 +183,7 @@ def condition(x, y, hyper):
     if factor is None:
         raise GaussianProcessError("covariance is not positive definite at these hyperparameters")
     mean = _generalised_mean(factor, target)
-    alpha = linalg.cho_solve(factor, target - mean, check_finite=False)
-    lml = log_marginal_likelihood(hyper.vector(), x, target, gradient=False)
+    alpha, lml = _weights_and_value(factor, target - mean)
     return Posterior(x=x, alpha=alpha, mean=mean, offset=offset, scale=scale, hyper=hyper, lml=lml)
 
 
