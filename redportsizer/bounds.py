@@ -43,26 +43,8 @@ class Bounds:
 # Helpers
 # ------------------------------------------------------------------------------
 
-def _line_of(text, key, section=None):
-    """Line of `key =` inside [section], or of the table [key] at the top level."""
-    found = sizing._line_of(text, key, section)
-    if found or section is not None:
-        return found
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.strip() == f"[{key}]":
-            return number
-    return 0
-
-
 def _fail(path, text, message, key=None, section=None):
-    line = _line_of(text, key, section) if key else 0
-    where = f"{path}:{line}" if line else f"{path}"
-    raise BoundsError(f"{where}: {message}")
-
-
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
+    sizing.fail(path, text, message, key, section, BoundsError)
 
 
 def _pair(path, text, role, key, table, grid, least):
@@ -73,7 +55,7 @@ def _pair(path, text, role, key, table, grid, least):
               key if key in table else None, role)
     lower, upper = (float(v) for v in value)
     for bound in (lower, upper):
-        if not _on_grid(bound, grid):
+        if not sizing.on_grid(bound, grid):
             _fail(path, text, f"[{role}] {key} bound {bound} is off the {grid} um grid", key, role)
     if lower < least - 1e-9:
         _fail(path, text, f"[{role}] {key} lower bound {lower} um is under the kit's smallest "
@@ -110,7 +92,7 @@ def load(path=DEFAULT_PATH):
         _fail(path, text, f"grid_um must be a positive number in um, not {grid!r}",
               "grid_um" if "grid_um" in data else None)
     grid = float(grid)
-    if not _on_grid(grid, sizing.GRID_UM):
+    if not sizing.on_grid(grid):
         _fail(path, text, f"grid_um = {grid} is not a multiple of the layout grid "
                           f"({sizing.GRID_UM} um)", "grid_um")
 

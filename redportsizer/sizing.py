@@ -53,7 +53,7 @@ class Sizing:
 # ------------------------------------------------------------------------------
 
 def _line_of(text, key, section=None):
-    """First line number of `key =` (inside [section] when given), else 0."""
+    """First line of `key =` (inside [section] when given), else of the table [key], else 0."""
     inside = section is None
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
@@ -62,17 +62,22 @@ def _line_of(text, key, section=None):
             continue
         if inside and stripped.split("=")[0].strip() == key:
             return number
+    if section is None:
+        for number, line in enumerate(text.splitlines(), start=1):
+            if line.strip() == f"[{key}]":
+                return number
     return 0
 
 
-def _fail(path, text, message, key=None, section=None):
+def fail(path, text, message, key=None, section=None, error=SizingError):
+    """Raise `error` naming the file and, where found, the line of `key`."""
     line = _line_of(text, key, section) if key else 0
     where = f"{path}:{line}" if line else f"{path}"
-    raise SizingError(f"{where}: {message}")
+    raise error(f"{where}: {message}")
 
 
-def _on_grid(value):
-    steps = value / GRID_UM
+def on_grid(value, grid=GRID_UM):
+    steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
 
@@ -113,34 +118,34 @@ def load(path=DEFAULT_PATH):
     known = {"kit", "origin", *DEVICES}
     for key in data:
         if key not in known:
-            _fail(path, text, f"unknown key '{key}'", key)
+            fail(path, text, f"unknown key '{key}'", key)
 
     kit = data.get("kit")
     if not isinstance(kit, str):
-        _fail(path, text, "needs kit = \"sky130A\"", "kit")
+        fail(path, text, "needs kit = \"sky130A\"", "kit")
     try:
         kit_root(kit)
     except SizingError as error:
-        _fail(path, text, str(error), "kit")
+        fail(path, text, str(error), "kit")
 
     devices = {}
     for role in DEVICES:
         table = data.get(role)
         if not isinstance(table, dict):
-            _fail(path, text, f"needs a [{role}] table with w and l in um")
+            fail(path, text, f"needs a [{role}] table with w and l in um")
         for key in table:
             if key not in ("w", "l"):
-                _fail(path, text, f"unknown key '{key}' in [{role}]", key, role)
+                fail(path, text, f"unknown key '{key}' in [{role}]", key, role)
         values = {}
         for key, least in (("w", W_MIN_UM), ("l", L_MIN_UM)):
             value = table.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
-                _fail(path, text, f"[{role}] {key} must be a number in um, not {value!r}", key if key in table else None, role)
+                fail(path, text, f"[{role}] {key} must be a number in um, not {value!r}", key if key in table else None, role)
             value = float(value)
-            if not _on_grid(value):
-                _fail(path, text, f"[{role}] {key} = {value} is off the {GRID_UM} um grid", key, role)
+            if not on_grid(value):
+                fail(path, text, f"[{role}] {key} = {value} is off the {GRID_UM} um grid", key, role)
             if value < least - 1e-9:
-                _fail(path, text, f"[{role}] {key} = {value} um is under the kit's model bins ({least} um)", key, role)
+                fail(path, text, f"[{role}] {key} = {value} um is under the kit's model bins ({least} um)", key, role)
             values[key] = round(value, 3)
         devices[role] = Device(values["w"], values["l"])
 

@@ -19,11 +19,8 @@ class FixedModel:
     def __init__(self, vt, current):
         self.vt, self.current = vt, current
 
-    def predict(self, w_um, l_um, vgs, vds, vsb):
-        return {"vt": np.full(np.shape(vgs), self.vt)}
-
-    def drain_current(self, w_um, l_um, vgs, vds, vsb):
-        return self.current(w_um, l_um, np.asarray(vgs))
+    def evaluate(self, w_um, l_um, vgs, vds, vsb):
+        return {"vt": np.full(np.shape(vgs), self.vt), "id": self.current(w_um, l_um, np.asarray(vgs))}
 
 
 def sweep(w_um, l_um, kind, vgs, current, vth=0.6):

@@ -47,11 +47,10 @@ class Row:
 
 def size_errors(model, sweep, size):
     """VT error in mV, relative id error and the below-VT mask at every bias of one size."""
-    found = model.predict(sweep.w_um[size], sweep.l_um[size], sweep.vgs, sweep.vds, sweep.vsb)
-    current = model.drain_current(sweep.w_um[size], sweep.l_um[size], sweep.vgs, sweep.vds, sweep.vsb)
+    found = model.evaluate(sweep.w_um[size], sweep.l_um[size], sweep.vgs, sweep.vds, sweep.vsb)
     vt = sweep.data["vth"][size]
     measured = sweep.data["id"][size]
-    return (np.abs(found["vt"] - vt) * 1e3, np.abs(current / measured - 1.0), sweep.vgs < vt)
+    return (np.abs(found["vt"] - vt) * 1e3, np.abs(found["id"] / measured - 1.0), sweep.vgs < vt)
 
 
 def summarise(vt_error_mv, id_error, below):
@@ -225,9 +224,7 @@ def active_study(char_dir, counts, device, metric=False):
     found = devices.targets(sweep)
 
     def posterior(name, count, lengths=None):
-        sizes, indices, low, high = devices.active_set(sweep, count, lengths=lengths)
-        x = devices.scaled(sweep.w_um[sizes], sweep.l_um[sizes], sweep.vgs[indices],
-                           sweep.vds[indices], sweep.vsb[indices], low, high)
+        sizes, indices, x, low, high = devices.active_set(sweep, count, lengths=lengths)
         y = found[name][sizes, indices]
         return gp.condition(x, y, gp.fit_hyper(x, y)), low, high
 

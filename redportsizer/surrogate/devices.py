@@ -156,11 +156,16 @@ class DeviceModel:
         x = scaled(w_um, l_um, vgs, vds, vsb, self.low, self.high)
         return {name: posterior.predict(x) for name, posterior in self.posteriors.items()}
 
-    def drain_current(self, w_um, l_um, vgs, vds, vsb):
+    def evaluate(self, w_um, l_um, vgs, vds, vsb):
+        """The three outputs and the drain current rebuilt from them, from one prediction."""
         found = self.predict(w_um, l_um, vgs, vds, vsb)
         shape = np.broadcast(np.asarray(vgs), np.asarray(vds)).shape
         vgs, vds = (np.ravel(np.broadcast_to(v, shape)) for v in (vgs, vds))
-        return acm.drain_current(np.exp(found["log_is"]), vgs, vds, found["vt"], found["n"], self.temp_c)
+        found["id"] = acm.drain_current(np.exp(found["log_is"]), vgs, vds, found["vt"], found["n"], self.temp_c)
+        return found
+
+    def drain_current(self, w_um, l_um, vgs, vds, vsb):
+        return self.evaluate(w_um, l_um, vgs, vds, vsb)["id"]
 
     def save(self, path):
         arrays = {"device": self.device, "corner": self.corner, "temp_c": self.temp_c,
@@ -206,7 +211,7 @@ def model_path(folder, device, corner, temp_c):
 # ------------------------------------------------------------------------------
 
 def active_set(sweep, count=ACTIVE_POINTS, seed=ACTIVE_SEED, lengths=None):
-    """Lattice size and bias index of each active point, and the scaling box.
+    """Lattice size, bias index and scaled inputs of each active point, and the scaling box.
 
     With `lengths`, distances are taken in units of those kernel lengths."""
     low, high = box(sweep)
@@ -215,7 +220,10 @@ def active_set(sweep, count=ACTIVE_POINTS, seed=ACTIVE_SEED, lengths=None):
     if lengths is not None:
         candidates = candidates / lengths
     chosen = gp.maxmin_subset(candidates, count, seed)
-    return lattice[chosen // len(sweep.vgs)], chosen % len(sweep.vgs), low, high
+    sizes, indices = lattice[chosen // len(sweep.vgs)], chosen % len(sweep.vgs)
+    x = scaled(sweep.w_um[sizes], sweep.l_um[sizes], sweep.vgs[indices], sweep.vds[indices],
+               sweep.vsb[indices], low, high)
+    return sizes, indices, x, low, high
 
 
 def _same_lattice(sweep, reference):
@@ -232,22 +240,23 @@ def fit_device(char_dir, out_dir, device, count=ACTIVE_POINTS, seed=ACTIVE_SEED,
     """Fit at the reference condition, then condition the other sweeps on its hyperparameters."""
     conditions = conditions or [(c, t) for c in characterise.CORNERS for t in characterise.TEMPS_C]
     reference = load_sweep(model_path(char_dir, device, *REFERENCE))
-    sizes, indices, low, high = active_set(reference, count, seed)
-    x = scaled(reference.w_um[sizes], reference.l_um[sizes], reference.vgs[indices],
-               reference.vds[indices], reference.vsb[indices], low, high)
+    sizes, indices, x, low, high = active_set(reference, count, seed)
 
     begin = time.perf_counter()
-    found = targets(reference)
-    hypers = {name: gp.fit_hyper(x, found[name][sizes, indices]) for name in OUTPUTS}
+    reference_targets = targets(reference)
+    hypers = {name: gp.fit_hyper(x, reference_targets[name][sizes, indices]) for name in OUTPUTS}
     log(f"fit: {device} hyperparameters at {REFERENCE[0]}, {REFERENCE[1]} C from {count} points "
         f"in {time.perf_counter() - begin:.1f} s")
 
     Path(out_dir).mkdir(parents=True, exist_ok=True)
     written = []
     for corner, temp_c in conditions:
-        sweep = load_sweep(model_path(char_dir, device, corner, temp_c))
-        _same_lattice(sweep, reference)
-        found = targets(sweep)
+        if (corner, temp_c) == REFERENCE:
+            found = reference_targets
+        else:
+            sweep = load_sweep(model_path(char_dir, device, corner, temp_c))
+            _same_lattice(sweep, reference)
+            found = targets(sweep)
         posteriors = {name: gp.condition(x, found[name][sizes, indices], hypers[name]) for name in OUTPUTS}
         model = DeviceModel(device, corner, temp_c, low, high, posteriors)
         path = model_path(out_dir, device, corner, temp_c)
