@@ -77,7 +77,7 @@ $(ARRAY_GDS): $(CELL_GDS) layout/dp8t_array.py
 
 characterise: $(CHAR_DONE)
 
-$(CHAR_DONE): $(BOUNDS) templates/characterise.sp.j2 redportsizer/characterise.py redportsizer/bounds.py redportsizer/ngspice.py | venv
+$(CHAR_DONE): $(BOUNDS) templates/characterise.sp.j2 redportsizer/characterise.py redportsizer/bounds.py redportsizer/sizing.py redportsizer/ngspice.py | venv
 	$(PYTHON) -m redportsizer.characterise --bounds $(BOUNDS) --out build/char --workers $(WORKERS)
 	touch $@
 

@@ -130,8 +130,10 @@ def jobs(devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS_C):
 # Deck
 # ------------------------------------------------------------------------------
 
-def _vector(device, index, quantity):
-    return f"@m.x{index}.m{DEVICES[device]}[{quantity}]"
+def _vectors(device, count):
+    """The saved operating-point vectors of `count` instances, size by size."""
+    return [f"@m.x{index}.m{DEVICES[device]}[{quantity}]"
+            for index in range(count) for quantity in QUANTITIES]
 
 
 def deck(job, device_sizes, kit=sizing.KIT):
@@ -144,8 +146,7 @@ def deck(job, device_sizes, kit=sizing.KIT):
         raise CharacteriseError(f"{job.name}: corner '{job.corner}' is not one of {', '.join(CORNERS)}")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    vectors = [_vector(job.device, index, quantity)
-               for index in range(len(device_sizes)) for quantity in QUANTITIES]
+    vectors = _vectors(job.device, len(device_sizes))
     return environment.get_template(TEMPLATE).render(
         model=DEVICES[job.device], corner=job.corner, temp_c=job.temp_c, name=job.name,
         library=root / ngspice.LIBRARY, sign=SIGN[job.device], sizes=device_sizes,
@@ -185,9 +186,7 @@ def read_table(path, columns, name):
 def collect(folder, job, device_sizes):
     """Sweep arrays of `job` from the wrdata files in `folder`, sorted by VSB, VDS, VGS."""
     sign = SIGN[job.device]
-    columns = ["v(g)", "v(d)", "v(b)"] + [_vector(job.device, index, quantity)
-                                           for index in range(len(device_sizes))
-                                           for quantity in QUANTITIES]
+    columns = ["v(g)", "v(d)", "v(b)"] + _vectors(job.device, len(device_sizes))
     tables = []
     for index in range(len(VSB_VALUES)):
         for part, count in (("low", len(VGS)), ("high", len(VGS) * (len(VDS) - 1))):
