@@ -170,7 +170,7 @@ def test_butterfly_gives_smaller_lobe(tmp_path, case, smaller, larger):
     ("leakage", "hold_leakage_pa"),
 ])
 def test_unconfirmed_state_prints_no_figure(tmp_path, bench, figure):
-    with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}|failed!"):
+    with pytest.raises(ngspice.SimulationError, match=rf"no figure {figure}"):
         ngspice.run(BENCHES / f"{bench}.sp", CASES / "bench_stuck_q.spice", tmp_path / "run", expect=(figure,))
     assert figure not in (tmp_path / "run" / "run.log").read_text()
 
@@ -205,6 +205,15 @@ def test_leakage_matches_sum_of_device_currents(tmp_path, cell):
     assert hand["sum_off_pa"] == pytest.approx(bench["hold_leakage_q_low_pa"], rel=0.03)
 
 
+def edited(folder, case, old, new):
+    """A copy of `case` in `folder` with the one line `old` changed to `new`."""
+    text = case.read_text()
+    assert text.count(old) == 1, f"{case}: '{old.strip()}' found {text.count(old)} times"
+    path = folder / "edge.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def check_state_edge(tmp_path, bench, figure, edge, confirmed, states):
     """Runs `bench` on the edge cell: a figure if `confirmed`, else none; Q low first, then Q high."""
     if confirmed:
@@ -221,9 +230,7 @@ def check_state_edge(tmp_path, bench, figure, edge, confirmed, states):
 @pytest.mark.parametrize("margin, confirmed", [(0.2555, True), (0.2445, False)])
 def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confirmed):
     # (Q - QB) / vdd is 2 * margin: 0.511 must be confirmed, 0.489 must not
-    text = (CASES / "bench_state_edge.spice").read_text()
-    edge = tmp_path / "edge.spice"
-    edge.write_text(text.replace("margin=0.25\n", f"margin={margin}\n"))
+    edge = edited(tmp_path, CASES / "bench_state_edge.spice", "margin=0.25\n", f"margin={margin}\n")
     check_state_edge(tmp_path, bench, figure, edge, confirmed, states_at(margin, margin))
 
 
@@ -236,7 +243,6 @@ def test_state_check_sits_at_half_supply(tmp_path, bench, figure, margin, confir
 ])
 def test_state_check_sits_at_half_supply_in_each_state(tmp_path, bench, figure, q_low, q_high, confirmed):
     # one state at the edge, the other well clear of it
-    text = (CASES / "bench_unequal_side_edge.spice").read_text()
-    edge = tmp_path / "edge.spice"
-    edge.write_text(text.replace("q_low=0.25 q_high=0.25\n", f"q_low={q_low} q_high={q_high}\n"))
+    edge = edited(tmp_path, CASES / "bench_unequal_side_edge.spice", "q_low=0.25 q_high=0.25\n",
+                  f"q_low={q_low} q_high={q_high}\n")
     check_state_edge(tmp_path, bench, figure, edge, confirmed, states_at(q_low, q_high))

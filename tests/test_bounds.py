@@ -3,11 +3,13 @@
 # Tests of the sizing bounds reader
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from redportsizer import bounds
 
-CASES = bounds.DEFAULT_PATH.parent.parent / "tests" / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 
 BASE = """kit     = "sky130A"
 grid_um = {grid}
@@ -67,50 +69,33 @@ def test_model_range_spans_both_nfets(tmp_path):
 # Bad files
 # ------------------------------------------------------------------------------
 
-def test_width_just_under_kit_minimum_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:5: \[pd\] w_um lower bound 0.415 um is under"):
-        bounds.load(write(tmp_path, pd_w_low="0.415"))
+BAD_FILES = [
+    ("width_under_kit_minimum",  {"pd_w_low": "0.415"},
+     r"bounds.toml:5: \[pd\] w_um lower bound 0.415 um is under"),
+    ("length_under_kit_minimum", {"ax_l_low": "0.145"},
+     r"bounds.toml:14: \[ax\] l_um lower bound 0.145 um is under"),
+    ("bound_off_grid",           {"pu_w_high": "1.002"},
+     r"bounds.toml:9: \[pu\] w_um bound 1.002 is off the 0.005 um grid"),
+    ("grid_off_layout_grid",     {"grid": "0.007"},
+     r"bounds.toml:2: grid_um = 0.007 is not a multiple"),
+    ("lower_above_upper",        {"pu_w_high": "0.415"},
+     r"bounds.toml:9: \[pu\] w_um lower bound 0.42 um is above"),
+    ("missing_device",           {"ax": ""},
+     r"bounds.toml: needs a \[ax\] table"),
+    ("unknown_key",              {"extra": "w_max = 2.0\n"},
+     r"bounds.toml:15: unknown key 'w_max' in \[ax\]"),
+    ("unknown_device",           {"extra": "\n[xx]\nw_um = [0.42, 1.0]\n"},
+     r"bounds.toml:16: unknown key 'xx'"),
+    ("bound_not_a_pair",         {"ax": AX.replace("w_um = [0.42, 2.00]", "w_um = 0.42")},
+     r"\[ax\] w_um must be \[lower, upper\]"),
+]
 
 
-def test_length_just_under_kit_minimum_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:14: \[ax\] l_um lower bound 0.145 um is under"):
-        bounds.load(write(tmp_path, ax_l_low="0.145"))
-
-
-def test_bound_off_grid_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:9: \[pu\] w_um bound 1.002 is off the 0.005 um grid"):
-        bounds.load(write(tmp_path, pu_w_high="1.002"))
-
-
-def test_grid_not_on_layout_grid_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:2: grid_um = 0.007 is not a multiple"):
-        bounds.load(write(tmp_path, grid="0.007"))
-
-
-def test_lower_above_upper_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:9: \[pu\] w_um lower bound 0.42 um is above"):
-        bounds.load(write(tmp_path, pu_w_high="0.415"))
-
-
-def test_missing_device_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml: needs a \[ax\] table"):
-        bounds.load(write(tmp_path, ax=""))
-
-
-def test_unknown_key_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:15: unknown key 'w_max' in \[ax\]"):
-        bounds.load(write(tmp_path, extra="w_max = 2.0\n"))
-
-
-def test_unknown_device_fails(tmp_path):
-    with pytest.raises(bounds.BoundsError, match=r"bounds.toml:16: unknown key 'xx'"):
-        bounds.load(write(tmp_path, extra="\n[xx]\nw_um = [0.42, 1.0]\n"))
-
-
-def test_bound_not_a_pair_fails(tmp_path):
-    text = AX.replace("w_um = [0.42, 2.00]", "w_um = 0.42")
-    with pytest.raises(bounds.BoundsError, match=r"\[ax\] w_um must be \[lower, upper\]"):
-        bounds.load(write(tmp_path, ax=text))
+@pytest.mark.parametrize("changes, message", [case[1:] for case in BAD_FILES],
+                         ids=[case[0] for case in BAD_FILES])
+def test_bad_file_fails(tmp_path, changes, message):
+    with pytest.raises(bounds.BoundsError, match=message):
+        bounds.load(write(tmp_path, **changes))
 
 
 def test_kit_not_on_machine_fails():

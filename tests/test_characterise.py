@@ -3,9 +3,7 @@
 # Tests of the device sweeps
 # ==============================================================================
 
-import os
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,7 +11,7 @@ import pytest
 from redportsizer import bounds, characterise, ngspice, sizing
 from redportsizer.surrogate import devices
 
-SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "xschem" / "sky130_fd_pr"
+SYMBOLS = sizing.kit_root(sizing.KIT) / "libs.tech" / "xschem" / "sky130_fd_pr"
 
 OP_DECK = """* operating point of one {model}
 .lib {library} tt
@@ -104,27 +102,20 @@ def test_table_reads(tmp_path):
     assert characterise.read_table(path, ["v(g)", "v(d)"], "nfet_tt_27").tolist() == [[0, 0.01], [0.05, 0.01]]
 
 
-def test_table_unparsed_point_fails(tmp_path):
-    path = table(tmp_path, " v-sweep v(g) v(d)\n 0 0 0.01\n 0.05 0.05 garbage\n")
-    with pytest.raises(characterise.CharacteriseError, match=r"nfet_tt_27: .*_low.txt:3: unparsed point"):
-        characterise.read_table(path, ["v(g)", "v(d)"], "nfet_tt_27")
+BAD_TABLES = [
+    ("unparsed_point", " v-sweep v(g) v(d)\n 0 0 0.01\n 0.05 0.05 garbage\n",
+     r"nfet_tt_27: .*_low.txt:3: unparsed point"),
+    ("nan_point",      " v-sweep v(g) v(d)\n 0 0 nan\n",      r":2: unparsed point"),
+    ("short_row",      " v-sweep v(g) v(d)\n 0 0\n",          r":2: unparsed point"),
+    ("other_columns",  " v-sweep v(d) v(g)\n 0 0 0\n",        r":1: columns are not the deck's vectors"),
+]
 
 
-def test_table_nan_point_fails(tmp_path):
-    path = table(tmp_path, " v-sweep v(g) v(d)\n 0 0 nan\n")
-    with pytest.raises(characterise.CharacteriseError, match=r":2: unparsed point"):
-        characterise.read_table(path, ["v(g)", "v(d)"], "nfet_tt_27")
-
-
-def test_table_short_row_fails(tmp_path):
-    path = table(tmp_path, " v-sweep v(g) v(d)\n 0 0\n")
-    with pytest.raises(characterise.CharacteriseError, match=r":2: unparsed point"):
-        characterise.read_table(path, ["v(g)", "v(d)"], "nfet_tt_27")
-
-
-def test_table_other_columns_fail(tmp_path):
-    path = table(tmp_path, " v-sweep v(d) v(g)\n 0 0 0\n")
-    with pytest.raises(characterise.CharacteriseError, match=r":1: columns are not the deck's vectors"):
+@pytest.mark.parametrize("text, message", [case[1:] for case in BAD_TABLES],
+                         ids=[case[0] for case in BAD_TABLES])
+def test_bad_table_fails(tmp_path, text, message):
+    path = table(tmp_path, text)
+    with pytest.raises(characterise.CharacteriseError, match=message):
         characterise.read_table(path, ["v(g)", "v(d)"], "nfet_tt_27")
 
 

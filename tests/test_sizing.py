@@ -3,11 +3,13 @@
 # Tests of the sizing file reader
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from redportsizer import sizing
 
-CASES = sizing.DEFAULT_PATH.parent.parent.parent / "tests" / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 
 BASE = """kit = "sky130A"
 
