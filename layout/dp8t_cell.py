@@ -21,8 +21,9 @@ import primitives as draw
 import rules
 from primitives import CONTACT, centred, nm
 from redportsizer import sizing as sizing_file
+from redportsizer import views
 
-CELL_NAME = "dp8t_cell"
+CELL_NAME = views.CELL
 
 # ------------------------------------------------------------------------------
 # Rule values in nanometres

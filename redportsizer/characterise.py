@@ -15,7 +15,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from redportsizer import bounds, ngspice, sizing
+from redportsizer import bounds, ngspice, sizing, views
 
 ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = "characterise.sp.j2"
@@ -64,13 +64,6 @@ def edge_sizes(device):
             value = round(edge + offset, 3)
             found.append((value, other) if axis == "w" else (other, value))
     return found
-
-
-# Instance parameters of the kit's xschem symbols, so the sweep and the
-# schematic netlist see the same device.
-PARAMETERS = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-              "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-              "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
 
 
 class CharacteriseError(RuntimeError):
@@ -149,8 +142,8 @@ def deck(job, device_sizes, kit=sizing.KIT):
     vectors = _vectors(job.device, len(device_sizes))
     return environment.get_template(TEMPLATE).render(
         model=DEVICES[job.device], corner=job.corner, temp_c=job.temp_c, name=job.name,
-        library=root / ngspice.LIBRARY, sign=SIGN[job.device], sizes=device_sizes,
-        parameters=PARAMETERS, vectors=vectors, vsb_values=VSB_VALUES,
+        library=root / sizing.LIBRARY, sign=SIGN[job.device], sizes=device_sizes,
+        parameters=views.INSTANCE_PARAMETERS, vectors=vectors, vsb_values=VSB_VALUES,
         vgs_stop=VGS_STOP, vgs_step=VGS_STEP, vds_low=VDS_LOW,
         vds_start=VDS_START, vds_stop=VDS_STOP, vds_step=VDS_STEP)
 

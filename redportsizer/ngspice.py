@@ -10,7 +10,6 @@ from pathlib import Path
 
 from redportsizer import sizing, views
 
-LIBRARY   = Path("libs.tech") / "combined" / "sky130.lib.spice"
 CORNERS   = ("tt", "ss", "ff", "sf", "fs")
 CELL      = views.CELL
 PORTS     = " ".join(views.PORTS)
@@ -36,11 +35,11 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def cell_netlist(cell):
-    """dp8t_cell as a subcircuit for a sizing, for runs outside the drawn views."""
+    """dp8t_cell as a subcircuit for a sizing, with the devices of the schematic netlist."""
     rows = [(f"X{name}", f"{drain:<4} {gate:<3} {source:<4} {bulk}", sizing.MODEL[role], cell.device(role))
             for name, role, drain, gate, source, bulk, _, _ in views.DEVICES]
     lines = [f"* {CELL} from {cell.path}", f".subckt {CELL} {PORTS}"]
-    lines += [f"{name:<6} {nets}  {model}  w={device.w:.3f} l={device.l:.3f} nf=1"
+    lines += [f"{name:<6} {nets}  {model}  L={device.l:.3f} W={device.w:.3f} {views.INSTANCE_PARAMETERS}"
               for name, nets, model, device in rows]
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
@@ -85,7 +84,7 @@ def deck(bench, cell, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT):
         raise SimulationError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
     _check_cell(cell)
     lines = [f"* {Path(bench).stem} at {corner}, {vdd:g} V, {temp:g} C",
-             f".lib {root / LIBRARY} {corner}",
+             f".lib {root / sizing.LIBRARY} {corner}",
              f".temp {temp:g}",
              f".param vdd={vdd:g}",
              f".include {Path(cell).resolve()}"]
@@ -122,6 +121,10 @@ def _errors(text, source):
 # Run
 # ------------------------------------------------------------------------------
 
+def _environment(folder):
+    return dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(Path(folder).resolve()))
+
+
 def simulate(text, folder, name="run"):
     """ngspice's output for the deck `text`, run in `folder` as NAME.sp, logged to NAME.log.
 
@@ -129,10 +132,9 @@ def simulate(text, folder, name="run"):
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
     log = folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=_environment(folder),
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
@@ -162,10 +164,9 @@ def run(bench, cell, folder, corner="tt", temp=27, vdd=1.8, kit=sizing.KIT,
     found = figures(output, log)
 
     if post:
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder.resolve()))
         root = Path(__file__).resolve().parent.parent
         try:
-            finished = subprocess.run(post, cwd=root, env=environment, capture_output=True,
+            finished = subprocess.run(post, cwd=root, env=_environment(folder), capture_output=True,
                                       text=True, timeout=TIMEOUT_S)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise SimulationError(f"{' '.join(map(str, post))}: {error}") from None

@@ -13,6 +13,7 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 KIT      = "sky130A"
+LIBRARY  = Path("libs.tech") / "combined" / "sky130.lib.spice"
 GRID_UM  = 0.005
 DEVICES  = ("pd", "pu", "ax")
 MODEL    = {"pd": "sky130_fd_pr__nfet_01v8",
@@ -101,8 +102,8 @@ def kit_root(kit):
     if not pdk_root:
         raise SizingError("PDK_ROOT is not set, so the kit's models can't be found")
     root = Path(pdk_root) / kit
-    if not (root / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
-        raise SizingError(f"kit {kit} has no libs.tech/combined/sky130.lib.spice under {pdk_root}")
+    if not (root / LIBRARY).is_file():
+        raise SizingError(f"kit {kit} has no {LIBRARY} under {pdk_root}")
     return root
 
 

@@ -45,6 +45,12 @@ DEVICES = (
     ("AXB2", "ax", "BLBB", "WLB", "QB",  "VSS", 1, 3),
 )
 
+# Instance parameters that the kit's xschem symbols give every nfet and pfet,
+# so that decks written outside xschem describe the same devices.
+INSTANCE_PARAMETERS = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                       "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                       "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+
 # lines of an xschem netlist
 SUBCKT_LINE  = re.compile(r"^(?:\*\*)?\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 ENDS_LINE    = re.compile(r"^(?:\*\*)?\.ends\b", re.IGNORECASE)

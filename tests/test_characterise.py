@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from redportsizer import bounds, characterise, ngspice, sizing
+from redportsizer import bounds, characterise, ngspice, sizing, views
 from redportsizer.surrogate import devices
 
 SYMBOLS = sizing.kit_root(sizing.KIT) / "libs.tech" / "xschem" / "sky130_fd_pr"
@@ -84,7 +84,7 @@ def test_instance_parameters_match_kit_symbol(symbol):
     for key in ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"):
         found = re.search(rf"(?:^|\s){key}=('[^']+'|\S+)", template)
         assert found, key
-        assert f" {key}={found.group(1)}" in f" {characterise.PARAMETERS}", key
+        assert f" {key}={found.group(1)}" in f" {views.INSTANCE_PARAMETERS}", key
 
 
 # ------------------------------------------------------------------------------
@@ -145,12 +145,12 @@ def test_sweep_point_matches_operating_point(tmp_path, device, sign):
     assert index.size == 1
 
     model = characterise.DEVICES[device]
-    library = sizing.kit_root(sizing.KIT) / ngspice.LIBRARY
+    library = sizing.kit_root(sizing.KIT) / sizing.LIBRARY
     folder = tmp_path / "op"
     folder.mkdir()
     output = ngspice.simulate(OP_DECK.format(model=model, library=library, vd=sign * 0.3, vg=sign * 0.9,
                                              vb=-sign * 0.3, w=size.w, l=size.l,
-                                             parameters=characterise.PARAMETERS), folder)
+                                             parameters=views.INSTANCE_PARAMETERS), folder)
     for quantity in characterise.QUANTITIES:
         found = re.search(rf"\[{quantity}\] = (\S+)", output)
         assert found, quantity

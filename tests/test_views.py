@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from redportsizer import sizing, views
+from redportsizer import ngspice, sizing, views
 
 ROOT      = views.ROOT
 CASES     = ROOT / "tests" / "cases"
@@ -135,6 +135,26 @@ def test_committed_views_equal_fresh_render(tmp_path):
 
 def test_netlist_takes_sizes_from_sizing(wide):
     check_devices(wide[2].read_text(), WIDE)
+
+
+def instance_parameters(text):
+    """Nets, model and parameters of every device line, W and L as numbers."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line[:1] in "xX":
+            words = line.split()
+            parameters = dict(re.findall(r"(\w+)=('[^']*'|\S+)", line))
+            for key in ("W", "L"):
+                parameters[key] = float(parameters[key])
+            found[words[0]] = (words[1:6], parameters)
+    return found
+
+
+def test_runner_netlist_has_the_schematic_devices(wide):
+    schematic = instance_parameters(wide[2].read_text())
+    runner = instance_parameters(ngspice.cell_netlist(sizing.load(WIDE)))
+    assert sorted(runner) == sorted(TOPOLOGY)
+    assert runner == schematic
 
 
 def test_netlist_port_order(wide):
