@@ -159,10 +159,12 @@ The per-port figures ``read_current_a_ua`` and ``read_current_b_ua`` are no
 longer printed. The least current of a port is the smaller of its Q and QB
 figures.
 
-The project's sizing gives 124.77 uA for each of the four currents at tt,
+The project's sizing gives 114.28 uA for each of the four currents at tt,
 1.8 V and 27 C (``redportsizer.ngspice.run`` on the netlist that
-``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit b3975be,
-2026-12-24). The four agree because that netlist is symmetric.
+``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit 5b18eca,
+2026-12-24). The four agree because that netlist is symmetric. That netlist
+holds the devices of the schematic netlist with the same instance parameters,
+which ``tests/test_views.py`` checks.
 
 5 Hold leakage
 --------------
@@ -176,9 +178,9 @@ pull-up, the pull-down and both access devices on the low side.
 
 gmin is lowered to 1e-15 S, because the default of 1e-12 S adds about as much
 current as the devices leak. Without the lowered gmin the same deck reads
-29.3 pA at tt and 27 C instead of 14.9 pA (``redportsizer.ngspice.run`` of the
+29.2 pA at tt and 27 C instead of 14.8 pA (``redportsizer.ngspice.run`` of the
 deck and of a copy without its ``.option gmin`` line, on the netlist that
-``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit 75ab561,
+``redportsizer.ngspice.cell_netlist`` writes from the sizing, commit 5b18eca,
 2026-12-24).
 
 6 Port coupling
