@@ -59,9 +59,9 @@ def check_devices(text, sizing_path):
         assert devices[name] == (nets, model, pytest.approx(width), pytest.approx(length)), name
 
 
-def run_views(*arguments, env=None):
+def run_views(*arguments):
     return subprocess.run([sys.executable, "-m", "redportsizer.views", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
+                          capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
