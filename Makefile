@@ -17,15 +17,16 @@ CELL_GDS    := build/gds/dp8t_cell.gds
 ARRAY_GDS   := build/array/dp8t_array.gds
 BOUNDS      := spec/dp8t_bounds.toml
 CHAR_DONE   := build/char/.done
+SPOT_DONE   := build/char/spot/.done
 MODELS_DONE := build/models/.done
 
 # ngspice runs at once, and BLAS threads of the fit
 WORKERS     ?= 2
 FIT_THREADS ?= 2
 
-.PHONY: all venv views layout array characterise fit update-views test signoff mc clean
+.PHONY: all venv views layout array characterise fit spot transistor mismatch update-views test signoff mc clean
 
-all: views layout characterise fit
+all: views layout characterise fit spot transistor mismatch
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -89,6 +90,30 @@ $(MODELS_DONE): $(CHAR_DONE) redportsizer/surrogate/gp.py redportsizer/surrogate
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.accuracy --char build/char --models build/models \
 	    --report build/models/accuracy.rst --plot build/models/id_vgs.png --pending signoff/pending
+	touch $@
+
+# sigma VT fitted to the samples of the kit's mismatch section
+mismatch: build/mismatch/.done
+
+build/mismatch/.done: $(BOUNDS) templates/mismatch.sp.j2 redportsizer/surrogate/mismatch.py redportsizer/surrogate/accuracy.py redportsizer/characterise.py redportsizer/bounds.py redportsizer/sizing.py redportsizer/ngspice.py redportsizer/views.py signoff/pending | venv
+	$(PYTHON) -m redportsizer.surrogate.mismatch --bounds $(BOUNDS) --out build/mismatch \
+	    --workers $(WORKERS) --pending signoff/pending
+	touch $@
+
+# Operating points at random biases of the check sizes
+spot: $(SPOT_DONE)
+
+$(SPOT_DONE): templates/spot_check.sp.j2 redportsizer/spot_check.py redportsizer/characterise.py redportsizer/ngspice.py redportsizer/sizing.py redportsizer/views.py | venv
+	$(PYTHON) -m redportsizer.spot_check --out build/char/spot --workers $(WORKERS)
+	touch $@
+
+# ACM transistor on its bias lattice against those points, and its cost
+transistor: build/models/transistor.done
+
+build/models/transistor.done: $(MODELS_DONE) $(SPOT_DONE) redportsizer/surrogate/lattice.py redportsizer/surrogate/transistor.py redportsizer/surrogate/transistor_check.py
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.transistor_check --models build/models --spot build/char/spot \
+	    --report build/models/transistor.rst --pending signoff/pending
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -33,13 +33,18 @@ changes, and of budgets. Its nine findings are given in the table below.
        per candidate and condition, so the search and the fit take hours
        against minutes.
      - high
-     - GP evaluated once per device size and condition on a 126-point bias
-       lattice and cached; Newton steps on analytic ACM derivatives;
-       hyperparameters fitted once and reused; 400 to 600 active points.
+     - GP evaluated once per device size and condition on a bias lattice
+       and cached; Newton steps on analytic ACM derivatives; hyperparameters
+       fitted once and reused; 400 to 600 active points. The lattice was sized
+       at 13 x 6 x 7 points, because 126 points add up to 31 % to the
+       95th percentile of the current (``doc/device_models.rst`` Section 6.2).
      - Timed benchmark of ``make fit``: 34.5 s with 600 active points and 2
-       BLAS threads (``doc/device_models.rst`` Section 6). The benchmark of one
-       generation waits for the cell equations and NSGA-II, which are not built
-       yet (``redportsizer:surrogate:*`` on the pending list).
+       BLAS threads (``doc/device_models.rst`` Section 7). ``make transistor``
+       times one lattice (about 2 ms), ID and its slopes at 10,000 biases
+       (about 30 ms) and one ngspice operating point of the same device
+       (Section 6.5 there). The benchmark of one generation waits for the cell
+       equations and NSGA-II, which are not built yet
+       (``redportsizer:surrogate:*`` on the pending list).
    * - 2
      - The CI budget had no line for the tile, its Liberty or its sign-off,
        and ``make`` ran sign-off a second time.
@@ -55,8 +60,10 @@ changes, and of budgets. Its nine findings are given in the table below.
      - high
      - The mismatch fit uses the kit model's three factors with one
        coefficient per device type; the accuracy study records mean/sigma.
-     - Test of the sigma fit at the four corners of the bounds against
-       1,000-sample runs. Part not built yet: characterisation and fit.
+     - Check of the sigma fit at the four corners of the bounds against
+       1,000-sample runs in ``make mismatch``, worst ratio 1.074 at nfet
+       0.42/0.15 um against a limit of 10 % (``doc/mismatch_model.rst``). The
+       record of mean/sigma waits for the accuracy study.
    * - 4
      - With a sizing that already meets every row at minimum PD, the fault
        pulldown_min changes nothing and is not caught.

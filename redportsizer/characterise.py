@@ -229,15 +229,12 @@ def run_job(job, device_sizes, folder, out_dir, kit=sizing.KIT):
     return path
 
 
-def characterise(limits, out_dir, workers=2, job_list=None, widths=LATTICE_WIDTHS,
-                 lengths=LATTICE_LENGTHS):
-    """Run every job on `workers` run folders; the first failure stops the step."""
+def run_jobs(job_list, out_dir, workers, run):
+    """Results of run(job, folder) for every job on `workers` run folders; the first failure stops the step."""
     if workers < 1:
         raise CharacteriseError(f"workers = {workers}; at least one is needed")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    job_list = jobs() if job_list is None else job_list
-    device_sizes = {device: sizes(device, limits, widths, lengths) for device in DEVICES}
     folders = queue.Queue()
     for index in range(workers):
         folders.put(out_dir / "runs" / f"worker{index}")
@@ -245,7 +242,7 @@ def characterise(limits, out_dir, workers=2, job_list=None, widths=LATTICE_WIDTH
     def work(job):
         folder = folders.get()
         try:
-            return run_job(job, device_sizes[job.device], folder, out_dir, limits.kit)
+            return run(job, folder)
         finally:
             folders.put(folder)
 
@@ -257,6 +254,15 @@ def characterise(limits, out_dir, workers=2, job_list=None, widths=LATTICE_WIDTH
             for future in futures:
                 future.cancel()
             raise
+
+
+def characterise(limits, out_dir, workers=2, job_list=None, widths=LATTICE_WIDTHS,
+                 lengths=LATTICE_LENGTHS):
+    """Run every job on `workers` run folders; the first failure stops the step."""
+    job_list = jobs() if job_list is None else job_list
+    device_sizes = {device: sizes(device, limits, widths, lengths) for device in DEVICES}
+    return run_jobs(job_list, out_dir, workers,
+                    lambda job, folder: run_job(job, device_sizes[job.device], folder, out_dir, limits.kit))
 
 
 # ------------------------------------------------------------------------------

@@ -128,7 +128,7 @@ def test_missing_pending_list_fails(tmp_path):
 def test_pending_verdicts():
     miss = [("id_p95_below", row(), 0.2, 0.1)]
     assert "has no row" in accuracy.pending_verdict(miss, listed=False)
-    assert "drop" in accuracy.pending_verdict([], listed=True)
+    assert accuracy.pending_verdict([], listed=True) is None
     assert accuracy.pending_verdict(miss, listed=True) is None
     assert accuracy.pending_verdict([], listed=False) is None
 

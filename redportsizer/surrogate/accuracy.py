@@ -102,11 +102,12 @@ def misses(rows):
 
 
 def pending_verdict(found, listed, pending="signoff/pending"):
-    """A message when the pending list and the misses disagree, else None."""
+    """A message when targets are missed and the pending list lacks the row, else None.
+
+    The row also carries the transistor check, so whether it can be dropped is
+    decided there, from the misses this check writes."""
     if found and not listed:
         return f"{len(found)} targets missed and {pending} has no row {PENDING_ROW}"
-    if not found and listed:
-        return f"every target is met; drop {PENDING_ROW} from {pending}"
     return None
 
 
@@ -275,6 +276,7 @@ def main(argv=None):
     parser.add_argument("--plot", default="build/models/id_vgs.png")
     parser.add_argument("--run", default="make fit")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--misses", default="build/models/accuracy_misses.txt")
     parser.add_argument("--study", type=int, nargs="+", metavar="COUNT",
                         help="compare active-set sizes at tt, 27 C instead")
     parser.add_argument("--metric", action="store_true",
@@ -299,6 +301,8 @@ def main(argv=None):
         plot(model, reference, args.plot, int(np.flatnonzero(reference.kind == "check")[2]))
         found = misses(rows)
         listed = pending_lists(args.pending)
+        Path(args.misses).write_text("".join(f"{name} {value:.6g} {limit:g} {row.condition}\n"
+                                             for name, row, value, limit in found))
     except (devices.ModelError, AccuracyError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1

@@ -15,11 +15,16 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (np.asarray(temp_c, dtype=float) + ZERO_C) / CHARGE
 
 
+def charge(normalised):
+    """Normalised charge q with q + ln q = u + 1, where u = (VP - V)/phi_t."""
+    # Wright's omega is W0(exp(z)) without forming exp(z), so no overflow.
+    return special.wrightomega(np.asarray(normalised, dtype=float) + 1.0).real
+
+
 def inversion_level(pinch_minus_v, temp_c):
     """Inversion level i = q^2 + 2q, with q + ln q = (VP - V)/phi_t + 1."""
-    # Wright's omega is W0(exp(z)) without forming exp(z), so no overflow.
-    charge = special.wrightomega(np.asarray(pinch_minus_v, dtype=float) / thermal_voltage(temp_c) + 1.0).real
-    return charge * charge + 2.0 * charge
+    found = charge(np.asarray(pinch_minus_v, dtype=float) / thermal_voltage(temp_c))
+    return found * found + 2.0 * found
 
 
 def forward_reverse(vgs, vds, vt, n, temp_c):

@@ -167,6 +167,27 @@ class DeviceModel:
     def drain_current(self, w_um, l_um, vgs, vds, vsb):
         return self.evaluate(w_um, l_um, vgs, vds, vsb)["id"]
 
+    def grid(self, w_um, l_um, vgs, vds, vsb):
+        """The three outputs at one size on the outer grid of the bias axes.
+
+        The kernel is a product over inputs, so each output is a sum over the
+        active points of one factor per axis, which needs far fewer exponentials
+        than a prediction point by point."""
+        axes = [np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vsb)]
+        size = scaled(w_um, l_um, 0.0, 0.0, 0.0, self.low, self.high)[0, :2]
+        biases = [(axis - self.low[2 + k]) / (self.high[2 + k] - self.low[2 + k]) for k, axis in enumerate(axes)]
+        found = {}
+        for name, posterior in self.posteriors.items():
+            lengths = posterior.hyper.lengths
+            active = posterior.x
+            weight = posterior.alpha * np.exp(-0.5 * (((size - active[:, :2]) / lengths[:2]) ** 2).sum(1))
+            gate, drain, body = (np.exp(-0.5 * ((b[:, None] - active[:, 2 + k][None, :]) / lengths[2 + k]) ** 2)
+                                 for k, b in enumerate(biases))
+            total = np.einsum("i,ai,bi,ci->abc", posterior.hyper.signal * weight, gate, drain, body,
+                              optimize=True)
+            found[name] = posterior.offset + posterior.scale * (posterior.mean + total)
+        return found
+
     def save(self, path):
         arrays = {"device": self.device, "corner": self.corner, "temp_c": self.temp_c,
                   "low": self.low, "high": self.high}
