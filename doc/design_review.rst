@@ -35,14 +35,16 @@ changes, and of budgets. Its nine findings are given in the table below.
      - high
      - GP evaluated once per device size and condition on a bias lattice
        and cached; Newton steps on analytic ACM derivatives; hyperparameters
-       fitted once and reused; 400 to 600 active points. The lattice was sized
-       at 13 x 6 x 7 points, because 126 points add up to 31 % to the
-       95th percentile of the current (``doc/device_models.rst`` Section 6.2).
+       fitted once and reused; 400 to 600 active points. The lattice is the
+       sweep's bias grid (37 x 19 x 4 points), given at each size by GP models
+       over size, because 126 points on the five-input GP add up to 31 % to
+       the 95th percentile of the current (``doc/device_models.rst`` Sections
+       6.2 and 6.3).
      - Timed benchmark of ``make fit``: 34.5 s with 600 active points and 2
        BLAS threads (``doc/device_models.rst`` Section 7). ``make transistor``
-       times one lattice (about 2 ms), ID and its slopes at 10,000 biases
-       (about 30 ms) and one ngspice operating point of the same device
-       (Section 6.5 there). The benchmark of one generation waits for the cell
+       times one lattice (2 to 3 ms), ID and its slopes at 10,000 biases
+       (30 to 40 ms) and one ngspice operating point of the same device
+       (Section 6.6 there). The benchmark of one generation waits for the cell
        equations and NSGA-II, which are not built yet
        (``redportsizer:surrogate:*`` on the pending list).
    * - 2

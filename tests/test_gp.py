@@ -38,6 +38,27 @@ def test_gradient_matches_finite_differences():
         assert found[k] == pytest.approx(numeric, rel=1e-5, abs=1e-6), k
 
 
+def test_outputs_sharing_a_kernel_add_their_likelihoods():
+    x, y = data()
+    other = np.cos(2.0 * x[:, 3]) - x[:, 4]
+    theta = HYPER.vector()
+    both, gradient = gp.log_marginal_likelihood(theta, x, np.column_stack([y, other]))
+    first, first_gradient = gp.log_marginal_likelihood(theta, x, y)
+    second, second_gradient = gp.log_marginal_likelihood(theta, x, other)
+    assert both == pytest.approx(first + second, rel=1e-12)
+    assert np.allclose(gradient, first_gradient + second_gradient, rtol=1e-10, atol=1e-10)
+
+
+def test_outputs_sharing_a_kernel_predict_as_each_alone():
+    x, y = data()
+    other = np.cos(2.0 * x[:, 3]) - x[:, 4]
+    query = np.random.default_rng(8).uniform(size=(5, 5))
+    both = gp.condition(x, np.column_stack([y, other]), HYPER).predict(query)
+    # alone, each output is standardised by itself, so compare in raw units
+    first = gp.condition(x, y, HYPER).predict(query)
+    assert both.shape == (5, 2) and np.allclose(both[:, 0], first, rtol=1e-8, atol=1e-8)
+
+
 def test_mean_and_likelihood_match_scikit_learn():
     x, y = data()
     posterior = gp.condition(x, y, HYPER)

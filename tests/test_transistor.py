@@ -6,8 +6,7 @@
 import numpy as np
 import pytest
 
-from redportsizer import bounds
-from redportsizer.surrogate import devices, gp, lattice, transistor
+from redportsizer.surrogate import lattice, transistor
 
 # Hand numbers of test_acm.py: VT 0.6 V, n 1.25, IS 0.398702 uA, 27 C, and at
 # VGS 0.9 V, VDS 0.1 V the current is 20 uA.
@@ -32,7 +31,7 @@ class Curved(Flat):
 
     def grid(self, w_um, l_um, vgs, vds, vsb):
         g, d, b = np.meshgrid(vgs, vds, vsb, indexing="ij")
-        return {"vt": 0.6 + 0.12 * np.sqrt(0.7 + b) - 0.03 * d + 0.01 * g * g,
+        return {"vt": 0.6 + 0.12 * np.sqrt(0.7 + b) - 0.03 * d + 0.01 * g * g + 0.02 * l_um / w_um,
                 "n": 1.2 + 0.05 * np.exp(-b) + 0.02 * np.sin(2.0 * g),
                 "log_is": np.log(IS_HAND) - 0.4 * g + 0.3 * np.log1p(d) - 0.1 * b}
 
@@ -121,12 +120,12 @@ def test_cubic_axis_passes_through_knots_and_lines():
     axis = lattice.CubicAxis(lattice.VDS_POINTS)
     knots = axis.knots
     for values in (np.sin(3.0 * knots), 0.3 + 2.0 * knots):
-        model = lattice.Lattice("nfet", 27, np.broadcast_to(values[None, None, :, None],
-                                                             (3, 13, len(knots), 7)).copy())
-        found, slopes = model.parameters(0.9, knots, 0.45)
+        shape = (3, len(lattice.VGS_POINTS), len(knots), len(lattice.VSB_POINTS))
+        model = lattice.Lattice("nfet", 27, np.broadcast_to(values[None, None, :, None], shape).copy())
+        found, slopes = model.parameters(0.9, knots, 0.3)
         assert np.allclose(found[0], values, rtol=0, atol=1e-12)
     middle = 0.5 * (knots[1:] + knots[:-1])
-    found, slopes = model.parameters(0.9, middle, 0.45)
+    found, slopes = model.parameters(0.9, middle, 0.3)
     assert np.allclose(found[0], 0.3 + 2.0 * middle, atol=1e-12)
     assert np.allclose(slopes[0, 1], 2.0, atol=1e-9)
 
@@ -139,38 +138,19 @@ def test_parameters_are_held_flat_outside_the_lattice():
 
 
 # ------------------------------------------------------------------------------
-# Lattice and cache
+# Stacks
 # ------------------------------------------------------------------------------
 
-def random_model(device="nfet", seed=4):
-    rng = np.random.default_rng(seed)
-    posteriors = {name: gp.Posterior(x=rng.uniform(0, 1, (40, 5)), alpha=rng.normal(size=40), mean=0.1,
-                                     offset=0.5, scale=0.2,
-                                     hyper=gp.Hyper(np.array([0.5, 0.6, 0.3, 0.4, 0.8]), 1.2, 1e-4), lml=0.0)
-                  for name in devices.OUTPUTS}
-    low, high = np.array([np.log(0.42), np.log(0.15), 0, 0, 0]), np.array([np.log(2.0), np.log(0.5), 1.8, 1.8, 0.9])
-    return devices.DeviceModel(device, "tt", 27, low, high, posteriors)
-
-
-def test_grid_prediction_equals_point_prediction():
-    model = random_model()
-    gate, drain, body = np.meshgrid(lattice.VGS_POINTS, lattice.VDS_POINTS, lattice.VSB_POINTS, indexing="ij")
-    points = model.predict(0.77, 0.31, gate.ravel(), drain.ravel(), body.ravel())
-    grid = model.grid(0.77, 0.31, lattice.VGS_POINTS, lattice.VDS_POINTS, lattice.VSB_POINTS)
-    for name in devices.OUTPUTS:
-        assert np.allclose(grid[name].ravel(), points[name], rtol=1e-12, atol=1e-12)
-
-
 def test_stack_pairs_each_bias_with_its_own_size():
-    model = random_model()
     sizes = [(0.5, 0.2), (1.5, 0.4)]
-    single = [lattice.build(model, w, l) for w, l in sizes]
+    single = [lattice.build(Curved(), w, l) for w, l in sizes]
     stack = lattice.Lattice.stack(single)
     vgs, vds, vsb = np.array([0.7, 1.1]), np.array([0.3, 1.5]), np.array([0.1, 0.6])
     found, slopes = stack.parameters(vgs, vds, vsb)
     for k, one in enumerate(single):
         alone, alone_slopes = one.parameters(vgs[k], vds[k], vsb[k])
         assert np.allclose(found[:, k], alone[:, 0]) and np.allclose(slopes[:, :, k], alone_slopes[:, :, 0])
+    assert found[0, 0] != found[0, 1]
     with pytest.raises(lattice.LatticeError, match="a stack of 2 lattices can't pair with 3 biases"):
         stack.parameters(np.zeros(3), 0.1, 0.0)
 
@@ -178,58 +158,3 @@ def test_stack_pairs_each_bias_with_its_own_size():
 def test_stack_refuses_other_devices():
     with pytest.raises(lattice.LatticeError, match="can't stack a pfet at 27 C with a nfet at 27 C"):
         lattice.Lattice.stack([flat("nfet"), flat("pfet")])
-
-
-def save_models(folder):
-    for device in ("nfet", "pfet"):
-        model = random_model(device)
-        model.save(devices.model_path(folder, device, "tt", 27))
-
-
-def test_cache_builds_once_and_reuses(tmp_path):
-    save_models(tmp_path)
-    cache = lattice.Cache(tmp_path, bounds.load())
-    first = cache.lattice("nfet", 0.6, 0.2, "tt", 27)
-    again = cache.lattice("nfet", 0.6000000001, 0.2, "tt", 27)
-    assert again is first and (cache.built, cache.reused) == (1, 1)
-
-
-@pytest.mark.parametrize("device, w_um, l_um, text", [
-    ("nfet", 2.005, 0.2, "nfet W 2.005 um is outside 0.42 to 2 um"),
-    ("nfet", 0.415, 0.2, "nfet W 0.415 um is outside 0.42 to 2 um"),
-    ("pfet", 1.005, 0.2, "pfet W 1.005 um is outside 0.42 to 1 um"),
-    ("nfet", 0.6, 0.505, "nfet L 0.505 um is outside 0.15 to 0.5 um"),
-])
-def test_cache_refuses_a_size_outside_the_bounds(tmp_path, device, w_um, l_um, text):
-    save_models(tmp_path)
-    cache = lattice.Cache(tmp_path, bounds.load())
-    with pytest.raises(lattice.LatticeError, match=text + r" of .*dp8t_bounds.toml"):
-        cache.lattice(device, w_um, l_um, "tt", 27)
-
-
-def test_cache_takes_sizes_on_the_bounds(tmp_path):
-    save_models(tmp_path)
-    cache = lattice.Cache(tmp_path, bounds.load())
-    cache.lattice("pfet", 1.0, 0.5, "tt", 27)
-    cache.lattice("nfet", 0.42, 0.15, "tt", 27)
-
-
-def test_cache_refuses_a_missing_model(tmp_path):
-    cache = lattice.Cache(tmp_path, bounds.load())
-    with pytest.raises(devices.ModelError, match=r"nfet_ss_27.npz: no such file"):
-        cache.lattice("nfet", 0.6, 0.2, "ss", 27)
-
-
-def test_cache_refuses_a_garbled_model(tmp_path):
-    devices.model_path(tmp_path, "nfet", "tt", 27).write_bytes(b"PK\x03\x04 garbled")
-    cache = lattice.Cache(tmp_path, bounds.load())
-    with pytest.raises(devices.ModelError, match=r"nfet_tt_27.npz: not a readable npz file"):
-        cache.lattice("nfet", 0.6, 0.2, "tt", 27)
-
-
-def test_cache_refuses_a_model_of_another_condition(tmp_path):
-    save_models(tmp_path)
-    devices.model_path(tmp_path, "nfet", "tt", 27).rename(devices.model_path(tmp_path, "nfet", "ff", 27))
-    cache = lattice.Cache(tmp_path, bounds.load())
-    with pytest.raises(lattice.LatticeError, match=r"nfet_ff_27.npz: holds nfet tt 27 C, not nfet ff 27 C"):
-        cache.lattice("nfet", 0.6, 0.2, "ff", 27)

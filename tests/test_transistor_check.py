@@ -14,7 +14,7 @@ from redportsizer.surrogate import accuracy, lattice, transistor, transistor_che
 from test_transistor import Flat
 
 ROOT   = Path(__file__).resolve().parent.parent
-MODELS = ROOT / "build" / "models"
+MODELS = ROOT / "build" / "size_models"
 
 
 def row(device="nfet", corner="tt", temp_c=27, **figures):
@@ -135,10 +135,10 @@ def test_missing_or_garbled_grid_misses_fail(tmp_path):
 # One operating point against ngspice
 # ------------------------------------------------------------------------------
 
-# At W 0.6 um, L 0.2 um, tt, 27 C, VGS 1.2 V, VDS 0.4 V, VSB 0.3 V the models of
-# `make fit` at 1cff4d2 read id 7.3 % and gm 6.4 % high (nfet), and 1.1 % and
-# 9.5 % low (pfet), so 15 % holds them and a factor of 2 or exchanged gate and
-# drain falls far outside.
+# At W 0.6 um, L 0.2 um, tt, 27 C, VGS 1.2 V, VDS 0.4 V, VSB 0.3 V the size
+# models of `make fit` read id 2.1 % low and gm 8.6 % low (nfet), and id 0.5 %
+# high and gm 5.8 % low (pfet), so 15 % holds them and a factor of 2 or
+# exchanged gate and drain falls far outside. The models must be built first.
 BIAS      = (1.2, 0.4, 0.3)
 TOLERANCE = 0.15
 
@@ -147,7 +147,7 @@ TOLERANCE = 0.15
 def test_id_and_gm_against_an_ngspice_operating_point(tmp_path, device):
     cache = lattice.Cache(MODELS)
     model = cache.lattice(device, 0.6, 0.2, "tt", 27)
-    measured_id, measured_gm, _ = transistor_check.operating_point(device, 0.6, 0.2, *BIAS, "tt", 27, tmp_path)
+    measured_id, measured_gm, _, _ = transistor_check.operating_point(device, 0.6, 0.2, *BIAS, "tt", 27, tmp_path)
     sign = transistor.SIGN[device]
     vgs, vds, vsb = BIAS
     bulk = 0.0 if device == "nfet" else 1.8

@@ -167,41 +167,25 @@ class DeviceModel:
     def drain_current(self, w_um, l_um, vgs, vds, vsb):
         return self.evaluate(w_um, l_um, vgs, vds, vsb)["id"]
 
-    def grid(self, w_um, l_um, vgs, vds, vsb):
-        """The three outputs at one size on the outer grid of the bias axes.
-
-        The kernel is a product over inputs, so each output is a sum over the
-        active points of one factor per axis, which needs far fewer exponentials
-        than a prediction point by point."""
-        axes = [np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vsb)]
-        size = scaled(w_um, l_um, 0.0, 0.0, 0.0, self.low, self.high)[0, :2]
-        biases = [(axis - self.low[2 + k]) / (self.high[2 + k] - self.low[2 + k]) for k, axis in enumerate(axes)]
-        found = {}
-        for name, posterior in self.posteriors.items():
-            lengths = posterior.hyper.lengths
-            active = posterior.x
-            weight = posterior.alpha * np.exp(-0.5 * (((size - active[:, :2]) / lengths[:2]) ** 2).sum(1))
-            gate, drain, body = (np.exp(-0.5 * ((b[:, None] - active[:, 2 + k][None, :]) / lengths[2 + k]) ** 2)
-                                 for k, b in enumerate(biases))
-            total = np.einsum("i,ai,bi,ci->abc", posterior.hyper.signal * weight, gate, drain, body,
-                              optimize=True)
-            found[name] = posterior.offset + posterior.scale * (posterior.mean + total)
-        return found
-
     def save(self, path):
-        arrays = {"device": self.device, "corner": self.corner, "temp_c": self.temp_c,
-                  "low": self.low, "high": self.high}
-        for name, posterior in self.posteriors.items():
-            arrays.update({f"{name}_x": posterior.x, f"{name}_alpha": posterior.alpha,
-                           f"{name}_mean": posterior.mean, f"{name}_offset": posterior.offset,
-                           f"{name}_scale": posterior.scale, f"{name}_lml": posterior.lml,
-                           f"{name}_theta": posterior.hyper.vector()})
-        np.savez(path, **arrays)
+        save_posteriors(path, self)
 
 
-MODEL_KEYS = ("device", "corner", "temp_c", "low", "high",
-              *(f"{name}_{part}" for name in OUTPUTS
-                for part in ("x", "alpha", "mean", "offset", "scale", "lml", "theta")))
+def save_posteriors(path, model):
+    """A model's condition, input scaling and posteriors as one npz file."""
+    arrays = {"device": model.device, "corner": model.corner, "temp_c": model.temp_c,
+              "low": model.low, "high": model.high}
+    for name, posterior in model.posteriors.items():
+        arrays.update(gp.posterior_arrays(name, posterior))
+    np.savez(path, **arrays)
+
+
+def model_keys(outputs):
+    return ("device", "corner", "temp_c", "low", "high",
+            *(f"{name}_{part}" for name in outputs for part in gp.PARTS))
+
+
+MODEL_KEYS = model_keys(OUTPUTS)
 
 
 def load_model(path):
@@ -214,11 +198,7 @@ def load_model(path):
         values = [x, alpha, theta] + [raw[f"{name}_{part}"] for part in ("mean", "offset", "scale")]
         if not all(np.all(np.isfinite(v)) for v in values):
             raise ModelError(f"{path}: {name} holds a value that is not finite")
-        posteriors[name] = gp.Posterior(x=x, alpha=alpha, mean=float(raw[f"{name}_mean"]),
-                                        offset=float(raw[f"{name}_offset"]),
-                                        scale=float(raw[f"{name}_scale"]),
-                                        hyper=gp.Hyper.from_vector(theta),
-                                        lml=float(raw[f"{name}_lml"]))
+        posteriors[name] = gp.posterior_from_arrays(raw, name)
     return DeviceModel(device=str(raw["device"]), corner=str(raw["corner"]), temp_c=int(raw["temp_c"]),
                        low=raw["low"], high=raw["high"], posteriors=posteriors)
 

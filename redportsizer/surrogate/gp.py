@@ -39,7 +39,10 @@ class Hyper:
 
 @dataclass
 class Posterior:
-    """A conditioned process: active inputs, weights, mean and target scaling."""
+    """A conditioned process: active inputs, weights, mean and target scaling.
+
+    With several outputs sharing the kernel, alpha has one column and mean one
+    value per output."""
     x:      np.ndarray
     alpha:  np.ndarray
     mean:   float
@@ -51,6 +54,25 @@ class Posterior:
     def predict(self, xq):
         k = covariance(np.atleast_2d(xq), self.x, self.hyper)
         return self.offset + self.scale * (self.mean + k @ self.alpha)
+
+
+# arrays of a posterior in a model file, each named OUTPUT_PART
+PARTS = ("x", "alpha", "mean", "offset", "scale", "lml", "theta")
+
+
+def posterior_arrays(name, posterior):
+    return {f"{name}_x": posterior.x, f"{name}_alpha": posterior.alpha, f"{name}_mean": posterior.mean,
+            f"{name}_offset": posterior.offset, f"{name}_scale": posterior.scale,
+            f"{name}_lml": posterior.lml, f"{name}_theta": posterior.hyper.vector()}
+
+
+def posterior_from_arrays(raw, name):
+    """The posterior of output `name`; the caller checks shapes and finiteness."""
+    mean = raw[f"{name}_mean"]
+    return Posterior(x=raw[f"{name}_x"], alpha=raw[f"{name}_alpha"],
+                     mean=float(mean) if mean.ndim == 0 else mean,
+                     offset=float(raw[f"{name}_offset"]), scale=float(raw[f"{name}_scale"]),
+                     hyper=Hyper.from_vector(raw[f"{name}_theta"]), lml=float(raw[f"{name}_lml"]))
 
 
 # ------------------------------------------------------------------------------
@@ -84,17 +106,20 @@ def _factor(x, hyper):
 
 
 def _generalised_mean(factor, y):
-    """Constant mean that maximises the likelihood for a fixed kernel."""
-    ones = np.ones_like(y)
+    """Constant mean of each output that maximises the likelihood for a fixed kernel."""
+    ones = np.ones(len(y))
     solved = linalg.cho_solve(factor, np.column_stack([y, ones]), check_finite=False)
-    return float(ones @ solved[:, 0] / (ones @ solved[:, 1]))
+    found = ones @ solved[:, :-1] / (ones @ solved[:, -1])
+    return float(found[0]) if y.ndim == 1 else found
 
 
 def _weights_and_value(factor, residual):
-    """K^-1 r and the log marginal likelihood of the residual r."""
+    """K^-1 r and the log marginal likelihood of the residual r, summed over its outputs."""
     alpha = linalg.cho_solve(factor, residual, check_finite=False)
+    outputs = 1 if residual.ndim == 1 else residual.shape[1]
     log_det = 2.0 * np.log(np.diag(factor[0])).sum()
-    value = -0.5 * residual @ alpha - 0.5 * log_det - 0.5 * len(residual) * np.log(2.0 * np.pi)
+    value = (-0.5 * np.sum(residual * alpha) - 0.5 * outputs * log_det
+             - 0.5 * residual.size * np.log(2.0 * np.pi))
     return alpha, float(value)
 
 
@@ -112,7 +137,9 @@ def log_marginal_likelihood(theta, x, y, gradient=True):
         return value
 
     inverse = linalg.cho_solve(factor, np.eye(len(y)), check_finite=False)
-    inner = np.outer(alpha, alpha) - inverse
+    outputs = 1 if y.ndim == 1 else y.shape[1]
+    weights = alpha.reshape(len(y), -1)
+    inner = weights @ weights.T - outputs * inverse
     weighted = inner * kernel
     found = np.empty_like(theta)
     for d, length in enumerate(hyper.lengths):
@@ -136,11 +163,12 @@ def standardise(y):
 
 
 def _check(x, y):
+    """Inputs and targets, one row per point; targets may hold one column per output."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if x.ndim != 2 or y.ndim != 1 or len(x) != len(y) or len(y) < 2:
+    if x.ndim != 2 or y.ndim not in (1, 2) or len(x) != len(y) or len(y) < 2:
         raise GaussianProcessError(f"inputs {x.shape} and targets {y.shape} don't pair up")
-    bad = np.flatnonzero(~np.isfinite(y) | ~np.all(np.isfinite(x), axis=1))
+    bad = np.flatnonzero(~np.all(np.isfinite(y.reshape(len(y), -1)), axis=1) | ~np.all(np.isfinite(x), axis=1))
     if bad.size:
         raise GaussianProcessError(f"training point {bad[0]} is not finite")
     return x, y

@@ -10,16 +10,14 @@ import numpy as np
 
 from redportsizer import bounds as bounds_file
 from redportsizer import characterise
-from redportsizer.surrogate import devices
+from redportsizer.surrogate import devices, size_gp
 
 # ------------------------------------------------------------------------------
 # Lattice points
 # ------------------------------------------------------------------------------
 
-# VDS is closer spaced near zero, where the reverse charge sets log IS.
-VGS_POINTS  = np.linspace(0.0, 1.8, 13)
-VDS_POINTS  = np.array([0.01, 0.15, 0.4, 0.8, 1.3, 1.8])
-VSB_POINTS  = np.linspace(0.0, 0.9, 7)
+# the bias grid of the sweeps, on which the size models are fitted
+VGS_POINTS, VDS_POINTS, VSB_POINTS = size_gp.AXES
 OUTPUTS     = devices.OUTPUTS
 SIZE_DIGITS = 3
 
@@ -103,9 +101,9 @@ class LinearAxis:
 AXES = (CubicAxis(VGS_POINTS), CubicAxis(VDS_POINTS), LinearAxis(VSB_POINTS))
 
 
-def coefficients(values):
+def coefficients(values, axes=AXES):
     """Knot values, and second derivatives along VGS, along VDS and along both."""
-    gate, drain = AXES[0].curvature, AXES[1].curvature
+    gate, drain = axes[0].curvature, axes[1].curvature
     along_gate = np.einsum("ai,...ijk->...ajk", gate, values)
     along_drain = np.einsum("bj,...ijk->...ibk", drain, values)
     along_both = np.einsum("bj,...ijk->...ibk", drain, along_gate)
@@ -125,9 +123,10 @@ class Lattice:
     device: str
     temp_c: int
     values: np.ndarray
+    axes:   tuple = AXES
 
     def __post_init__(self):
-        self.table = coefficients(self.values)
+        self.table = coefficients(self.values, self.axes)
 
     def parameters(self, vgs, vds, vsb):
         """VT, n and log IS at the biases, and their slopes in VGS, VDS and VSB.
@@ -136,7 +135,7 @@ class Lattice:
         (3, 3, count), the first index the output, the second the bias."""
         shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb)).shape
         vgs, vds, vsb = (np.ravel(np.broadcast_to(v, shape)) for v in (vgs, vds, vsb))
-        gate, drain, body = (axis.place(v) for axis, v in zip(AXES, (vgs, vds, vsb)))
+        gate, drain, body = (axis.place(v) for axis, v in zip(self.axes, (vgs, vds, vsb)))
         stacked = self.values.ndim == 5
         if stacked and len(self.values) != len(vgs):
             raise LatticeError(f"a stack of {len(self.values)} lattices can't pair with {len(vgs)} biases")
@@ -171,11 +170,13 @@ class Lattice:
             if (lattice.device, lattice.temp_c) != (first.device, first.temp_c):
                 raise LatticeError(f"can't stack a {lattice.device} at {lattice.temp_c} C with a "
                                    f"{first.device} at {first.temp_c} C")
-        return cls(first.device, first.temp_c, np.stack([lattice.values for lattice in lattices]))
+            if lattice.axes is not first.axes:
+                raise LatticeError("can't stack lattices on different bias points")
+        return cls(first.device, first.temp_c, np.stack([lattice.values for lattice in lattices]), first.axes)
 
 
 def build(model, w_um, l_um):
-    """The lattice of one size from one GP prediction on the lattice's axes."""
+    """The lattice of one size from one prediction of the model on the lattice's axes."""
     found = model.grid(w_um, l_um, VGS_POINTS, VDS_POINTS, VSB_POINTS)
     return Lattice(model.device, model.temp_c, np.stack([found[name] for name in OUTPUTS]))
 
@@ -185,7 +186,7 @@ def build(model, w_um, l_um):
 # ------------------------------------------------------------------------------
 
 class Cache:
-    """Lattices by (device, W, L, corner, temperature), with each model loaded once."""
+    """Lattices by (device, W, L, corner, temperature), with each size model loaded once."""
 
     def __init__(self, model_dir, limits=None):
         self.model_dir = Path(model_dir)
@@ -198,8 +199,8 @@ class Cache:
     def model(self, device, corner, temp_c):
         key = (device, corner, int(temp_c))
         if key not in self.models:
-            path = devices.model_path(self.model_dir, *key)
-            model = devices.load_model(path)
+            path = size_gp.model_path(self.model_dir, *key)
+            model = size_gp.load(path)
             if (model.device, model.corner, model.temp_c) != key:
                 raise LatticeError(f"{path}: holds {model.device} {model.corner} {model.temp_c} C, "
                                    f"not {device} {corner} {temp_c} C")

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from redportsizer import bounds, characterise, ngspice, sizing, spot_check, views
-from redportsizer.surrogate import accuracy, devices, lattice, transistor
+from redportsizer.surrogate import accuracy, devices, lattice, size_gp, transistor
 
 PENDING_ROW = accuracy.PENDING_ROW
 
@@ -21,14 +22,13 @@ TARGETS = (("id_median",   0.03, "ID median"),
            ("gmid_median", 0.05, "gm/ID median"))
 LIMITS = {name: limit for name, limit, _ in TARGETS}
 
-INTERPOLATION_COUNT = 1000
-INTERPOLATION_SEED  = 2
 BENCH_BIASES        = 10000
 BENCH_SEED          = 3
 BENCH_REPEATS       = 20
 BENCH_OPS           = 2000
 BENCH_SIZE          = {"nfet": (0.6, 0.2), "pfet": (0.6, 0.2)}
 BENCH_BIAS          = (0.9, 0.9, 0.3)
+ANALYSIS            = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class CheckError(ValueError):
@@ -96,28 +96,35 @@ def pending_verdict(found, grid_found, listed, pending="signoff/pending"):
 
 
 # ------------------------------------------------------------------------------
-# Lattice against direct prediction
+# Lattice at double spacing
 # ------------------------------------------------------------------------------
 
-def interpolation_row(cache, device, corner, temp_c, count=INTERPOLATION_COUNT, seed=INTERPOLATION_SEED):
-    """Largest and median relative ID difference of lattice and direct GP at the check sizes."""
-    rng = np.random.default_rng(seed)
-    model = cache.model(device, corner, temp_c)
+# every second VGS and VDS point; both axes keep their ends
+HALF_AXES = (lattice.CubicAxis(lattice.VGS_POINTS[::2]), lattice.CubicAxis(lattice.VDS_POINTS[::2]),
+             lattice.AXES[2])
+
+
+def interpolation_row(cache, device, corner, temp_c):
+    """Largest and median relative ID difference, at the check sizes, between a lattice of
+    every second VGS and VDS point and the model at the grid points it leaves out."""
+    gate, drain, body = np.meshgrid(lattice.VGS_POINTS, lattice.VDS_POINTS, lattice.VSB_POINTS, indexing="ij")
+    left_out = (np.arange(len(lattice.VGS_POINTS))[:, None, None] % 2 == 1) | \
+               (np.arange(len(lattice.VDS_POINTS))[None, :, None] % 2 == 1)
+    left_out = np.broadcast_to(left_out, gate.shape)
+    vgs, vds, vsb = gate[left_out], drain[left_out], body[left_out]
     largest, where, every = -1.0, None, []
     for w_um, l_um in characterise.CHECK_SIZES[device]:
-        vgs = rng.uniform(*spot_check.VGS_SPAN, count)
-        vds = rng.uniform(*spot_check.VDS_SPAN, count)
-        vsb = rng.uniform(*spot_check.VSB_SPAN, count)
-        on_lattice = transistor.channel(cache.lattice(device, w_um, l_um, corner, temp_c), vgs, vds, vsb)[0]
-        direct = model.drain_current(w_um, l_um, vgs, vds, vsb)
-        difference = np.abs(on_lattice / direct - 1.0)
+        full = cache.lattice(device, w_um, l_um, corner, temp_c)
+        half = lattice.Lattice(device, temp_c, full.values[:, ::2, ::2, :], HALF_AXES)
+        difference = np.abs(transistor.channel(half, vgs, vds, vsb)[0] / transistor.channel(full, vgs, vds, vsb)[0]
+                            - 1.0)
         if not np.all(np.isfinite(difference)):
             raise CheckError(f"{device} {corner} {temp_c} C, W {w_um:g} L {l_um:g}: a difference is not finite")
         every.append(difference)
         k = int(np.argmax(difference))
         if difference[k] > largest:
             largest = float(difference[k])
-            where = f"W {w_um:g} L {l_um:g}, VGS {vgs[k]:.3f} VDS {vds[k]:.3f} VSB {vsb[k]:.3f}"
+            where = f"W {w_um:g} L {l_um:g}, VGS {vgs[k]:.2f} VDS {vds[k]:.2f} VSB {vsb[k]:.2f}"
     return {"condition": f"{device} {corner} {temp_c} C", "largest": largest,
             "median": float(np.median(np.concatenate(every))), "where": where}
 
@@ -142,6 +149,7 @@ def operating_point_deck(device, w_um, l_um, vgs, vds, vsb, corner, temp_c, repe
              f"repeat {repeats}",
              "op",
              "end",
+             "rusage time",
              f"let id_a = abs({vector}[id])",
              f"let gm_s = {vector}[gm]",
              "print id_a gm_s",
@@ -151,7 +159,8 @@ def operating_point_deck(device, w_um, l_um, vgs, vds, vsb, corner, temp_c, repe
 
 
 def operating_point(device, w_um, l_um, vgs, vds, vsb, corner, temp_c, folder, repeats=1):
-    """ngspice's id (A, magnitude) and gm (S) of one device, and the run's wall time."""
+    """ngspice's id (A, magnitude) and gm (S) of one device, the run's wall time and the
+    analysis time of its `repeats` operating points, as ngspice counts it (s)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = operating_point_deck(device, w_um, l_um, vgs, vds, vsb, corner, temp_c, repeats)
@@ -162,7 +171,10 @@ def operating_point(device, w_um, l_um, vgs, vds, vsb, corner, temp_c, folder, r
     missing = [name for name in ("id_a", "gm_s") if name not in found]
     if missing:
         raise CheckError(f"{folder / 'op.log'}: no figure {', '.join(missing)}")
-    return found["id_a"], found["gm_s"], took
+    analysis = ANALYSIS.findall(output)
+    if len(analysis) != 1:
+        raise CheckError(f"{folder / 'op.log'}: {len(analysis)} lines of analysis time, not one")
+    return found["id_a"], found["gm_s"], took, float(analysis[0])
 
 
 # ------------------------------------------------------------------------------
@@ -185,14 +197,13 @@ def benchmark(cache, device, folder, corner="tt", temp_c=27):
     transistor.drain_current(one, *voltages)
     evaluate_s = time.perf_counter() - begin
 
-    # one run with one op, and one with BENCH_OPS more, to part the op from the kit's loading
-    _, _, ngspice_s = operating_point(device, w_um, l_um, *BENCH_BIAS, corner, temp_c, folder)
-    _, _, longer_s = operating_point(device, w_um, l_um, *BENCH_BIAS, corner, temp_c, folder,
-                                     repeats=BENCH_OPS + 1)
-    op_s = (longer_s - ngspice_s) / BENCH_OPS
+    # one run of one op, and ngspice's own analysis time of many ops in one run
+    _, _, ngspice_s, _ = operating_point(device, w_um, l_um, *BENCH_BIAS, corner, temp_c, folder)
+    _, _, _, analysis_s = operating_point(device, w_um, l_um, *BENCH_BIAS, corner, temp_c, folder,
+                                          repeats=BENCH_OPS)
+    op_s = analysis_s / BENCH_OPS
     if op_s <= 0.0:
-        raise CheckError(f"{device}: {BENCH_OPS} further operating points took {longer_s - ngspice_s:.3f} s; "
-                         f"the op time can't be parted from the loading")
+        raise CheckError(f"{device}: ngspice counted {analysis_s} s for {BENCH_OPS} operating points")
     per_bias_s = evaluate_s / BENCH_BIASES
     return {"device": device, "build_ms": 1e3 * build_s, "evaluate_ms": 1e3 * evaluate_s,
             "per_bias_us": 1e6 * per_bias_s, "ngspice_ms": 1e3 * ngspice_s, "op_ms": 1e3 * op_s,
@@ -226,11 +237,10 @@ def report(rows, interpolation, costs, run):
         lines += [f"   * - {title}", f"     - {_percent(limit)}", f"     - {_percent(row.figures[name])}",
                   f"     - {row.condition}"]
 
-    lines += ["", "Lattice against direct prediction", "---------------------------------", "",
-              f"The relative ID difference between the lattice and a direct GP prediction, at the "
-              f"check sizes and {INTERPOLATION_COUNT} random biases per size (seed "
-              f"{INTERPOLATION_SEED}), is given for the worst condition of each device in the table "
-              f"below (run: {run}).", "",
+    lines += ["", "Lattice at double spacing", "-------------------------", "",
+              f"The relative ID difference at the check sizes between a lattice of every second VGS "
+              f"and VDS point and the model at the grid points that lattice leaves out is given for "
+              f"the worst condition of each device in the table below (run: {run}).", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Condition", "     - Median", "     - Largest", "     - At"]
     for device in characterise.DEVICES:
@@ -243,9 +253,9 @@ def report(rows, interpolation, costs, run):
               f"The wall times of one lattice (mean of {BENCH_REPEATS}), one evaluation of ID and its "
               f"slopes at {BENCH_BIASES:,} biases, and one ngspice run of one operating point of the "
               f"same device are given in the table below, at tt, 27 C (run: {run}). The run includes "
-              f"the start of ngspice and the loading of the kit's library. The op alone is the extra "
-              f"time of {BENCH_OPS} further operating points in one run, divided by {BENCH_OPS}. Each "
-              f"ratio divides an ngspice time by the model's time per bias.", "",
+              f"the start of ngspice and the loading of the kit's library. The op alone is ngspice's "
+              f"own analysis time of {BENCH_OPS:,} operating points in one run, divided by "
+              f"{BENCH_OPS:,}. Each ratio divides an ngspice time by the model's time per bias.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Device", "     - Lattice (ms)", f"     - {BENCH_BIASES:,} biases (ms)",
               "     - Per bias (us)", "     - ngspice run (ms)", "     - ngspice op alone (ms)",
@@ -279,7 +289,7 @@ def grid_misses(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ACM transistor against ngspice, lattice and cost")
-    parser.add_argument("--models", default="build/models")
+    parser.add_argument("--models", default="build/size_models")
     parser.add_argument("--spot", default="build/char/spot")
     parser.add_argument("--bounds", default=str(bounds.DEFAULT_PATH))
     parser.add_argument("--report", default="build/models/transistor.rst")
@@ -305,7 +315,7 @@ def main(argv=None):
         found = misses(rows)
         grid_found = grid_misses(args.grid_misses)
         listed = accuracy.pending_lists(args.pending)
-    except (bounds.BoundsError, devices.ModelError, lattice.LatticeError, spot_check.SpotCheckError,
+    except (bounds.BoundsError, size_gp.SizeModelError, lattice.LatticeError, spot_check.SpotCheckError,
             ngspice.SimulationError, accuracy.AccuracyError, CheckError) as error:
         print(f"transistor: {error}", file=sys.stderr)
         return 1
@@ -320,7 +330,7 @@ def main(argv=None):
               f"at {row.condition}: {state}")
     for device in characterise.DEVICES:
         row = max((r for r in interpolation if r["condition"].startswith(device)), key=lambda r: r["largest"])
-        print(f"transistor: lattice against GP, largest ID difference {100 * row['largest']:.2f} % "
+        print(f"transistor: lattice at double spacing, largest ID difference {100 * row['largest']:.2f} % "
               f"at {row['condition']}, {row['where']}")
     for cost in costs:
         print(f"transistor: {cost['device']} lattice {cost['build_ms']:.2f} ms, {BENCH_BIASES} biases "
