@@ -40,8 +40,9 @@ changes, and of budgets. Its nine findings are given in the table below.
        over size, because 126 points on the five-input GP add up to 31 % to
        the 95th percentile of the current (``doc/device_models.rst`` Sections
        6.2 and 6.3).
-     - Timed benchmark of ``make fit``: 34.5 s with 600 active points and 2
-       BLAS threads (``doc/device_models.rst`` Section 7). ``make transistor``
+     - Timed benchmark of ``make fit``: 70 s on a clean clone of cb462b0
+       with 600 active points and 2 BLAS threads, the size models taking
+       15.9 s of it (``doc/device_models.rst`` Section 7). ``make transistor``
        times one lattice (2 to 3 ms), ID and its slopes at 10,000 biases
        (30 to 40 ms) and one ngspice operating point of the same device
        (Section 6.6 there). The benchmark of one generation waits for the cell

@@ -244,7 +244,8 @@ The following comparisons are tests in ``tests/test_mismatch.py``.
 
 - The form at nfet and pfet 0.42/0.15 um with the kit's matching constants
   agrees with a hand calculation (55.446 mV and 23.331 mV), and the fitted
-  coefficient of two points agrees with the closed form worked by hand.
+  coefficient of two points agrees with the closed form, its numbers written
+  out in the test.
 - The nfet factors agree with the kit's delvto expression evaluated at
   0.42/0.15 and 2.0/0.50 um, and the pfet's mismatch term is checked to lie
   outside its factors.

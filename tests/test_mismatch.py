@@ -214,7 +214,7 @@ def test_missing_samples_fail(tmp_path):
 
 
 def test_sample_sigma_matches_kit_formula(tmp_path):
-    """200 draws at nfet 0.42/0.15 against the kit's sigma worked by hand (55.446 mV, above).
+    """200 draws at nfet 0.42/0.15 against the kit's sigma written out above (55.446 mV).
 
     The standard error of a sigma from 200 samples is 1 / sqrt(2 * 199) = 5.0 %, so
     the limit is 15 % (three standard errors): a factor of 2, or a missing g (4.15 at
