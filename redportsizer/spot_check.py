@@ -7,7 +7,6 @@ import argparse
 import shutil
 import sys
 import time
-import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +15,7 @@ import numpy as np
 
 from redportsizer import characterise, ngspice, sizing, views
 from redportsizer.characterise import DEVICES, QUANTITIES, SIGN
+from redportsizer.surrogate import devices
 
 TEMPLATE   = "spot_check.sp.j2"
 SEED       = 1
@@ -166,16 +166,7 @@ def save(path, job, points, values, kit=sizing.KIT, seed=SEED):
 def load(path):
     """A points file, refused on a missing array, mismatched shapes or a non-finite value."""
     path = Path(path)
-    if not path.is_file():
-        raise SpotCheckError(f"{path}: no such file")
-    try:
-        with np.load(path, allow_pickle=False) as archive:
-            missing = [key for key in KEYS if key not in archive.files]
-            if missing:
-                raise SpotCheckError(f"{path}: no array {', '.join(missing)}")
-            raw = {key: archive[key] for key in KEYS}
-    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-        raise SpotCheckError(f"{path}: not a readable npz file ({error})") from None
+    raw = devices.open_npz(path, KEYS, SpotCheckError)
 
     # conditions
     for key in ("device", "model", "corner", "temp_c", "kit"):

@@ -53,24 +53,26 @@ class Sweep:
                 f"VDS {self.vds[index]:g} V, VSB {self.vsb[index]:g} V")
 
 
-def _open_npz(path, keys):
+def open_npz(path, keys, error=ModelError):
+    """Every array of an npz file, refused with `error` when missing, garbled or short of `keys`."""
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"{path}: no such file")
+        raise error(f"{path}: no such file")
     try:
         with np.load(path, allow_pickle=False) as archive:
-            missing = [key for key in keys if key not in archive.files]
-            if missing:
-                raise ModelError(f"{path}: no array {', '.join(missing)}")
-            return {key: archive[key] for key in archive.files}
-    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-        raise ModelError(f"{path}: not a readable npz file ({error})") from None
+            raw = {key: archive[key] for key in archive.files}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as found:
+        raise error(f"{path}: not a readable npz file ({found})") from None
+    missing = [key for key in keys if key not in raw]
+    if missing:
+        raise error(f"{path}: no array {', '.join(missing)}")
+    return raw
 
 
 def load_sweep(path):
     """A sweep file, refused on a missing array, a non-finite value or a VDS = 0 point."""
     path = Path(path)
-    raw = _open_npz(path, SWEEP_KEYS)
+    raw = open_npz(path, SWEEP_KEYS)
     sweep = Sweep(path=path, device=str(raw["device"]), corner=str(raw["corner"]),
                   temp_c=int(raw["temp_c"]), w_um=raw["w_um"], l_um=raw["l_um"], kind=raw["kind"],
                   vgs=raw["vgs"], vds=raw["vds"], vsb=raw["vsb"],
@@ -189,16 +191,16 @@ MODEL_KEYS = model_keys(OUTPUTS)
 
 
 def load_model(path):
-    raw = _open_npz(path, MODEL_KEYS)
+    raw = open_npz(path, MODEL_KEYS)
     posteriors = {}
     for name in OUTPUTS:
         x, alpha, theta = raw[f"{name}_x"], raw[f"{name}_alpha"], raw[f"{name}_theta"]
         if x.ndim != 2 or x.shape[1] != 5 or alpha.shape != (len(x),) or theta.shape != (7,):
             raise ModelError(f"{path}: {name} arrays have shapes {x.shape}, {alpha.shape}, {theta.shape}")
-        values = [x, alpha, theta] + [raw[f"{name}_{part}"] for part in ("mean", "offset", "scale")]
-        if not all(np.all(np.isfinite(v)) for v in values):
-            raise ModelError(f"{path}: {name} holds a value that is not finite")
-        posteriors[name] = gp.posterior_from_arrays(raw, name)
+        try:
+            posteriors[name] = gp.posterior_from_arrays(raw, name)
+        except gp.GaussianProcessError as error:
+            raise ModelError(f"{path}: {error}") from None
     return DeviceModel(device=str(raw["device"]), corner=str(raw["corner"]), temp_c=int(raw["temp_c"]),
                        low=raw["low"], high=raw["high"], posteriors=posteriors)
 

@@ -67,7 +67,9 @@ def posterior_arrays(name, posterior):
 
 
 def posterior_from_arrays(raw, name):
-    """The posterior of output `name`; the caller checks shapes and finiteness."""
+    """The posterior of output `name`, refused when a value is not finite; the caller checks shapes."""
+    if not all(np.all(np.isfinite(raw[f"{name}_{part}"])) for part in PARTS):
+        raise GaussianProcessError(f"{name} holds a value that is not finite")
     mean = raw[f"{name}_mean"]
     return Posterior(x=raw[f"{name}_x"], alpha=raw[f"{name}_alpha"],
                      mean=float(mean) if mean.ndim == 0 else mean,

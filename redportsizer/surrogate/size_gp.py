@@ -94,10 +94,7 @@ MODEL_KEYS = devices.model_keys(OUTPUTS)
 
 def load(path):
     """A size model, refused with its name when missing, garbled or of the wrong shape."""
-    try:
-        raw = devices._open_npz(path, MODEL_KEYS)
-    except devices.ModelError as error:
-        raise SizeModelError(str(error)) from None
+    raw = devices.open_npz(path, MODEL_KEYS, SizeModelError)
     count = int(np.prod(GRID_SIZE))
     posteriors = {}
     for name in OUTPUTS:
@@ -106,10 +103,10 @@ def load(path):
                 or theta.shape != (4,):
             raise SizeModelError(f"{path}: {name} arrays have shapes {x.shape}, {alpha.shape}, "
                                  f"{mean.shape}, {theta.shape}")
-        values = [x, alpha, mean, theta] + [raw[f"{name}_{part}"] for part in ("offset", "scale")]
-        if not all(np.all(np.isfinite(v)) for v in values):
-            raise SizeModelError(f"{path}: {name} holds a value that is not finite")
-        posteriors[name] = gp.posterior_from_arrays(raw, name)
+        try:
+            posteriors[name] = gp.posterior_from_arrays(raw, name)
+        except gp.GaussianProcessError as error:
+            raise SizeModelError(f"{path}: {error}") from None
     return SizeModel(device=str(raw["device"]), corner=str(raw["corner"]), temp_c=int(raw["temp_c"]),
                      low=raw["low"], high=raw["high"], posteriors=posteriors)
 
