@@ -20,9 +20,10 @@ CHAR_DONE   := build/char/.done
 SPOT_DONE   := build/char/spot/.done
 MODELS_DONE := build/models/.done
 
-# ngspice runs at once, and BLAS threads of the fit
+# ngspice runs at once, and BLAS threads of the fit (more only on a larger
+# machine: two threads on two cores stall the size models for minutes)
 WORKERS     ?= 2
-FIT_THREADS ?= 2
+FIT_THREADS ?= 1
 
 .PHONY: all venv views layout array characterise fit spot transistor mismatch update-views test signoff mc clean
 

@@ -15,11 +15,14 @@ CELL      = views.CELL
 PORTS     = " ".join(views.PORTS)
 TIMEOUT_S = 120
 
-# same reading of the kit's models as the sign-off runs
+# same reading of the kit's models as the sign-off runs; one thread, because
+# ngspice ignores OMP_NUM_THREADS and its compiled default of two threads
+# oversubscribes two workers on two cores
 SPICEINIT = """set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+set num_threads=1
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

@@ -105,6 +105,11 @@ def test_missing_figure_fails(tmp_path, cell):
         ngspice.run(BENCHES / "read_current.sp", cell, tmp_path / "run", expect=("read_current_c_ua",))
 
 
+def test_run_uses_one_thread(tmp_path, cell):
+    found = ngspice.run(CASES / "bench_threads.sp", cell, tmp_path / "run", expect=("run_threads",))
+    assert found["run_threads"] == 1
+
+
 def test_used_run_folder_fails(tmp_path, cell):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "hold_q.dat").write_text("old\n")
