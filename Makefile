@@ -25,9 +25,10 @@ MODELS_DONE := build/models/.done
 WORKERS     ?= 2
 FIT_THREADS ?= 1
 
-.PHONY: all venv views layout array characterise fit spot transistor mismatch update-views test signoff mc clean
+.PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
+        accuracy-reference landed-reference update-views test signoff mc clean
 
-all: views layout characterise fit spot transistor mismatch
+all: views layout characterise fit spot transistor mismatch accuracy
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -118,6 +119,46 @@ build/models/transistor.done: $(MODELS_DONE) $(SPOT_DONE) redportsizer/surrogate
 	    $(PYTHON) -m redportsizer.surrogate.transistor_check --models build/size_models --spot build/char/spot \
 	    --report build/models/transistor.rst --pending signoff/pending
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Cell equations against ngspice
+# ------------------------------------------------------------------------------
+
+CELL_MODEL := redportsizer/surrogate/cell.py redportsizer/surrogate/lattice.py redportsizer/surrogate/transistor.py \
+              redportsizer/snm.py
+STUDY      := redportsizer/surrogate/study.py redportsizer/reference.py redportsizer/sizing_table.py
+
+# surrogate on the sizings kept apart from the fit, against the committed reference
+accuracy: build/accuracy/.done
+
+build/accuracy/.done: $(MODELS_DONE) $(CELL_MODEL) $(STUDY) tests/cases/accuracy_sizings.csv \
+                      tests/cases/accuracy_reference.csv signoff/pending
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.study study --report build/accuracy/study.rst
+	touch $@
+
+# the landed cell three ways; reads the figures of the last sign-off run
+landed: $(MODELS_DONE) | venv
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.study landed --report build/accuracy/landed.rst
+
+# surrogate transfer curves against the butterfly bench, for the documents
+curves: $(MODELS_DONE) | venv
+	$(PYTHON) -m redportsizer.surrogate.curves --out doc/accuracy_butterfly.png
+
+# ngspice figures of the sizings kept apart from the fit, then the surrogate
+# timed on the same sizings and conditions; outside CI
+accuracy-reference: $(MODELS_DONE) | venv
+	$(PYTHON) -m redportsizer.reference --sizings tests/cases/accuracy_sizings.csv \
+	    --out tests/cases/accuracy_reference.csv --workers $(WORKERS)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
+	    $(PYTHON) -m redportsizer.surrogate.study cost --report build/accuracy/cost.txt
+
+# ngspice figures of the committed sizing, outside CI
+landed-reference: | venv
+	$(PYTHON) -m redportsizer.sizing_table --sizing $(SIZING) --out tests/cases/landed_sizing.csv
+	$(PYTHON) -m redportsizer.reference --sizings tests/cases/landed_sizing.csv \
+	    --out tests/cases/landed_reference.csv --work build/reference_landed --workers $(WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

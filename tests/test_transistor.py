@@ -158,3 +158,22 @@ def test_stack_pairs_each_bias_with_its_own_size():
 def test_stack_refuses_other_devices():
     with pytest.raises(lattice.LatticeError, match="can't stack a pfet at 27 C with a nfet at 27 C"):
         lattice.Lattice.stack([flat("nfet"), flat("pfet")])
+
+
+@pytest.mark.parametrize("members", [[1, 0, 1], [0, 1, 0]])
+def test_members_name_the_lattice_of_each_bias(members):
+    single = [lattice.build(Curved(), w, l) for w, l in [(0.5, 0.2), (1.5, 0.4)]]
+    stack = lattice.Lattice.stack(single)
+    vgs, vds, vsb = np.array([0.7, 1.1, 0.4]), np.array([0.3, 1.5, 0.9]), np.array([0.1, 0.6, 0.0])
+    found, slopes = stack.parameters(vgs, vds, vsb, members=np.array(members))
+    for k, member in enumerate(members):
+        alone, alone_slopes = single[member].parameters(vgs[k], vds[k], vsb[k])
+        assert np.allclose(found[:, k], alone[:, 0]) and np.allclose(slopes[:, :, k], alone_slopes[:, :, 0])
+
+
+def test_members_outside_the_stack_or_of_one_size_are_refused():
+    stack = lattice.Lattice.stack([flat(), flat()])
+    with pytest.raises(lattice.LatticeError, match="a member index is outside the stack of 2 lattices"):
+        stack.parameters(np.zeros(2), 0.1, 0.0, members=np.array([0, 2]))
+    with pytest.raises(lattice.LatticeError, match="members name lattices of a stack"):
+        flat().parameters(np.zeros(2), 0.1, 0.0, members=np.array([0, 0]))

@@ -128,18 +128,27 @@ class Lattice:
     def __post_init__(self):
         self.table = coefficients(self.values, self.axes)
 
-    def parameters(self, vgs, vds, vsb):
+    def parameters(self, vgs, vds, vsb, members=None):
         """VT, n and log IS at the biases, and their slopes in VGS, VDS and VSB.
 
         Returns (values, slopes): values has shape (3, count) and slopes shape
-        (3, 3, count), the first index the output, the second the bias."""
+        (3, 3, count), the first index the output, the second the bias. On a
+        stack, `members` names the lattice of each bias; without it the stack
+        pairs with the biases one to one."""
         shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb)).shape
         vgs, vds, vsb = (np.ravel(np.broadcast_to(v, shape)) for v in (vgs, vds, vsb))
         gate, drain, body = (axis.place(v) for axis, v in zip(self.axes, (vgs, vds, vsb)))
         stacked = self.values.ndim == 5
-        if stacked and len(self.values) != len(vgs):
+        if members is not None:
+            if not stacked:
+                raise LatticeError("members name lattices of a stack, and this lattice is one size")
+            rows = np.ravel(np.broadcast_to(np.asarray(members, dtype=int), shape))
+            if rows.size and (rows.min() < 0 or rows.max() >= len(self.values)):
+                raise LatticeError(f"a member index is outside the stack of {len(self.values)} lattices")
+        elif stacked and len(self.values) != len(vgs):
             raise LatticeError(f"a stack of {len(self.values)} lattices can't pair with {len(vgs)} biases")
-        rows = np.arange(len(vgs))
+        else:
+            rows = np.arange(len(vgs))
 
         values = np.zeros((3, len(vgs)))
         slopes = np.zeros((3, 3, len(vgs)))

@@ -27,11 +27,11 @@ class Current:
 # Channel current, VDS >= 0, voltages as magnitudes
 # ------------------------------------------------------------------------------
 
-def channel(lattice, vgs, vds, vsb):
+def channel(lattice, vgs, vds, vsb, members=None):
     """Drain-to-source current and its slopes in (VGS, VDS, VSB), shape (3, count)."""
     shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb)).shape
     vgs, vds, vsb = (np.ravel(np.broadcast_to(np.asarray(v, dtype=float), shape)) for v in (vgs, vds, vsb))
-    (vt, n, log_is), slopes = lattice.parameters(vgs, vds, vsb)
+    (vt, n, log_is), slopes = lattice.parameters(vgs, vds, vsb, members)
     phi = acm.thermal_voltage(lattice.temp_c)
     specific = np.exp(log_is)
 
@@ -54,21 +54,25 @@ def channel(lattice, vgs, vds, vsb):
 # Terminal current
 # ------------------------------------------------------------------------------
 
-def drain_current(lattice, vd, vg, vs, vb):
+def drain_current(lattice, vd, vg, vs, vb, members=None):
     """Current into the drain at terminal voltages, with its four slopes.
 
     The pfet is the nfet form with every voltage negated. A device whose drain
     is below its source is evaluated with the two exchanged and its current
-    negated, so the access devices conduct both ways."""
+    negated, so the access devices conduct both ways. On a stack of lattices,
+    `members` names the lattice of each point."""
     sign = SIGN[lattice.device]
-    shape = np.broadcast(*(np.asarray(v) for v in (vd, vg, vs, vb))).shape
+    terminals = [np.asarray(v) for v in (vd, vg, vs, vb)]
+    shape = np.broadcast(*terminals, *([] if members is None else [np.asarray(members)])).shape
     vd, vg, vs, vb = (sign * np.ravel(np.broadcast_to(np.asarray(v, dtype=float), shape))
-                      for v in (vd, vg, vs, vb))
+                      for v in terminals)
+    if members is not None:
+        members = np.ravel(np.broadcast_to(np.asarray(members), shape))
 
     exchanged = vd < vs
     source = np.where(exchanged, vd, vs)
     drain = np.where(exchanged, vs, vd)
-    current, (d_gs, d_ds, d_sb) = channel(lattice, vg - source, drain - source, source - vb)
+    current, (d_gs, d_ds, d_sb) = channel(lattice, vg - source, drain - source, source - vb, members)
 
     # slopes at the channel's own drain and source
     d_drain = d_ds
