@@ -197,3 +197,43 @@ def test_hold_curves_of_finding_7_give_zero_snm():
     model = cell.Cell.build(cache, cell.population([sizing.load()]), "fs", 125)
     assert cell.hold_snm(model, 0.30)[0] == 0.0
     assert cell.hold_snm(model, 0.45)[0] > 10.0
+
+
+# ------------------------------------------------------------------------------
+# End of the held state on a write walk
+# ------------------------------------------------------------------------------
+
+HIGH = np.array([1.6, 1.4, 1.2, 1.0, 0.8])
+LOW  = np.array([0.1, 0.2, 0.3, 0.5, 0.9])
+
+
+def test_fold_is_the_vertex_of_the_parabola():
+    # 0.5 (x - 1.1)^2 + 0.3 at the walk's points: the vertex is 0.3 V
+    walk = 0.5 * (HIGH - 1.1) ** 2 + 0.3
+    trips, wrote = cell.trip_of(HIGH, walk[None], LOW[None])
+    assert trips[0] == pytest.approx(0.3) and wrote[0]
+
+
+def test_crossing_is_interpolated_where_the_nodes_meet():
+    # Q - QB is 0.5 at 1.0 V and -0.1 at 0.8 V, so they meet 5/6 of the way
+    walk = np.array([1.5, 1.2, 0.9, 0.6, 0.3])
+    trips, wrote = cell.trip_of(HIGH, walk[None], LOW[None])
+    assert trips[0] == pytest.approx(0.6 - 5 / 6 * 0.3) and wrote[0]
+
+
+def test_bitline_below_ground_first_is_no_write():
+    walk = np.array([1.5, 1.0, 0.5, -np.inf, 0.2])
+    trips, wrote = cell.trip_of(HIGH, walk[None], LOW[None])
+    assert trips[0] == 0.0 and not wrote[0]
+
+
+def test_points_above_the_supply_at_the_top_are_passed_over():
+    walk = np.array([np.inf, 1.2, 0.9, 0.6, 0.3])
+    trips, _ = cell.trip_of(HIGH, walk[None], LOW[None])
+    assert trips[0] == pytest.approx(0.35)
+
+
+def test_unsettled_walk_is_no_figure():
+    walk = np.array([1.5, np.nan, 0.9, 0.6, 0.3])
+    trips, wrote = cell.trip_of(HIGH, walk[None], LOW[None])
+    assert np.isnan(trips[0]) and not wrote[0]

@@ -401,29 +401,37 @@ def trip_of(high, bitline, low):
 
     The state follows the walk down from the supply until the bitline turns up
     (a fold, refined by a parabola through three points) or the two nodes cross
-    (interpolated where Q equals QB); a bitline below 0 V first means no write.
+    (interpolated where Q equals QB), whichever comes first; a bitline below
+    0 V first means no write.
+    Points next to the supply whose bitline would lie above it are passed over.
     A walk with an unsettled point before its end is NaN."""
     trips = np.full(len(bitline), np.nan)
     wrote = np.zeros(len(bitline), dtype=bool)
     for row, (walk, other) in enumerate(zip(bitline, low)):
+        start = None
         for k in range(len(walk)):
             if np.isnan(walk[k]) or np.isnan(other[k]):
                 break
             if walk[k] == -np.inf:
                 trips[row] = 0.0
                 break
+            if start is None:
+                if walk[k] == np.inf:
+                    continue
+                start = k
+            if k > start and walk[k] > walk[k - 1]:
+                first, middle, last = walk[k - 2] if k - 2 >= start else np.nan, walk[k - 1], walk[k]
+                bend = first - 2.0 * middle + last
+                refined = np.isfinite(bend) and bend > 0
+                trips[row] = middle - (last - first) ** 2 / (8.0 * bend) if refined else middle
+                wrote[row] = True
+                break
             if high[k] <= other[k]:
-                if k == 0:
+                if k == start:
                     break
                 before, after = high[k - 1] - other[k - 1], high[k] - other[k]
                 share = before / (before - after) if before > after else 1.0
                 trips[row] = walk[k - 1] + share * (walk[k] - walk[k - 1])
-                wrote[row] = True
-                break
-            if k >= 2 and walk[k] > walk[k - 1] and np.isfinite(walk[k - 2]):
-                first, middle, last = walk[k - 2], walk[k - 1], walk[k]
-                bend = first - 2.0 * middle + last
-                trips[row] = middle - (last - first) ** 2 / (8.0 * bend) if bend > 0 else middle
                 wrote[row] = True
                 break
     return trips, wrote

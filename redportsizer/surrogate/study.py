@@ -432,9 +432,37 @@ def run_cost(args, limits, cache):
     return 0
 
 
+POINT_COUNTS = (16, 21, 31, 41, 61)
+FINE_POINTS  = 361
+
+
+def run_points(args, limits, cache):
+    """Read SNM and write trip at a few point counts against a fine curve, with their times."""
+    entries = sizing_table.load(args.sizings, limits)
+    sizes = cell.population([entry.sizing for entry in entries], limits)
+    lines = []
+    for corner, temp_c in (("sf", 125), ("fs", -40)):
+        model = cell.Cell.build(cache, sizes, corner, temp_c)
+        fine_snm = cell.read_snm(model, 1.8, FINE_POINTS)
+        fine_trip = cell.write_trip(model, 1.8, FINE_POINTS).trip_mv
+        for count in POINT_COUNTS:
+            begin = time.perf_counter()
+            found_snm = cell.read_snm(model, 1.8, count)
+            middle = time.perf_counter()
+            found_trip = cell.write_trip(model, 1.8, count).trip_mv
+            end = time.perf_counter()
+            lines.append(f"points: {corner} {temp_c:>4} C {count:>3} points: read SNM within "
+                         f"{np.nanmax(np.abs(found_snm - fine_snm)):5.2f} mV "
+                         f"({1e3 * (middle - begin) / len(sizes):4.1f} ms a sizing), write trip within "
+                         f"{np.nanmax(np.abs(found_trip - fine_trip)):5.2f} mV "
+                         f"({1e3 * (end - middle) / len(sizes):4.1f} ms a sizing)")
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Surrogate cell figures against the ngspice reference")
-    parser.add_argument("mode", nargs="?", choices=("study", "landed", "cost"), default="study")
+    parser.add_argument("mode", nargs="?", choices=("study", "landed", "cost", "points"), default="study")
     parser.add_argument("--sizings", default=SIZINGS)
     parser.add_argument("--reference", default=TABLE)
     parser.add_argument("--models", default=MODELS)
@@ -446,7 +474,7 @@ def main(argv=None):
     parser.add_argument("--rc", default=RC_FIGURES, help="sign-off values table of the landed cell")
     args = parser.parse_args(argv)
 
-    modes = {"study": run_study, "landed": run_landed, "cost": run_cost}
+    modes = {"study": run_study, "landed": run_landed, "cost": run_cost, "points": run_points}
     try:
         limits = bounds.load(args.bounds)
         return modes[args.mode](args, limits, lattice.Cache(args.models, limits))
