@@ -26,7 +26,7 @@ WORKERS     ?= 2
 FIT_THREADS ?= 1
 
 .PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
-        accuracy-reference landed-reference update-views test signoff mc clean
+        accuracy-reference landed-reference update-accuracy update-views test signoff mc clean
 
 all: views layout characterise fit spot transistor mismatch accuracy
 
@@ -141,6 +141,11 @@ build/accuracy/.done: $(MODELS_DONE) $(CELL_MODEL) $(STUDY) tests/cases/accuracy
 landed: $(MODELS_DONE) | venv
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.study landed --report build/accuracy/landed.rst
+
+# the documents' copies of the study and of the landed cell's three ways
+update-accuracy:
+	cp build/accuracy/study.rst doc/accuracy_study.rst
+	cp build/accuracy/landed.rst doc/accuracy_landed.rst
 
 # surrogate transfer curves against the butterfly bench, for the documents
 curves: $(MODELS_DONE) | venv

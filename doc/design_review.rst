@@ -45,9 +45,11 @@ changes, and of budgets. Its nine findings are given in the table below.
        15.9 s of it (``doc/device_models.rst`` Section 7). ``make transistor``
        times one lattice (2 to 3 ms), ID and its slopes at 10,000 biases
        (30 to 40 ms) and one ngspice operating point of the same device
-       (Section 6.6 there). The benchmark of one generation waits for the cell
-       equations and NSGA-II, which are not built yet
-       (``redportsizer:surrogate:*`` on the pending list).
+       (Section 6.6 there). The cell equations are timed against ngspice on
+       the 30 sizings of the accuracy study in one run of ``make
+       accuracy-reference`` (``doc/accuracy.rst`` Section 4). The benchmark of
+       one generation waits for NSGA-II, which is not built yet
+       (``redportsizer:surrogate:nsga2_yield`` on the pending list).
    * - 2
      - The CI budget had no line for the tile, its Liberty or its sign-off,
        and ``make`` ran sign-off a second time.
@@ -101,7 +103,11 @@ changes, and of budgets. Its nine findings are given in the table below.
      - The SNM function returns zero or less when the curves cross once;
        retention is found by a 10 mV downward scan.
      - ``tests/test_snm.py`` with curves simulated at fs, 125 C and 0.30 V
-       (built). The retention bench is not built yet.
+       (built). The cell equations give zero hold SNM there
+       (``test_cell.py::test_hold_curves_of_finding_7_give_zero_snm``), and
+       their 10 mV retention scan gives 0.40 V at fs, 125 C, where the
+       bench's hold curves cross three times 30 mV above it and once 30 mV
+       below it (``test_curves.py``). The retention bench is not built yet.
    * - 8
      - At VDS = 0 the slope factor and specific current are 0/0, and the
        max-min subset picks those points first, so the fit carries NaN.
@@ -117,7 +123,12 @@ changes, and of budgets. Its nine findings are given in the table below.
      - low
      - The leakage bench lowers gmin to 1e-15 S.
      - ``tests/test_benches.py`` compares a hand sum of the operating-point
-       device currents with the leakage bench at tt, 27 C (built).
+       device currents with the leakage bench at tt, 27 C (built). The plan
+       took the surrogate's leakage to carry the GIDL in ``id``, but BSIM4's
+       ``id`` leaves it out, so the cell equations read hold leakage 50 % low
+       at the median of 30 sizings, most of the gap being the off pull-up's
+       ``igidl`` (``doc/accuracy.rst`` Section 2.2). The sweeps must record it
+       before leakage ranks the candidates of NSGA-II.
 
 2 Second review
 ---------------

@@ -29,6 +29,14 @@ class Bounds:
     devices: dict
     path:    Path
 
+    def outside(self, column, value):
+        """Why `value` of a column such as pd_w lies outside the bounds, or None where it lies inside."""
+        role, key = column.split("_")
+        lower, upper = getattr(self.devices[role], key)
+        if lower - 1e-9 <= value <= upper + 1e-9:
+            return None
+        return f"{column} {value:g} um is outside {lower:g} to {upper:g} um of {self.path}"
+
     def model_range(self, model):
         """W and L span of every device drawn with `model`."""
         roles = [role for role in sizing.DEVICES if sizing.MODEL[role] == model]

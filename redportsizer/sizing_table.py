@@ -65,12 +65,9 @@ def load(path, limits=None):
                 raise TableError(f"{path}:{number}: {column} {field!r} is not a positive size")
             if not sizing.on_grid(value):
                 raise TableError(f"{path}:{number}: {column} {value:g} um is off the {sizing.GRID_UM} um grid")
-            if limits is not None:
-                role, key = column.split("_")
-                lower, upper = getattr(limits.devices[role], key)
-                if not lower - 1e-9 <= value <= upper + 1e-9:
-                    raise TableError(f"{path}:{number}: {column} {value:g} um is outside {lower:g} to "
-                                     f"{upper:g} um of {limits.path}")
+            reason = limits.outside(column, value) if limits is not None else None
+            if reason:
+                raise TableError(f"{path}:{number}: {reason}")
             values[column] = round(value, 3)
         devices = {role: sizing.Device(values[f"{role}_w"], values[f"{role}_l"]) for role in sizing.DEVICES}
         entries.append(Entry(name, sizing.Sizing(kit=sizing.KIT, path=path, **devices), number))

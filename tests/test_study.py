@@ -178,17 +178,12 @@ def test_garbled_configuration_fails(tmp_path):
         spec.load(config)
 
 
-def test_row_without_a_bound_fails(tmp_path):
+@pytest.mark.parametrize("row, message", [
+    ("", r"bad.toml:6: row 'read_snm' has neither min nor max"),
+    ("min = 120\nat = {cload = 1}\n", r"bad.toml:9: row 'read_snm' sets at.cload")])
+def test_bad_row_fails(tmp_path, row, message):
     config = tmp_path / "bad.toml"
     config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n\n[[spec]]\nname = "read_snm"\n'
-                      'figure = "butterfly.read_snm_mv"\n')
-    with pytest.raises(spec.SpecError, match=r"bad.toml:6: row 'read_snm' has neither min nor max"):
-        spec.load(config)
-
-
-def test_row_at_an_unmodelled_setting_fails(tmp_path):
-    config = tmp_path / "bad.toml"
-    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n\n[[spec]]\nname = "read_snm"\n'
-                      'figure = "butterfly.read_snm_mv"\nmin = 120\nat = {cload = 1}\n')
-    with pytest.raises(spec.SpecError, match=r"bad.toml:9: row 'read_snm' sets at.cload"):
+                      'figure = "butterfly.read_snm_mv"\n' + row)
+    with pytest.raises(spec.SpecError, match=message):
         spec.load(config)

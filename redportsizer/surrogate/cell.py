@@ -54,12 +54,9 @@ def population(sizings, limits=None):
         for column, value in zip(COLUMNS, values):
             if not np.isfinite(value) or not sizing.on_grid(value):
                 raise CellError(f"sizing {index}: {column} {value:g} um is off the {sizing.GRID_UM} um grid")
-            if limits is not None:
-                role, key = column.split("_")
-                lower, upper = getattr(limits.devices[role], key)
-                if not lower - 1e-9 <= value <= upper + 1e-9:
-                    raise CellError(f"sizing {index}: {column} {value:g} um is outside {lower:g} to "
-                                    f"{upper:g} um of {limits.path}")
+            reason = limits.outside(column, value) if limits is not None else None
+            if reason:
+                raise CellError(f"sizing {index}: {reason}")
         rows.append(np.round(values, 3))
     if not rows:
         raise CellError("the population holds no sizing")
@@ -137,6 +134,15 @@ def log_balance(into, out_of, d_into, d_out_of):
 # Cell at one corner and temperature
 # ------------------------------------------------------------------------------
 
+def _per_point(members, node, vdd, wordlines, bitlines):
+    """A node voltage, the supply and each port's wordline and bitline, one value per point."""
+    def spread(value):
+        return np.broadcast_to(np.asarray(value, dtype=float), members.shape)
+
+    return (spread(node), spread(vdd), {port: spread(wordlines[port]) for port in PORTS},
+            {port: spread(bitlines[port]) for port in PORTS})
+
+
 @dataclass
 class Cell:
     """Device lattices of a population at one corner and temperature.
@@ -203,10 +209,7 @@ class Cell:
         `wordlines` and `bitlines` map each port to a voltage (or an array that
         pairs with the points). Every bitline must be at or above the output."""
         members = np.asarray(members)
-        vin = np.broadcast_to(np.asarray(vin, dtype=float), members.shape)
-        supply = np.broadcast_to(np.asarray(vdd, dtype=float), members.shape)
-        word = {port: np.broadcast_to(np.asarray(wordlines[port], dtype=float), members.shape) for port in PORTS}
-        bit = {port: np.broadcast_to(np.asarray(bitlines[port], dtype=float), members.shape) for port in PORTS}
+        vin, supply, word, bit = _per_point(members, vin, vdd, wordlines, bitlines)
 
         def balance(v, index):
             who = members[index]
@@ -227,10 +230,7 @@ class Cell:
         Returns the solution and a mask of the outputs that can be reached; the
         steep part of a transfer curve is sampled evenly this way."""
         members = np.asarray(members)
-        vout = np.broadcast_to(np.asarray(vout, dtype=float), members.shape)
-        supply = np.broadcast_to(np.asarray(vdd, dtype=float), members.shape)
-        word = {port: np.broadcast_to(np.asarray(wordlines[port], dtype=float), members.shape) for port in PORTS}
-        bit = {port: np.broadcast_to(np.asarray(bitlines[port], dtype=float), members.shape) for port in PORTS}
+        vout, supply, word, bit = _per_point(members, vout, vdd, wordlines, bitlines)
 
         def balance(v, index):
             who, out = members[index], vout[index]
