@@ -289,6 +289,10 @@ The checks of the equations are given in the table below. Each is a test in
        bench's hold curves in ngspice, which cross three times 30 mV above it
        and once 30 mV below it
      - ``test_curves.py::test_retention_voltage_against_the_bench_hold_curves``
+   * - Write trip of the landed sizing at fs, 125 C within 2 % of the
+       committed schematic reference, and its hold leakage at tt, 27 C within
+       15 % and below it (the missing GIDL of Section 2.2)
+     - ``test_cell.py``, the two tests against the landed reference
    * - Hold curves at fs, 125 C and 0.30 V give zero SNM (first review,
        finding 7)
      - ``test_cell.py::test_hold_curves_of_finding_7_give_zero_snm``
@@ -302,7 +306,10 @@ The checks of the equations are given in the table below. Each is a test in
      - ``test_study.py``
    * - A missing model file, a sizing off the grid, out of bounds or of the
        wrong length, and garbled sizing, reference and sign-off tables
-     - ``test_cell.py``, ``test_study.py``, ``test_reference.py``
+     - ``test_cell.py``, ``test_study.py``, ``test_reference.py``,
+       ``test_sizing_table.py``
+   * - The sizing table drawn again by its script is the committed one
+     - ``test_sizing_table.py``
 
 .. image:: accuracy_butterfly.png
    :width: 60 %

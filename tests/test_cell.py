@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from redportsizer import bounds, sizing
+from redportsizer import bounds, reference, sizing
 from redportsizer.surrogate import acm, cell, lattice, size_gp
 
 from test_transistor import Curved, Flat
@@ -237,3 +237,26 @@ def test_unsettled_walk_is_no_figure():
     walk = np.array([1.5, np.nan, 0.9, 0.6, 0.3])
     trips, wrote = cell.trip_of(HIGH, walk[None], LOW[None])
     assert np.isnan(trips[0]) and not wrote[0]
+
+
+# ------------------------------------------------------------------------------
+# Figures against the committed ngspice reference of the landed cell
+# ------------------------------------------------------------------------------
+
+def landed_reference(figure, corner, temp_c, vdd=1.8):
+    rows = reference.load(ROOT / "tests" / "cases" / "landed_reference.csv")
+    return reference.value(rows, "landed", figure, corner, temp_c, vdd)
+
+
+def test_write_trip_matches_the_bench_at_its_worst_corner():
+    cache = lattice.Cache(MODELS)
+    model = cell.Cell.build(cache, cell.population([sizing.load()]), "fs", 125)
+    found = cell.write_trip(model, VDD)
+    assert found.trip_mv[0] == pytest.approx(landed_reference("write_trip_mv", "fs", 125), rel=0.02)
+
+
+def test_hold_leakage_is_near_the_bench_less_the_pull_up_gidl(hand_cells):
+    # 14.84 pA in ngspice, of which the surrogate lacks about 1.2 pA of GIDL
+    total, _, _ = cell.hold_leakage(hand_cells[("tt", 27)], VDD)
+    assert total[0] == pytest.approx(landed_reference("hold_leakage_pa", "tt", 27), rel=0.15)
+    assert total[0] < landed_reference("hold_leakage_pa", "tt", 27)
