@@ -286,10 +286,10 @@ The checks of the equations are given in the table below. Each is a test in
        curve within 30 mV at every point. The plot is
        ``doc/accuracy_butterfly.png`` (``make curves`` at fbe9fa4)
      - ``test_curves.py::test_read_snm_matches_the_bench_at_its_worst_corner``
-   * - Retention voltage of the landed sizing at fs, 125 C (0.40 V) against the
-       bench's hold curves in ngspice, which cross three times 30 mV above it
-       and once 30 mV below it
-     - ``test_curves.py::test_retention_voltage_against_the_bench_hold_curves``
+   * - Retention voltage of the landed sizing at fs, 125 C against the
+       retention bench in ngspice, both scanned from 0.6 V: within 20 mV (both
+       give 400 mV)
+     - ``test_retention.py::test_bench_agrees_with_the_surrogate_at_fs_125c``
    * - Write trip of the landed sizing at fs, 125 C within 2 % of the
        committed schematic reference, and its hold leakage at tt, 27 C within
        15 % and below it (the missing GIDL of Section 2.2)

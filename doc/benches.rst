@@ -7,7 +7,7 @@
 Benches of dp8t_cell
 ====================
 
-The cell ``dp8t_cell`` is measured by five ngspice testbenches in ``benches/``.
+The cell ``dp8t_cell`` is measured by six ngspice testbenches in ``benches/``.
 Each is a plain deck that instantiates the cell as ``xdut`` with the ports in
 the order BLA BLBA BLB BLBB WLA WLB VDD VSS, takes its supply from ``{vdd}`` and
 prints its figures as ``name = value``. The decks carry no models and no copy
@@ -74,6 +74,14 @@ The benches print the figures listed below. The figures without a row in
      - ``coupled_bla_mv``, ``coupled_blba_mv``, ``coupled_blb_mv``, ``coupled_blbb_mv``
      - mV
      - dip with BLA, BLBA, BLB or BLBB as the aggressor
+   * - retention
+     - ``drv_mv``
+     - mV
+     - data retention voltage, the lowest supply at which both stored values hold
+   * - retention
+     - ``retention_steps``
+     - none
+     - supplies scanned, 10 mV apart from VDD down to 50 mV
 
 2 Butterfly
 -----------
@@ -244,6 +252,28 @@ The bench prints the figures listed below.
 The limit on ``coupled_mv`` is 90 mV at tt and 27 C. It is a design limit of
 this project, not a requirement of the specification. It is set so that a write
 on one port does not disturb a read on the other port in the 8x8 tile.
+
+6a Retention
+------------
+
+Both wordlines are off and the four bitlines follow the supply. The deck scans
+the supply down from VDD in 10 mV steps to 50 mV in one ngspice session. At
+each step it moves every source that the supply feeds with ``alter``, so no
+``reset`` is needed, and writes the two hold curves as the butterfly bench
+does, with Q and then QB forced in 5 mV steps. The post script
+``benches/retention_post.py`` reads the steps in order with the SNM function of
+``redportsizer/snm.py`` and reports the lowest supply of the unbroken run of
+steps, from the top, at which the hold curves cross three times (both lobes
+open). The curves of one crossing read zero, never the small positive lobe of
+the rotation alone (first review, finding 7). If the curves cross once already
+at VDD, the script prints no figure and the run fails. A missing or garbled
+step fails it too. A scan that still holds at its last step prints that supply
+and says so.
+
+The retention row is a stretch row of the specification, judged at the five
+corners at -40 and 125 C. At fs, 125 C the bench gives 400 mV for the landed
+cell, as the cell equations do (``tests/test_retention.py``, which runs the
+scan from 0.6 V). A scan from 1.8 V is 176 steps and takes about 13 s.
 
 7 Results
 ---------

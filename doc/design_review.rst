@@ -105,9 +105,8 @@ changes, and of budgets. Its nine findings are given in the table below.
      - ``tests/test_snm.py`` with curves simulated at fs, 125 C and 0.30 V
        (built). The cell equations give zero hold SNM there
        (``test_cell.py::test_hold_curves_of_finding_7_give_zero_snm``), and
-       their 10 mV retention scan gives 0.40 V at fs, 125 C, where the
-       bench's hold curves cross three times 30 mV above it and once 30 mV
-       below it (``test_curves.py``). The retention bench is not built yet.
+       their 10 mV retention scan gives 0.40 V at fs, 125 C, as the
+       retention bench does in ngspice (``test_retention.py``, built).
    * - 8
      - At VDS = 0 the slope factor and specific current are 0/0, and the
        max-min subset picks those points first, so the fit carries NaN.
