@@ -68,7 +68,8 @@ class Bench:
         return ROOT / "benches" / f"{self.name}.sp"
 
 
-SWEEP = tuple(sorted([Condition(corner, temp, 1.8) for corner in ngspice.CORNERS for temp in (-40, 125)]
+CORNER_POINTS = tuple(Condition(corner, temp, 1.8) for corner in ngspice.CORNERS for temp in (-40, 125))
+SWEEP = tuple(sorted(list(CORNER_POINTS) + [Condition(c.corner, c.temp_c, 1.2) for c in CORNER_POINTS]
                      + [Condition("tt", 27, 1.4)], key=lambda condition: condition.order))
 SIDES = tuple(f"{port}_{side}" for port in ("a", "b") for side in ("q", "qb"))
 
@@ -80,6 +81,8 @@ BENCHES = (
           (Condition("ss", -40, 1.8),)),
     Bench("leakage",      ("hold_leakage_pa", "hold_leakage_q_low_pa", "hold_leakage_q_high_pa"),
           (Condition("tt", 27, 1.8),)),
+    Bench("retention",    ("drv_mv",), tuple(sorted(CORNER_POINTS, key=lambda condition: condition.order)),
+          (sys.executable, str(ROOT / "benches" / "retention_post.py"))),
 )
 FIGURES = {figure: bench for bench in BENCHES for figure in bench.figures}
 

@@ -92,10 +92,13 @@ def test_bad_row_fails_with_line(tmp_path, row, message):
 # Generation with a fake runner
 # ------------------------------------------------------------------------------
 
-def test_jobs_are_twenty_four_per_sizing():
+def test_jobs_are_fifty_four_per_sizing():
     found = reference.jobs(sizing_table.load_bounded(SIZINGS)[:2])
-    assert len(found) == 48 and len({job.folder for job in found}) == 48
-    assert found[1].condition == reference.Condition("tt", 27, 1.4)
+    assert len(found) == 108 and len({job.folder for job in found}) == 108
+    assert [job.condition for job in found[:3]] == [reference.Condition("tt", -40, 1.2),
+                                                    reference.Condition("tt", -40, 1.8),
+                                                    reference.Condition("tt", 27, 1.4)]
+    assert sum(job.bench.name == "retention" for job in found) == 20
 
 
 def test_no_figure_message_gives_none(tmp_path, monkeypatch):
@@ -103,7 +106,7 @@ def test_no_figure_message_gives_none(tmp_path, monkeypatch):
     out = tmp_path / "reference.csv"
     reference.generate(SIZINGS, out, tmp_path / "work", workers=2, only=["s00"])
     rows = reference.load(out)
-    assert len(rows) == 85
+    assert len(rows) == 165
     assert reference.value(rows, "s00", "write_trip_b_qb_mv", "fs", 125, 1.8) is None
     assert reference.value(rows, "s00", "read_snm_mv", "fs", 125, 1.8) == 1.5
     assert {row.reason for row in rows if row.value is None} == {NO_FLIP}
