@@ -86,11 +86,12 @@ $(CHAR_DONE): $(BOUNDS) templates/characterise.sp.j2 redportsizer/characterise.p
 
 fit: $(MODELS_DONE)
 
-$(MODELS_DONE): $(CHAR_DONE) redportsizer/surrogate/gp.py redportsizer/surrogate/acm.py redportsizer/surrogate/devices.py redportsizer/surrogate/size_gp.py redportsizer/surrogate/accuracy.py signoff/pending
+$(MODELS_DONE): $(CHAR_DONE) redportsizer/surrogate/gp.py redportsizer/surrogate/acm.py redportsizer/surrogate/devices.py redportsizer/surrogate/size_gp.py redportsizer/surrogate/gidl.py redportsizer/surrogate/accuracy.py signoff/pending
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.devices --char build/char --out build/models
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.size_gp --char build/char --out build/size_models
+	$(PYTHON) -m redportsizer.surrogate.gidl --char build/char --out build/size_models
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.accuracy --char build/char --models build/models \
 	    --report build/models/accuracy.rst --plot build/models/id_vgs.png --pending signoff/pending

@@ -4,6 +4,12 @@
 * Hold curves at supplies 10 mV apart, scanning down
 * ==============================================================================
 
+* Near the retention voltage the devices carry femtoamperes, so the default
+* gmin of 1e-12 S and a released forcing resistor of 1 TOhm would each hold a
+* node in place of the cell; gmin is lowered to 1e-15 S and the resistor is
+* released to 1e18 Ohm.
+.option gmin=1e-15
+
 * supplies, both wordlines off, bitlines at the supply
 vdd    vdd    0  {vdd}
 vss    vss    0  0
@@ -16,11 +22,11 @@ vwlb   wlb    0  0
 
 xdut bla blba blb blbb wla wlb vdd vss dp8t_cell
 
-* forcing sources on the labelled nodes, switched as in butterfly.sp
+* forcing sources on the labelled nodes, switched between 1 mOhm and 1e18 Ohm
 vforceq   forceq   0        0
 vforceqb  forceqb  0        0
-rforceq   forceq   xdut.q   1e12
-rforceqb  forceqb  xdut.qb  1e12
+rforceq   forceq   xdut.q   1e18
+rforceqb  forceqb  xdut.qb  1e18
 
 .control
 set num_threads=1
@@ -49,11 +55,11 @@ repeat $steps
   alter rforceq  = 1e-3
   dc vforceq 0 $supply 5m
   wrdata hold_q_{$index}.dat v(xdut.q) v(xdut.qb)
-  alter rforceq  = 1e12
+  alter rforceq  = 1e18
   alter rforceqb = 1e-3
   dc vforceqb 0 $supply 5m
   wrdata hold_qb_{$index}.dat v(xdut.q) v(xdut.qb)
-  alter rforceqb = 1e12
+  alter rforceqb = 1e18
   let next = $index + 1
   set index = $&next
 end

@@ -124,10 +124,11 @@ changes, and of budgets. Its nine findings are given in the table below.
      - ``tests/test_benches.py`` compares a hand sum of the operating-point
        device currents with the leakage bench at tt, 27 C (built). The plan
        took the surrogate's leakage to carry the GIDL in ``id``, but BSIM4's
-       ``id`` leaves it out, so the cell equations read hold leakage 50 % low
-       at the median of 30 sizings, most of the gap being the off pull-up's
-       ``igidl`` (``doc/accuracy.rst`` Section 2.2). The sweeps must record it
-       before leakage ranks the candidates of NSGA-II.
+       ``id`` leaves it out, and without it the cell equations read hold
+       leakage 50 % low at the median of 30 sizings. The sweeps now record
+       ``igidl`` and the equations add the off pull-up's
+       (``doc/device_models.rst`` Section 6.7, ``doc/accuracy.rst``
+       Section 2.2, ``test_gidl.py``).
 
 2 Second review
 ---------------
@@ -286,3 +287,72 @@ signoff/dp8t.toml`` on that commit with ``parasitics = "rc"`` added, run on
        of the supply, trips just above 0 V and at 0 V, each trip matched to
        its bitline's set point, and copies of the bench with each check
        weakened, which the cases catch.
+
+4 Review of the sizer's search
+------------------------------
+
+After the device models landed, the plan of the search, the pick and the sized
+cell was read by one reviewer against the requirements and the measured figures
+of the landed cell. Its five findings continue the numbering of the first
+review, and are given in the table below. Most are covered by parts of the
+sizer that are not built yet, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 10
+     - The layout term of a guard taken from one cell is too small: the hand
+       cell loses 3.7 % of read SNM from schematic to RC at sf, 125 C, but PD
+       0.745/0.17, PU 0.645/0.245, AX 0.48/0.17 um loses 8.8 %, so an exact
+       surrogate with the smaller guard admits a cell that sign-off fails.
+     - high
+     - The layout term is the largest loss over at least eight drawn and
+       extracted sizings; the pick is drawn, extracted and re-simulated on RC
+       before ``make size`` succeeds.
+     - The landed cell's schematic and RC figures, row by row, in CI
+       (``make landed``, ``doc/accuracy.rst`` Section 2.3). The guard table's
+       layout rows and the RC check of the pick are not built yet
+       (``redportsizer:surrogate:nsga2_yield``).
+   * - 11
+     - A relative guard is undefined where a third of the sizings read 0 mV
+       of read SNM at sf, 125 C.
+     - high
+     - Guards from the absolute error over sizings whose figure lies between
+       half and twice the limit, at least 20 per row (10 for mean/sigma).
+     - The accuracy study prints the median absolute error of every figure
+       and counts the 0 mV points apart (``doc/accuracy.rst`` Section 2.2:
+       26 of 300 at 1.8 V on both sides). The guard table is not built yet.
+   * - 12
+     - Guards derived anew from a patched surrogate widen until the planted
+       fault surrogate_one_pair is sized into a sound cell.
+     - high
+     - The guard table is a committed input that ``make size`` reads and never
+       rebuilds; ``[[rebuilt]]`` compares it with one derived afresh.
+     - Not built yet: the guard table and ``make size``
+       (``redportsizer:fault:surrogate_one_pair``).
+   * - 13
+     - The search overruns its budget: 33 lattices per new candidate, an
+       unbounded lattice cache and a 10 mV retention scan at ten conditions.
+     - high
+     - Retention inside the search as a three-crossing test, scanned to
+       10 mV only for re-simulated points; batched lattices; a bounded cache;
+       one generation timed before the counts are fixed.
+     - The cell equations' retention scan takes a stride and gives the full
+       scan's figure (``test_cell.py``), and their cost against ngspice is
+       measured (``doc/accuracy.rst`` Section 4: 11.0 ms per sizing and bench
+       condition). The timed generation and the cache bound are not built yet.
+   * - 14
+     - Re-simulating 12 points at 52 conditions with mismatch takes 15 to 16
+       minutes on 2 cores, and the CI table summed past 60 minutes.
+     - high
+     - Full re-simulation with 40 samples for the pick only, one ngspice
+       session per corner and bench, and the fault run stopped at the pick's
+       first miss.
+     - CI prints its step times on every run (README Section 3). The
+       re-simulation is not built yet.

@@ -87,7 +87,9 @@ over the bounds of the devices that use the model.
 The bias grid is VGS 0 to 1.8 V in 0.05 V steps, VDS 0.01 V and then 0.1 to
 1.8 V in 0.1 V steps, and VSB 0, 0.3, 0.6 and 0.9 V, which is 2,812 points per
 size. VDS = 0 is left out, because id, gm and gmbs are all zero there. Every
-point saves id, vth, gm, gmbs and gds from the device's operating point.
+point saves id, vth, gm, gmbs, gds and igidl from the device's operating point.
+BSIM4 keeps the gate-induced drain leakage igidl apart from id, so the models of
+Sections 3 and 6 do not carry it. Section 6.7 models it alone.
 
 The runs share out over a count of workers (``WORKERS``, default 2), each with
 its own run folder under ``build/char/runs`` and one ngspice thread. A run that
@@ -575,6 +577,21 @@ inside a run costs 0.6 to 0.7 ms of ngspice's own analysis time, some 200 to
 240 times the model's cost per bias. The plan's budget is 5 ms per candidate
 and condition of the cell in part 3, which with three lattices per candidate is
 met only when most lattices come from the cache.
+
+6.7 Gate-induced drain leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The off pull-up of a held cell has its gate and source at VDD and its drain at
+0 V, and at 1.8 V its gate-induced drain leakage is most of its off current
+(1.192 of 1.203 pA for PU 0.5/0.32 um at tt, 27 C, ``doc/accuracy.rst``
+Section 2.2). The kit's nfet model gives none. ``redportsizer/surrogate/gidl.py``
+takes igidl of each sweep at VGS = 0 and VSB = 0 on the lattice sizes and
+interpolates its logarithm bilinearly in (log W, log L) and linearly in VDS,
+held at the lattice's edges. ``make fit`` writes one model per device, corner
+and temperature to ``build/size_models/gidl_DEVICE_CORNER_TEMP.npz``. At the
+check size 0.6/0.2 um, tt, 27 C and 1.8 V it gives 0.948 pA against ngspice's
+0.956 pA for the same device, and ``test_gidl.py`` requires 5 %. The cell equations add it
+to the hold leakage.
 
 7 Cost
 ------

@@ -29,7 +29,7 @@ DEVICES    = {"nfet": "sky130_fd_pr__nfet_01v8",
 SIGN       = {"nfet": 1, "pfet": -1}
 CORNERS    = ngspice.CORNERS
 TEMPS_C    = (-40, 27, 125)
-QUANTITIES = ("id", "vth", "gm", "gmbs", "gds")
+QUANTITIES = ("id", "vth", "gm", "gmbs", "gds", "igidl")
 
 VGS_STEP   = 0.05
 VGS_STOP   = 1.8

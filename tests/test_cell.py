@@ -10,7 +10,7 @@ import pytest
 from scipy import optimize
 
 from redportsizer import bounds, reference, sizing
-from redportsizer.surrogate import acm, cell, lattice, size_gp
+from redportsizer.surrogate import acm, cell, gidl, lattice, size_gp
 
 from test_transistor import Curved, Flat
 
@@ -27,6 +27,10 @@ class StandInCache:
 
     def lattice(self, device, w_um, l_um, corner, temp_c):
         return lattice.build(self.model(device, temp_c), w_um, l_um)
+
+    def gidl(self, device, corner, temp_c):
+        return gidl.GidlModel(device, corner, temp_c, np.log([0.42, 2.0]), np.log([0.15, 0.5]),
+                              np.array([0.01, 1.8]), np.full((2, 2, 2), np.log(gidl.FLOOR_A)))
 
 
 def stand_in(count=1, shifts=None, model=Curved):
@@ -255,8 +259,13 @@ def test_write_trip_matches_the_bench_at_its_worst_corner():
     assert found.trip_mv[0] == pytest.approx(landed_reference("write_trip_mv", "fs", 125), rel=0.02)
 
 
-def test_hold_leakage_is_near_the_bench_less_the_pull_up_gidl(hand_cells):
-    # 14.84 pA in ngspice, of which the surrogate lacks about 1.2 pA of GIDL
+def test_hold_leakage_matches_the_bench(hand_cells):
     total, _, _ = cell.hold_leakage(hand_cells[("tt", 27)], VDD)
-    assert total[0] == pytest.approx(landed_reference("hold_leakage_pa", "tt", 27), rel=0.15)
-    assert total[0] < landed_reference("hold_leakage_pa", "tt", 27)
+    assert total[0] == pytest.approx(landed_reference("hold_leakage_pa", "tt", 27), rel=0.05)
+
+
+def test_strided_retention_scan_gives_the_full_scan(hand_cells):
+    model = hand_cells[("tt", 27)]
+    full = cell.retention_voltage(model, 0.6)
+    assert cell.retention_voltage(model, 0.6, stride=7)[0] == full[0]
+    assert cell.retention_voltage(model, 0.6, stride=100)[0] == full[0]

@@ -23,7 +23,7 @@ vb b 0 {vb}
 X0 d g s b {model} L={l} W={w} {parameters}
 .control
 op
-print @m.x0.m{model}[id] @m.x0.m{model}[vth] @m.x0.m{model}[gm] @m.x0.m{model}[gmbs] @m.x0.m{model}[gds]
+print @m.x0.m{model}[id] @m.x0.m{model}[vth] @m.x0.m{model}[gm] @m.x0.m{model}[gmbs] @m.x0.m{model}[gds] @m.x0.m{model}[igidl]
 .endc
 .end
 """

@@ -24,7 +24,7 @@ def arrays(sizes=SIZES, temp_c=27):
     current = acm.drain_current(specific, vgs, vds, vt, N_FACTOR, temp_c)
     ones = np.ones((len(sizes), len(vgs)))
     return {"vgs": vgs, "vds": vds, "vsb": vsb, "id": current, "vth": vt * ones,
-            "gm": 1e-5 * ones, "gmbs": (N_FACTOR - 1.0) * 1e-5 * ones, "gds": 1e-6 * ones}
+            "gm": 1e-5 * ones, "gmbs": (N_FACTOR - 1.0) * 1e-5 * ones, "gds": 1e-6 * ones, "igidl": 1e-15 * ones}
 
 
 def write(folder, device="nfet", corner="tt", temp_c=27, sizes=SIZES, change=None):

@@ -25,7 +25,7 @@ vb b 0 {vb:.6f}
 X0 d g s b {model} L={l:g} W={w:g} {parameters}
 .control
 op
-print @m.x0.m{model}[id] @m.x0.m{model}[vth] @m.x0.m{model}[gm] @m.x0.m{model}[gmbs] @m.x0.m{model}[gds]
+print @m.x0.m{model}[id] @m.x0.m{model}[vth] @m.x0.m{model}[gm] @m.x0.m{model}[gmbs] @m.x0.m{model}[gds] @m.x0.m{model}[igidl]
 .endc
 .end
 """

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from redportsizer import sizing, snm
+from redportsizer.surrogate import gidl as gidl_module
 from redportsizer.surrogate import lattice as lattice_module
 from redportsizer.surrogate import transistor
 
@@ -110,7 +111,12 @@ def solve(balance, low, high, guess=None):
         inside = np.isfinite(newton) & (newton > s_low[active]) & (newton < s_high[active])
         moved = np.where(inside, newton, 0.5 * (s_low[active] + s_high[active]))
         v_moved = low[active] + span[active] / (1.0 + np.exp(-moved))
-        settled = (np.abs(v_moved - v) < TOLERANCE_V) | (f == 0)
+
+        # A halving step deep in a rail's tail moves v by microvolts while the
+        # root is far off, so only a Newton step, or a bracket closed in v,
+        # counts as settled.
+        width = span[active] * (1.0 / (1.0 + np.exp(-s_high[active])) - 1.0 / (1.0 + np.exp(-s_low[active])))
+        settled = (inside & (np.abs(v_moved - v) < TOLERANCE_V)) | (width < TOLERANCE_V) | (f == 0)
         voltage[active] = np.where(f == 0, v, v_moved)
         s[active] = moved
         converged[active[settled]] = True
@@ -153,6 +159,7 @@ class Cell:
     corner: str
     temp_c: int
     stacks: dict
+    gidl:   object
     shifts: dict = field(default_factory=dict)
     rows:   np.ndarray | None = None
 
@@ -173,7 +180,11 @@ class Cell:
             if name not in DEVICES:
                 raise CellError(f"shift of '{name}', which is not one of {', '.join(DEVICES)}")
             shifts[name] = np.broadcast_to(np.asarray(values, dtype=float), (len(sizes),))
-        return cls(sizes, corner, int(temp_c), stacks, shifts)
+        try:
+            pull_up_gidl = cache.gidl(ROLE_DEVICE["pu"], corner, temp_c)
+        except (lattice_module.LatticeError, gidl_module.GidlError) as error:
+            raise CellError(f"pu: {error}") from None
+        return cls(sizes, corner, int(temp_c), stacks, pull_up_gidl, shifts)
 
     @property
     def count(self):
@@ -496,17 +507,20 @@ def read_current(cell, vdd):
 def hold_leakage(cell, vdd):
     """Current (pA) drawn from the supply and the bitlines with both wordlines off.
 
-    Taken at the rails: the off pull-up and both off access devices of the low
-    node, and the off pull-down of the high node. The larger stored value is
-    reported, with the cases by the low node."""
+    Taken at the rails: the off pull-up, with its gate-induced drain leakage,
+    and both off access devices of the low node, and the off pull-down of the
+    high node. The larger stored value is reported, with the cases by the low
+    node."""
     members = np.arange(cell.count)
+    rows = members if cell.rows is None else cell.rows
+    pull_up_gidl = cell.gidl.current(cell.sizes[rows, 2], cell.sizes[rows, 3], vdd)
     cases = {}
     for low_side in HALVES:
         high_side = HALVES[1 - HALVES.index(low_side)]
         pull_up = cell.current(f"pu_{low_side}", members, 0.0, vdd, vdd, vdd)
         pull_down = cell.current(f"pd_{high_side}", members, vdd, 0.0, 0.0, 0.0)
         access = [cell.current(f"ax{port}_{low_side}", members, vdd, 0.0, 0.0, 0.0) for port in PORTS]
-        total = -pull_up.id + pull_down.id + sum(current.id for current in access)
+        total = -pull_up.id + pull_up_gidl + pull_down.id + sum(current.id for current in access)
         cases[f"{low_side}_low"] = 1e12 * total
     value, names = greatest(cases)
     return value, names, cases
@@ -522,24 +536,44 @@ def holds(cell, vdd, count=CURVE_POINTS):
     return np.where(np.isnan(found), np.nan, (found > 0).astype(float))
 
 
-def retention_voltage(cell, vdd, count=CURVE_POINTS):
-    """Lowest supply (mV), in RETENTION_V steps down from vdd, at which the hold curves
-    still cross three times. NaN where a step did not settle or vdd itself fails."""
-    steps = int(round((vdd - RETENTION_LOW) / RETENTION_V))
-    found = np.full(cell.count, np.nan)
-    open_rows = np.arange(cell.count)
-    last = np.full(cell.count, np.nan)
-    for step in range(steps + 1):
-        supply = round(vdd - step * RETENTION_V, 6)
-        sub = cell.subset(open_rows)
-        three = holds(sub, supply, count)
-        unsettled = np.isnan(three)
-        crossed_once = three == 0
-        ended = unsettled | crossed_once
-        found[open_rows[crossed_once]] = last[open_rows[crossed_once]]
-        last[open_rows] = supply
+def _first_failure(cell, rows, supplies, count):
+    """Per row, the index into `supplies` of the first step whose hold curves cross once
+    (len(supplies) where none does), and whether a step on the way did not settle."""
+    first = np.full(len(rows), len(supplies))
+    unsettled = np.zeros(len(rows), dtype=bool)
+    open_rows = np.arange(len(rows))
+    for index, supply in enumerate(supplies):
+        three = holds(cell.subset(rows[open_rows]), supply, count)
+        ended = np.isnan(three) | (three == 0)
+        unsettled[open_rows[np.isnan(three)]] = True
+        first[open_rows[ended]] = index
         open_rows = open_rows[~ended]
         if not open_rows.size:
             break
-    found[open_rows] = last[open_rows]
+    return first, unsettled
+
+
+def retention_voltage(cell, vdd, count=CURVE_POINTS, stride=1):
+    """Lowest supply (mV), in RETENTION_V steps down from vdd, at which the hold curves
+    still cross three times, unbroken from vdd. NaN where a step did not settle or
+    vdd itself fails.
+
+    With a stride above one the scan first takes every stride-th step, then the
+    steps below the last of those that held. That gives the same figure wherever
+    the curves do not cross once between two coarse steps that both hold."""
+    steps = int(round((vdd - RETENTION_LOW) / RETENTION_V))
+    supplies = [round(vdd - step * RETENTION_V, 6) for step in range(steps + 1)]
+    coarse = sorted(set(range(0, steps + 1, stride)) | {steps})
+    rows = np.arange(cell.count)
+    first, unsettled = _first_failure(cell, rows, [supplies[index] for index in coarse], count)
+
+    found = np.full(cell.count, np.nan)
+    held_all = first == len(coarse)
+    found[held_all] = supplies[steps]
+    for position in np.unique(first[~held_all & ~unsettled & (first > 0)]):
+        group = rows[(first == position) & ~unsettled]
+        fine = list(range(coarse[position - 1] + 1, coarse[position]))
+        failure, group_unsettled = _first_failure(cell, group, [supplies[index] for index in fine], count)
+        for row, index, bad in zip(group, failure, group_unsettled):
+            found[row] = np.nan if bad else supplies[(fine[index] if index < len(fine) else coarse[position]) - 1]
     return 1e3 * found

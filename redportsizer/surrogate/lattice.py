@@ -10,7 +10,7 @@ import numpy as np
 
 from redportsizer import bounds as bounds_file
 from redportsizer import characterise
-from redportsizer.surrogate import devices, size_gp
+from redportsizer.surrogate import devices, gidl, size_gp
 
 # ------------------------------------------------------------------------------
 # Lattice points
@@ -211,6 +211,18 @@ class Cache:
             path = size_gp.model_path(self.model_dir, *key)
             model = size_gp.load(path)
             if (model.device, model.corner, model.temp_c) != key:
+                raise LatticeError(f"{path}: holds {model.device} {model.corner} {model.temp_c} C, "
+                                   f"not {device} {corner} {temp_c} C")
+            self.models[key] = model
+        return self.models[key]
+
+    def gidl(self, device, corner, temp_c):
+        """The GIDL model of a device and condition, loaded once."""
+        key = ("gidl", device, corner, int(temp_c))
+        if key not in self.models:
+            path = gidl.model_path(self.model_dir, device, corner, temp_c)
+            model = gidl.load(path)
+            if (model.device, model.corner, model.temp_c) != key[1:]:
                 raise LatticeError(f"{path}: holds {model.device} {model.corner} {model.temp_c} C, "
                                    f"not {device} {corner} {temp_c} C")
             self.models[key] = model

@@ -26,6 +26,9 @@ TARGETS = {"read_current": 0.10, "write_trip": 0.10}
 
 SIDES = tuple(f"{port}_{side}" for port in cell.PORTS for side in cell.HALVES)
 
+# the retention scan takes every tenth 10 mV step, then the steps below the last that held
+RETENTION_STRIDE = 10
+
 
 class StudyError(ValueError):
     """An input that the study can't use, named in the message."""
@@ -56,6 +59,8 @@ def bench_figures(model, vdd, bench):
         found["read_current_ua"] = current.current_ua
         for side in SIDES:
             found[f"read_current_{side}_ua"] = current.cases[side]
+    elif bench == "retention":
+        found["drv_mv"] = cell.retention_voltage(model, vdd, stride=RETENTION_STRIDE)
     elif bench == "leakage":
         total, _, cases = cell.hold_leakage(model, vdd)
         found["hold_leakage_pa"] = total
@@ -134,10 +139,13 @@ def groups(rows):
     return (Group("read_current", "read_current_ua", (("ss", -40, 1.8),), "uA"),
             Group("write_trip", "write_trip_mv", tuple((c, t, 1.8) for c, t in nominal), "mV"),
             Group("read_snm", "read_snm_mv", tuple((c, t, 1.8) for c, t in nominal), "mV"),
+            Group("write_trip_1v2", "write_trip_mv", tuple((c, t, 1.2) for c, t in nominal), "mV"),
+            Group("read_snm_1v2", "read_snm_mv", tuple((c, t, 1.2) for c, t in nominal), "mV"),
             Group("write_trip_1v4", "write_trip_mv", (("tt", 27, 1.4),), "mV"),
             Group("read_snm_1v4", "read_snm_mv", (("tt", 27, 1.4),), "mV"),
             Group("hold_snm", "hold_snm_mv", tuple((c, t, 1.8) for c, t in nominal), "mV"),
-            Group("hold_leakage", "hold_leakage_pa", (("tt", 27, 1.8),), "pA"))
+            Group("hold_leakage", "hold_leakage_pa", (("tt", 27, 1.8),), "pA"),
+            Group("retention", "drv_mv", tuple((c, t, 1.8) for c, t in nominal), "mV"))
 
 
 def pairs(entries, rows, found):
@@ -267,7 +275,9 @@ LANDED_SIZING    = "tests/cases/landed_sizing.csv"
 LANDED_REFERENCE = "tests/cases/landed_reference.csv"
 RC_FIGURES       = "build/signoff/dp8t/spec/values.csv"
 LANDED_ROWS      = {"read_snm": "read_snm_mv", "write_trip": "write_trip_mv",
-                    "read_current": "read_current_ua", "hold_leakage": "hold_leakage_pa"}
+                    "read_snm_1v2": "read_snm_mv", "write_trip_1v2": "write_trip_mv",
+                    "read_current": "read_current_ua", "hold_leakage": "hold_leakage_pa",
+                    "retention_voltage": "drv_mv"}
 
 
 def check_landed(entries, landed):
