@@ -260,7 +260,15 @@ Both wordlines are off and the four bitlines follow the supply. The deck scans
 the supply down from VDD in 10 mV steps to 50 mV in one ngspice session. At
 each step it moves every source that the supply feeds with ``alter``, so no
 ``reset`` is needed, and writes the two hold curves as the butterfly bench
-does, with Q and then QB forced in 5 mV steps. The post script
+does, with Q and then QB forced in 5 mV steps. Near the retention voltage the
+devices carry femtoamperes, so the deck lowers gmin to 1e-15 S and releases
+each forcing resistor to 1e18 Ohm rather than the butterfly's 1 TOhm. With the
+butterfly's settings, sizing s03 of the accuracy study (``doc/accuracy.rst``)
+read 370 mV at ss, -40 C. With gmin lowered to 1e-15 S alone it read 260 mV,
+with gmin at 1e-18 S alone also 260 mV, and with gmin at 1e-15 S and the
+resistor released to 1e18 Ohm 120 mV (runs of the deck and its variants
+through ``redportsizer.ngspice.run`` from 0.6 V, on the tree that became
+55f8567, not kept). The post script
 ``benches/retention_post.py`` reads the steps in order with the SNM function of
 ``redportsizer/snm.py`` and reports the lowest supply of the unbroken run of
 steps, from the top, at which the hold curves cross three times (both lobes
@@ -271,9 +279,9 @@ step fails it too. A scan that still holds at its last step prints that supply
 and says so.
 
 The retention row is a stretch row of the specification, judged at the five
-corners at -40 and 125 C. At fs, 125 C the bench gives 400 mV for the landed
-cell, as the cell equations do (``tests/test_retention.py``, which runs the
-scan from 0.6 V). A scan from 1.8 V is 176 steps and takes about 13 s.
+corners at -40 and 125 C. ``tests/test_retention.py`` runs the scan of the
+landed cell at fs, 125 C from 0.6 V and compares it with the cell equations'
+scan. A scan from 1.8 V is 176 steps and takes about 15 to 20 s.
 
 7 Results
 ---------
