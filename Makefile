@@ -91,7 +91,6 @@ $(MODELS_DONE): $(CHAR_DONE) redportsizer/surrogate/gp.py redportsizer/surrogate
 	    $(PYTHON) -m redportsizer.surrogate.devices --char build/char --out build/models
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.size_gp --char build/char --out build/size_models
-	$(PYTHON) -m redportsizer.surrogate.gidl --char build/char --out build/size_models
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.surrogate.accuracy --char build/char --models build/models \
 	    --report build/models/accuracy.rst --plot build/models/id_vgs.png --pending signoff/pending

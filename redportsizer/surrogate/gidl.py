@@ -3,15 +3,11 @@
 # Gate-induced drain leakage of an off device over size
 # ==============================================================================
 
-import argparse
-import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from redportsizer import characterise
 from redportsizer.surrogate import devices
 
 # BSIM4 gives this current apart from id, so the ACM lattice does not carry it.
@@ -96,35 +92,3 @@ def load(path):
         raise GidlError(f"{path}: log_gidl has shape {model.log_gidl.shape}, not {shape}, or a "
                         f"non-finite value")
     return model
-
-
-def fit_all(char_dir, out_dir):
-    Path(out_dir).mkdir(parents=True, exist_ok=True)
-    written = []
-    for device in characterise.DEVICES:
-        for corner in characterise.CORNERS:
-            for temp_c in characterise.TEMPS_C:
-                sweep = devices.load_sweep(devices.model_path(char_dir, device, corner, temp_c))
-                path = model_path(out_dir, device, corner, temp_c)
-                fit(sweep).save(path)
-                written.append(path)
-    return written
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Gate-induced drain leakage over size")
-    parser.add_argument("--char", default="build/char")
-    parser.add_argument("--out", default="build/size_models")
-    args = parser.parse_args(argv)
-    begin = time.perf_counter()
-    try:
-        written = fit_all(args.char, args.out)
-    except (devices.ModelError, GidlError) as error:
-        print(f"gidl: {error}", file=sys.stderr)
-        return 1
-    print(f"gidl: {len(written)} models in {time.perf_counter() - begin:.1f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from redportsizer import characterise
-from redportsizer.surrogate import acm, devices, gp
+from redportsizer.surrogate import acm, devices, gidl, gp
 
 OUTPUTS   = ("vt", "n", "log_id")
 AXES      = (characterise.VGS, characterise.VDS, np.array(characterise.VSB_VALUES))
@@ -149,6 +149,7 @@ def fit_all(char_dir, out_dir, conditions=None, device_list=tuple(characterise.D
             sweep = devices.load_sweep(devices.model_path(char_dir, device, corner, temp_c))
             path = model_path(out_dir, device, corner, temp_c)
             fit(sweep).save(path)
+            gidl.fit(sweep).save(gidl.model_path(out_dir, device, corner, temp_c))
             written.append(path)
     return written
 
@@ -166,7 +167,7 @@ def main(argv=None):
     begin = time.perf_counter()
     try:
         written = fit_all(args.char, args.out)
-    except (devices.ModelError, SizeModelError, gp.GaussianProcessError) as error:
+    except (devices.ModelError, SizeModelError, gp.GaussianProcessError, gidl.GidlError) as error:
         print(f"size_gp: {error}", file=sys.stderr)
         return 1
     print(f"size_gp: {len(written)} models in {time.perf_counter() - begin:.1f} s")
