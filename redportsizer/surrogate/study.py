@@ -113,14 +113,18 @@ class Pair:
 
     @property
     def error(self):
-        """Relative error; inf where only one side has a figure or the reference is 0, None where neither has."""
-        if self.ngspice is None and self.surrogate is None:
-            return None
-        if self.ngspice is None or self.surrogate is None:
-            return float("inf")
-        if self.ngspice == 0:
-            return 0.0 if self.surrogate == 0 else float("inf")
-        return (self.surrogate - self.ngspice) / abs(self.ngspice)
+        return relative_error(self.ngspice, self.surrogate)
+
+
+def relative_error(reference_value, value):
+    """Relative error; inf where only one side has a figure or the reference is 0, None where neither has."""
+    if reference_value is None and value is None:
+        return None
+    if reference_value is None or value is None:
+        return float("inf")
+    if reference_value == 0:
+        return 0.0 if value == 0 else float("inf")
+    return (value - reference_value) / abs(reference_value)
 
 
 @dataclass(frozen=True)
@@ -345,8 +349,8 @@ def landed_report(landed):
              "   * - Row", "     - Condition", "     - Surrogate", "     - Schematic", "     - RC",
              "     - Surrogate against schematic (%)", "     - RC against schematic (%)"]
     for name, where, surrogate, schematic, extracted in landed:
-        ratio = Pair("", "", "", 0, 0.0, schematic, surrogate).error
-        loss = Pair("", "", "", 0, 0.0, schematic, extracted).error
+        ratio = relative_error(schematic, surrogate)
+        loss = relative_error(schematic, extracted)
         lines += [f"   * - {name}", f"     - {where}", f"     - {_figure(surrogate)}", f"     - {_figure(schematic)}",
                   f"     - {_figure(extracted)}", f"     - {_percent(ratio) if ratio is not None else 'none'}",
                   f"     - {_percent(loss) if loss is not None else 'none'}"]
