@@ -37,14 +37,14 @@ class SimulationError(RuntimeError):
 # Cell netlist
 # ------------------------------------------------------------------------------
 
-def cell_netlist(cell):
-    """dp8t_cell as a subcircuit for a sizing, with the devices of the schematic netlist."""
+def cell_netlist(cell, name=CELL):
+    """dp8t_cell as a subcircuit `name` for a sizing, with the devices of the schematic netlist."""
     rows = [(f"X{name}", f"{drain:<4} {gate:<3} {source:<4} {bulk}", sizing.MODEL[role], cell.device(role))
             for name, role, drain, gate, source, bulk, _, _ in views.DEVICES]
-    lines = [f"* {CELL} from {cell.path}", f".subckt {CELL} {PORTS}"]
+    lines = [f"* {CELL} from {cell.path}", f".subckt {name} {PORTS}"]
     lines += [f"{name:<6} {nets}  {model}  L={device.l:.3f} W={device.w:.3f} {views.INSTANCE_PARAMETERS}"
               for name, nets, model, device in rows]
-    lines.append(f".ends {CELL}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 

@@ -80,6 +80,23 @@ def load_bounded(path, bounds_path=bounds_file.DEFAULT_PATH):
     return load(path, bounds_file.load(bounds_path))
 
 
+def sobol(limits, seed, base2, count=None):
+    """Scrambled Sobol sizings inside the bounds, snapped to the bounds grid; the first `count` of 2**base2."""
+    from scipy.stats import qmc
+
+    unit = qmc.Sobol(d=len(COLUMNS), scramble=True, seed=seed).random_base2(base2)
+    rows = []
+    for point in unit[:count]:
+        row = {}
+        for value, column in zip(point, COLUMNS):
+            role, key = column.split("_")
+            lower, upper = getattr(limits.devices[role], key)
+            steps = round((upper - lower) / limits.grid_um)
+            row[column] = round(lower + round(value * steps) * limits.grid_um, 3)
+        rows.append(row)
+    return rows
+
+
 def write(path, rows, generator, names=None):
     """A table of `rows` (dicts by column), its first line naming the generator."""
     names = names or [f"s{index:02d}" for index in range(len(rows))]

@@ -8,9 +8,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy.stats import qmc
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -25,17 +22,7 @@ BASE2 = 5
 
 def draw(limits, seed=SEED, count=COUNT):
     """Scrambled Sobol sizings inside the bounds, snapped to the bounds grid."""
-    unit = qmc.Sobol(d=len(sizing_table.COLUMNS), scramble=True, seed=seed).random_base2(BASE2)[:count]
-    rows = []
-    for point in unit:
-        row = {}
-        for value, column in zip(point, sizing_table.COLUMNS):
-            role, key = column.split("_")
-            lower, upper = getattr(limits.devices[role], key)
-            steps = round((upper - lower) / limits.grid_um)
-            row[column] = round(lower + round(value * steps) * limits.grid_um, 3)
-        rows.append(row)
-    return rows
+    return sizing_table.sobol(limits, seed, BASE2, count)
 
 
 def main(argv=None):
