@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 import statistics
 from dataclasses import dataclass
@@ -30,6 +31,11 @@ TSTART  = 20e-9
 TRAMP   = 1e-6
 T_STATE = 15e-9
 T_END   = 1.04e-6
+
+# an operating point that needed gmin or source stepping lost its nodesets
+OP_KINDS = ("read_current", "leakage")
+STEPPING = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.IGNORECASE)
+UNDECIDED = "ngspice fell back to gmin or source stepping, which drops the nodesets, so the state is not decided"
 
 CELL    = ngspice.CELL
 SIDES   = tuple(f"{port}_{side}" for port in ("a", "b") for side in ("q", "qb"))
@@ -295,18 +301,39 @@ def run(kind, cells, netlists, folder, corner, temp_c, vdd, seed=None, kit=sizin
     again instead, and any other folder is emptied and run."""
     text = deck(kind, cells, netlists, corner, temp_c, vdd, seed, kit)
     folder = Path(folder)
-    if reuse and folder.exists():
-        if _finished(folder, text):
-            return READERS[kind](folder, len(cells))
+    if reuse and folder.exists() and not _finished(folder, text):
         shutil.rmtree(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if any(folder.iterdir()):
-        raise BatchError(f"{folder}: run folder is not empty")
-    try:
-        ngspice.simulate(text, folder)
-    except ngspice.SimulationError as error:
-        raise BatchError(str(error)) from None
-    return READERS[kind](folder, len(cells))
+    if not (reuse and folder.exists()):
+        folder.mkdir(parents=True, exist_ok=True)
+        if any(folder.iterdir()):
+            raise BatchError(f"{folder}: run folder is not empty")
+        try:
+            ngspice.simulate(text, folder)
+        except ngspice.SimulationError as error:
+            raise BatchError(str(error)) from None
+    outcomes = READERS[kind](folder, len(cells))
+    if kind in OP_KINDS and STEPPING.search((folder / "run.log").read_text()):
+        outcomes = _run_lost_again(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, reuse, outcomes)
+    return outcomes
+
+
+def _run_lost_again(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, reuse, outcomes):
+    """Cells that lost their state in an operating point that needed stepping, run again in two
+    smaller decks each, down to one cell, whose loss is then not decided."""
+    lost = [index for index, outcome in enumerate(outcomes) if outcome.reason]
+    if not lost:
+        return outcomes
+    if len(cells) == 1:
+        return [Outcome({}, f"{outcomes[0].reason}; {UNDECIDED}")]
+    outcomes = list(outcomes)
+    for part_number, part in enumerate((lost[:len(lost) // 2], lost[len(lost) // 2:])):
+        if not part:
+            continue
+        found = run(kind, [cells[index] for index in part], netlists, folder / f"part_{part_number}", corner,
+                    temp_c, vdd, seed, kit, reuse)
+        for index, outcome in zip(part, found):
+            outcomes[index] = outcome
+    return outcomes
 
 
 def _finished(folder, text):

@@ -7,6 +7,11 @@
 * The default gmin of 1e-12 S adds about 14 pA at 1.8 V, as much as the
 * devices leak, so it is lowered to 1e-15 S.
 .option gmin=1e-15
+
+* Newton gets enough iterations for a whole deck, because the gmin stepping
+* that ngspice falls back to drops the nodesets and leaves every cell at its
+* metastable point
+.option itl1=1000
 {{ header }}
 
 * stored value: 0 holds Q low, 1 holds Q high

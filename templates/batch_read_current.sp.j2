@@ -7,6 +7,11 @@
 * Each cell has its own bitline sources, so each current is its own.
 {{ header }}
 
+* Newton gets enough iterations for a whole deck, because the gmin stepping
+* that ngspice falls back to drops the nodesets and leaves every cell at its
+* metastable point
+.option itl1=1000
+
 * stored value: 0 holds Q low, 1 holds Q high
 .param stored = 0
 

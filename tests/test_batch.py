@@ -131,3 +131,37 @@ def test_spread_by_hand():
     assert batch.spread([1.0, None, 3.0]) is None
     with pytest.raises(batch.BatchError, match="at least two"):
         batch.spread([1.0])
+
+
+# ------------------------------------------------------------------------------
+# Operating points that needed stepping
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line, found", [
+    ("Note: Starting dynamic gmin stepping", True),
+    ("Note: Starting source stepping", True),
+    ("Note: Starting true gmin stepping", True),
+    ("Note: Dynamic gmin stepping completed", False),
+])
+def test_stepping_notes(line, found):
+    assert bool(batch.STEPPING.search(line)) == found
+
+
+def test_cells_lost_in_a_stepped_deck_are_run_again_down_to_one(monkeypatch, tmp_path):
+    """A cell lost only because its whole deck stepped gets its figure from a smaller deck; a cell lost
+    alone is not decided; a cell that held keeps its figure from the first deck."""
+    calls = []
+
+    def fake_run(kind, cells, netlists, folder, corner, temp_c, vdd, seed=None, kit=None, reuse=False):
+        calls.append(tuple(cells))
+        outcomes = [batch.Outcome({}, f"cell {index} does not hold 1")
+                    if cell == "bad" or (cell == "crowded" and len(cells) > 2)
+                    else batch.Outcome({"read_current_ua": float(len(cells))}) for index, cell in enumerate(cells)]
+        return batch._run_lost_again(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, reuse, outcomes)
+
+    monkeypatch.setattr(batch, "run", fake_run)
+    found = fake_run("read_current", ["held", "crowded", "bad", "held"], [], tmp_path, "ss", -40, 1.8)
+    assert found[0].figures == {"read_current_ua": 4.0} and found[3].figures == {"read_current_ua": 4.0}
+    assert found[1].figures == {"read_current_ua": 1.0}
+    assert found[2].figures == {} and batch.UNDECIDED in found[2].reason
+    assert calls == [("held", "crowded", "bad", "held"), ("crowded",), ("bad",)]
