@@ -153,18 +153,25 @@ def committed_value(rows, name, figure, corner, temp_c, vdd):
     return found[0]
 
 
-def test_committed_batch_row_against_the_single_cell_bench(tmp_path):
-    """A read current of the first further sizing, from its batch deck, is the single-cell bench's figure."""
+@pytest.mark.parametrize("held", [True, False], ids=["figure", "state_lost"])
+def test_committed_batch_row_against_the_single_cell_bench(tmp_path, held):
+    """The read current of the first further sizing with a figure, and of the first with none, from their
+    batch decks, is the single-cell bench's figure, or none there too."""
     from redportsizer import bounds, ngspice, sizing_table
 
-    entry = sizing_table.load(ROOT / near.OUT_SIZING, bounds.load())[0]
     rows = reference.load(ROOT / near.OUT_TABLE, near.KNOWN)
-    committed = committed_value(rows, entry.name, "read_current_ua", "ss", -40, 1.8)
+    for entry in sizing_table.load(ROOT / near.OUT_SIZING, bounds.load()):
+        committed = committed_value(rows, entry.name, "read_current_ua", "ss", -40, 1.8)
+        if (committed is not None) == held:
+            break
     job = reference.Job(entry, reference.bench("read_current"), reference.Condition("ss", -40, 1.8))
     cell = tmp_path / reference.CELL
     cell.write_text(ngspice.cell_netlist(entry.sizing))
     result = reference.run_job(job, cell, tmp_path / "run")
-    assert float(result.printed["read_current_ua"]) == pytest.approx(committed, rel=0.002)
+    if held:
+        assert float(result.printed["read_current_ua"]) == pytest.approx(committed, rel=0.002)
+    else:
+        assert result.printed["read_current_ua"] is None and "does not hold" in result.reason, entry.name
 
 
 def test_committed_mismatch_row_is_rerun(tmp_path):
