@@ -26,9 +26,10 @@ WORKERS     ?= 2
 FIT_THREADS ?= 1
 
 .PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
-        accuracy-reference landed-reference update-accuracy update-views test signoff mc clean
+        accuracy-reference landed-reference near-reference layout-reference layout-mismatch guards \
+        update-guards update-accuracy update-views test signoff mc clean
 
-all: views layout characterise fit spot transistor mismatch accuracy
+all: views layout characterise fit spot transistor mismatch accuracy guards
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -159,6 +160,38 @@ accuracy-reference: $(MODELS_DONE) | venv
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
 	    $(PYTHON) -m redportsizer.surrogate.study cost --report build/accuracy/cost.txt
 
+# further sizings until every row has enough near its limit, with the mismatch
+# runs of the study sizings; outside CI
+near-reference: $(MODELS_DONE) build/mismatch/.done | venv
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
+	    $(PYTHON) -m redportsizer.near --workers $(WORKERS)
+
+# RC figures of the drawn study sizings at each row's worst schematic
+# condition, then their mismatch runs on both netlists; outside CI
+layout-reference: | venv
+	$(PYTHON) -m redportsizer.layout_study --workers $(WORKERS)
+
+layout-mismatch: | venv
+	$(PYTHON) -m redportsizer.near layouts --workers $(WORKERS)
+
+# guard band of every row from the committed reference and the current
+# surrogate; sign-off compares it with the committed table
+GUARD_TABLE  := build/guard/dp8t_guards.csv
+GUARD_INPUTS := tests/cases/accuracy_sizings.csv tests/cases/near_sizings.csv tests/cases/accuracy_reference.csv \
+                tests/cases/near_reference.csv tests/cases/layout_sizings.csv tests/cases/landed_reference.csv \
+                tests/cases/layout_reference.csv tests/cases/layout_mismatch.csv signoff/dp8t.toml \
+                signoff/dp8t.limits.toml
+
+guards: $(GUARD_TABLE)
+
+$(GUARD_TABLE): $(MODELS_DONE) build/mismatch/.done $(CELL_MODEL) $(STUDY) redportsizer/near.py \
+                redportsizer/surrogate/guard.py redportsizer/surrogate/spread.py $(GUARD_INPUTS)
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.surrogate.guard --out $@
+
+update-guards: $(GUARD_TABLE)
+	cp $(GUARD_TABLE) spec/dp8t_guards.csv
+
 # ngspice figures of the committed sizing, outside CI
 landed-reference: | venv
 	$(PYTHON) -m redportsizer.sizing_table --sizing $(SIZING) --out tests/cases/landed_sizing.csv
@@ -170,7 +203,7 @@ landed-reference: | venv
 # ------------------------------------------------------------------------------
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
 	signoff run signoff/dp8t.toml
