@@ -174,8 +174,8 @@ table below.
    * - retention, scanned down from 1.8 V
      - five corners at -40 and 125 C
 
-The mean/sigma rows at 1.4 V and 1.2 V and the sizings drawn near each row's
-limit are not in the reference yet.
+The mean/sigma rows at 1.4 V and 1.2 V of these sizings, and the further
+sizings drawn near each row's limit, are in the tables of Section 5.3.
 
 A bench that prints no figure is recorded as none only where its own message
 says why. One run did so: s22 (PD 0.84/0.44, PU 0.595/0.405, AX 1.25/0.17 um)
@@ -397,3 +397,433 @@ The plan's target of 5 ms per candidate and condition is missed. Most of the
 time goes to the interpolation on the bias lattices, about 3 us per device and
 bias point, and a read SNM needs 82 points of each curve, each settled in up
 to 12 steps of four devices.
+
+5 Guard bands
+-------------
+
+The search of the next part judges every row on the surrogate with a guard band
+added to the limit, so that a cell the surrogate places just inside a limit
+still meets it in ngspice on its RC extraction. Each guard has two terms, both
+in the row's own unit. The surrogate term is the 90th percentile (linear
+between ranks) of the absolute error between the surrogate's row figure and
+the ngspice row figure, over the sizings whose ngspice row figure lies between
+half and twice the limit. The layout term is the largest relative loss from
+schematic to RC figure over the drawn and extracted sizings, applied to the
+limit, and is never below zero. A row figure is the worst over the row's
+conditions, the least for a row with a lower limit and the greatest for one
+with an upper limit. The mean/sigma rows are judged as the sign-off judges
+them, by sigma/mean against 0.25, so their near band of 0.125 to 0.5 is
+mean/sigma of 2 to 8.
+
+5.1 Many cells in one deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The further sizings and the mismatch samples are run with
+``redportsizer/batch.py``, which places up to 128 cells in one ngspice deck
+(``templates/batch_*.sp.j2``). The cells of the butterfly and write trip decks
+share the ideal supply, wordline and bitline sources, and each has its own
+forcing resistors, so each sees exactly the bench of its single-cell deck. The
+read current and leakage decks give each cell its own bitline and supply
+sources, because those figures are currents of the sources. The write trips are
+read from the written waveforms at the first crossing of Q and QB, with the
+single-cell bench's checks of the state before and after each ramp. A
+transient slows with every flip of every cell, so a write trip deck holds at
+most 32 cells, a butterfly deck 64 and an operating point deck 128.
+
+The read current and leakage decks find the held state of each cell from a
+nodeset. When Newton fails on a whole deck, ngspice falls back to gmin or
+source stepping, which drops the nodesets, and every cell of the deck then
+settles at its metastable point (Q and QB both near 0.9 V at 1.8 V). The first
+run of Section 5.3 lost 35 of its read current decks this way, and with them
+read currents of cells that read 185 mV of read SNM or more. The decks
+therefore give Newton 1,000 iterations (``.option itl1=1000``). Where a deck
+still needs stepping, the cells that lost their state are run again in two
+smaller decks each, down to one cell, and a single cell that still steps and
+loses its state is recorded as none, with the reason that the state is not
+decided.
+
+``tests/test_batch.py`` runs two sizings in one deck of each kind and requires
+the committed single-cell figure of each: within 0.02 mV of read SNM, 2 mV of
+write trip and 0.2 % of read current and leakage. The write trip differs by up
+to 1 mV in 637 mV, because the time steps are shared by all cells of a deck.
+
+A mismatch sample is one copy of the cell in the kit's mismatch section of the
+corner (``tt_mm``), where every device instance draws its own threshold shift
+when the deck is expanded, so 40 copies in one deck with ``.option seed=1``
+are 40 samples. The mean and the sample sigma (n - 1) of read SNM and of write
+trip, each the figure of its single-cell bench, give sigma/mean as the sign-off
+computes it.
+
+5.2 Mean and sigma of the surrogate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``redportsizer/surrogate/spread.py`` takes the mean as the nominal figure and
+sigma from first-order sensitivities to the VT shift of each of the eight
+devices. Each device is shifted by plus and minus its own sigma VT from the
+fitted model of ``doc/device_models.rst`` (a shift of the gate voltage that its
+lattice sees), and the half-differences add in quadrature. Read SNM has a mean
+and sigma per lobe and write trip per port and side, and the worst case gives
+the row figure. ``tests/test_spread.py`` works one device's share and the
+sigma VT of the 0.42/0.15 um access device by hand, and compares the landed
+cell's sigma/mean of write trip at 1.2 V with its 40 ngspice samples.
+
+5.3 Further sizings near the limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Few of the 30 study sizings lie near a limit (15 of read SNM at 1.8 V, 2 of
+write trip, 1 of hold leakage and none of read current or of any mean/sigma
+row). ``python -m redportsizer.near`` (``make near-reference``,
+outside CI) first runs the 40 mismatch samples of the four mean/sigma rows on
+the study sizings, then draws further sizings inside the bounds while any row
+has fewer near its limit than it needs, and keeps every drawn sizing that it
+ran in ``tests/cases/near_sizings.csv``, near the limit or not. The figures
+are in ``tests/cases/near_reference.csv``, whose header lines give the count
+of every row after each batch and the time of each batch.
+
+* Uniform batches: scrambled Sobol of 512 sizings, seeds 8 to 19, snapped to
+  the grid. Every sizing of a batch is run at every condition of each row
+  that is still short. For a short mean/sigma row, only the sizings whose
+  surrogate sigma/mean lies between 0.4 and 2.5 times the limit get the 40
+  samples, because a mismatch run costs 40 cells.
+* Screened batches, once the uniform ones are spent: scrambled Sobol of 4,096
+  sizings, seeds 20 to 23. Only the sizings whose surrogate row figure lies
+  between 0.4 and 2.5 times the limit of a row still short are run, for that
+  row alone, and only they are listed, each named by its place in the draw
+  (``n20_0271``).
+
+The committed tables are from two runs on 6 workers on 6 cores
+(``taskset -c 0-5``), each on the working tree of this part before its
+commit. The first (``python -m redportsizer.near --workers 6``, base 84a163b,
+3,163 s) lost read currents to the gmin stepping of Section 5.1. The second
+(``python -m redportsizer.near --workers 6 --resume``, base 47f6e39,
+2,132 s), with the
+decks of Section 5.1, reused the butterfly, write trip and mismatch figures
+of the first, and ran every read current and leakage deck and every screen
+again. The batch times in the header lines are those of the second run. It
+ran 6,144 uniform sizings and 125 screened ones. It ended with two rows
+short, which the guard table refuses with their counts (Section 5.5). The
+count of every row at the end is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Near band
+     - Near the limit
+     - Needed
+   * - read_snm
+     - 60 to 240 mV
+     - 241
+     - 20
+   * - write_trip
+     - 125 to 500 mV
+     - 49
+     - 20
+   * - read_current
+     - 7.5 to 30 uA
+     - 0
+     - 20
+   * - read_snm_mc_1v4
+     - sigma/mean 0.125 to 0.5
+     - 16
+     - 10
+   * - write_trip_mc_1v4
+     - sigma/mean 0.125 to 0.5
+     - 4
+     - 10
+   * - hold_leakage
+     - 25 to 100 pA
+     - 27
+     - 20
+   * - retention_voltage
+     - 300 to 1,200 mV
+     - 23
+     - 20
+   * - read_snm_mc_1v2
+     - sigma/mean 0.125 to 0.5
+     - 10
+     - 10
+   * - write_trip_mc_1v2
+     - sigma/mean 0.125 to 0.5
+     - 12
+     - 10
+   * - read_snm_1v2
+     - 60 to 240 mV
+     - 28
+     - 20
+   * - write_trip_1v2
+     - 125 to 500 mV
+     - 29
+     - 20
+
+Read current has no sizing near its limit inside the bounds. Of the 6,249
+read currents of the run, 177 are none. In 176 of them the cell does not hold
+its state with both wordlines on at ss, -40 C (the single-cell bench says the
+same of n20_0271), and in one (n15_252) it lost its state in a deck of its
+own that still needed gmin stepping, so the state is not decided. The least of
+the others is 37.9 uA, 2.5 times the limit. Of the 105 sizings that the
+surrogate placed near the limit, 103 lose their state and 2 read 38.3 and
+38.4 uA (n20_2799 and n22_2864). The surrogate gives a read current (33.0,
+12.0 and 8.3 uA for n20_0271, n20_0359 and n20_0463) to a cell that loses its
+state. This is a listed miss,
+``test_surrogate_gives_no_read_current_where_ngspice_loses_the_state`` in
+``tests/test_near.py``, which CI runs and reports as an expected failure. In
+the search such a cell also reads 0 mV of read SNM, so the read SNM row
+refuses it.
+
+Write trip mean/sigma at 1.4 V has 4 sizings of 10 after all 16 batches,
+because its sigma/mean lies below 0.125 almost everywhere inside the bounds. The
+surrogate screened 0 to 5 of each 4,096-sizing draw for it (9 in all), of
+which 3 fell in the band in ngspice.
+
+The mean/sigma rows and the screened batches only ever run sizings that the
+surrogate places within 0.4 to 2.5 times the limit. A sizing that is near the
+limit in ngspice but that the surrogate places outside that window is never
+run, so the surrogate term of those rows is measured over sizings that the
+surrogate already places roughly right, and can be too small. This weakness
+is not measured here: a uniform mismatch run of all 6,144 sizings would cost
+about 40 times the run above.
+
+5.4 Drawn and extracted sizings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``redportsizer/layout_study.py`` (``make layout-reference``, outside CI) draws
+eight sizings with the layout generator, extracts each with ``signoff extract``
+(RC) through ``signoff/study_layouts.toml``, which points at those layouts, and
+runs the project's single-cell benches on each RC netlist at each row's worst
+schematic condition. The sizings are the landed cell, the study sizings of
+least and greatest gate area, of smallest device width and of largest device
+length, and three more picked by maximin distance in the bounds, given in the
+table below (``tests/cases/layout_sizings.csv``). In the extraction of each,
+netgen reported that the circuits match uniquely. No DRC was run on these
+layouts; part 4c runs DRC on the sizer's front points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - PD W/L (um)
+     - PU W/L (um)
+     - AX W/L (um)
+     - Picked as
+   * - landed
+     - 1.000/0.150
+     - 0.420/0.150
+     - 0.420/0.150
+     - the landed cell
+   * - s29
+     - 0.740/0.175
+     - 0.685/0.280
+     - 0.915/0.190
+     - least gate area
+   * - s28
+     - 1.785/0.425
+     - 0.900/0.325
+     - 1.650/0.480
+     - greatest gate area
+   * - s06
+     - 0.915/0.325
+     - 0.445/0.250
+     - 1.755/0.360
+     - smallest device width
+   * - s04
+     - 1.985/0.500
+     - 0.695/0.150
+     - 0.600/0.230
+     - largest device length
+   * - s23
+     - 1.475/0.165
+     - 0.950/0.285
+     - 0.525/0.495
+     - maximin
+   * - s00
+     - 1.335/0.410
+     - 0.990/0.395
+     - 1.065/0.175
+     - maximin
+   * - s20
+     - 1.865/0.385
+     - 0.560/0.485
+     - 0.830/0.385
+     - maximin
+
+The RC figures are in ``tests/cases/layout_reference.csv``, written by
+``make layout-reference WORKERS=2`` (185.6 s, on the working tree of this
+part before its commit; the table's first line names the base commit 84a163b
+with uncommitted changes). ``tests/test_layout_study.py`` draws and extracts
+the landed cell again and requires the committed RC read SNM. The largest loss
+of each row from schematic to RC, positive when the RC figure is worse, is
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Largest loss
+     - Sizing and condition
+     - Schematic, RC
+   * - read_snm
+     - 51.5 %
+     - s29, sf, 125 C, 1.8 V
+     - 15.2, 7.37 mV
+   * - write_trip
+     - 0.26 %
+     - landed, fs, 125 C, 1.8 V
+     - 466.1, 464.9 mV
+   * - read_current
+     - 12.6 %
+     - s06, ss, -40 C, 1.8 V
+     - 116.3, 101.7 uA
+   * - hold_leakage
+     - 0.98 %
+     - s29, tt, 27 C, 1.8 V
+     - 0.509, 0.514 pA
+   * - retention_voltage
+     - 24.0 %
+     - s29, sf, -40 C, 1.8 V
+     - 250, 310 mV
+   * - read_snm_1v2
+     - 3.19 %
+     - s06, sf, 125 C, 1.2 V
+     - 94.6, 91.6 mV
+   * - write_trip_1v2
+     - 0.67 %
+     - landed, fs, -40 C, 1.2 V
+     - 158.6, 157.6 mV
+
+Two sizings read 0 mV of read SNM at sf, 125 C on the schematic (s06, s00)
+and have no relative loss. The read SNM loss of s29 is 7.8 mV of a cell that
+is far below the limit of 120 mV, so the guard leaves it out (Section 5.5) and
+takes the next, 6.27 % of s28 (109.1 to 102.2 mV). Read current loses most on
+the long access devices (s06, AX 1.755/0.360 um), where the extracted source
+and drain resistance is in series with a device that conducts little.
+
+``python -m redportsizer.near layouts`` (``make layout-mismatch WORKERS=2``,
+outside CI) runs the 40 mismatch samples of the four mean/sigma rows on the
+schematic and the RC netlist of each drawn sizing, 64 decks in 726 s, into
+``tests/cases/layout_mismatch.csv``. The two netlists list their devices in a
+different order, so their samples draw different threshold shifts, and the
+difference of sigma between them holds the noise of 40 samples, about 11 % of
+sigma (1/sqrt(78)), beside the layout's own effect. The largest loss of
+sigma/mean is 19.6 % (s00, read SNM at 1.4 V, 0.0467 to 0.0559).
+
+5.5 Guard table
+~~~~~~~~~~~~~~~
+
+``python -m redportsizer.surrogate.guard`` (``make guards``, part of ``make``
+and of CI) derives the guard of every row from the committed tables of
+Sections 2.1, 5.3 and 5.4 and the current surrogate, and writes
+``build/guard/dp8t_guards.csv``. ``make update-guards`` copies it to
+``spec/dp8t_guards.csv``, and a ``[[rebuilt]]`` entry of
+``signoff/dp8t.toml`` compares the two in sign-off, so a change of the
+surrogate or of the tables that moves a guard fails until the new table is
+committed. The search of part 4b reads the committed table alone. A row with
+fewer near-limit sizings than it needs is written as refused with its count,
+and has no guard.
+
+A drawn sizing counts for the layout term of a row unless its schematic row
+figure is none, 0, or past the limit on the failing side by more than the
+near band (below half a lower limit, or above twice an upper one), because
+there a relative loss measures a small offset on a cell far from the limit.
+s29 loses
+7.8 mV of read SNM at sf, 125 C, which is 51.5 % of its 15.2 mV. The mean/sigma
+rows take the loss of sigma/mean between the 40 samples on each netlist
+(Section 5.4), which holds the noise of 40 samples beside the layout's own
+effect.
+
+The table in the repository was written by ``make guards`` (61 s on two
+cores, ``taskset -c 0,1``) from the committed tables, on the working tree of
+this part before its commit, and is given in the table below. The surrogate
+term is the 90th percentile of the absolute error over the near-limit sizings
+of Section 5.3, none of which had no surrogate figure. The layout term is the
+largest loss applied to the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Near sizings
+     - Surrogate term
+     - Largest loss (sizing, drawn sizings counted)
+     - Guard
+   * - read_snm
+     - at least 120 mV
+     - 241
+     - 7.04 mV
+     - 6.27 % (s28, 5)
+     - 14.6 mV
+   * - write_trip
+     - at least 250 mV
+     - 49
+     - 14.7 mV
+     - 0.26 % (landed, 8)
+     - 15.4 mV
+   * - read_current
+     - at least 15 uA
+     - 0 of 20
+     - none
+     - 12.6 % (s06, 8)
+     - refused
+   * - read_snm_mc_1v4
+     - sigma/mean at most 0.25
+     - 16
+     - 0.0465
+     - 19.6 % (s00, 8)
+     - 0.0954
+   * - write_trip_mc_1v4
+     - sigma/mean at most 0.25
+     - 4 of 10
+     - none
+     - 8.47 % (s00, 8)
+     - refused
+   * - hold_leakage
+     - at most 50 pA
+     - 27
+     - 3.51 pA
+     - 0.98 % (s29, 7)
+     - 4 pA
+   * - retention_voltage
+     - at most 600 mV
+     - 23
+     - 10 mV
+     - 24.0 % (s29, 8)
+     - 154 mV
+   * - read_snm_mc_1v2
+     - sigma/mean at most 0.25
+     - 10
+     - 0.0394
+     - 15.5 % (s00, 8)
+     - 0.0782
+   * - write_trip_mc_1v2
+     - sigma/mean at most 0.25
+     - 12
+     - 0.0133
+     - 7.16 % (s00, 8)
+     - 0.0312
+   * - read_snm_1v2
+     - at least 120 mV
+     - 28
+     - 3.63 mV
+     - 3.19 % (s06, 8)
+     - 7.46 mV
+   * - write_trip_1v2
+     - at least 250 mV
+     - 29
+     - 26.0 mV
+     - 0.67 % (landed, 7)
+     - 27.7 mV
+
+Two rows are refused: read current, which has no sizing near its limit inside
+the bounds, and write trip mean/sigma at 1.4 V, with 4 of 10 (Section 5.3).
+The search of part 4b must say how it judges them. The retention guard is
+mostly layout: s29 needs 310 mV after extraction against 250 mV on the
+schematic, and 24.0 % of the 600 mV limit is 144 mV; the surrogate term is one
+step of the 10 mV retention scan. The mean/sigma guards of read SNM are large
+(0.0954 of 0.25 at 1.4 V), and their layout term is close to the noise of 40
+samples.
+
+``tests/test_guard.py`` works one guard by hand from three reference rows,
+gives a row whose reference holds 0 mV an absolute guard, refuses a row short
+of near-limit sizings with its count, picks the largest of unequal losses in
+both orders, and refuses missing and garbled tables with file and line.

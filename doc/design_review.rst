@@ -294,8 +294,9 @@ signoff/dp8t.toml`` on that commit with ``parasitics = "rc"`` added, run on
 After the device models landed, the plan of the search, the pick and the sized
 cell was read by one reviewer against the requirements and the measured figures
 of the landed cell. Its five findings continue the numbering of the first
-review, and are given in the table below. Most are covered by parts of the
-sizer that are not built yet, named in the last column.
+review, and are given in the table below. Findings 10 to 12 are covered by
+the guard table, in part, and findings 13 and 14 by the search and its
+re-simulation, which are not built yet, as the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -315,27 +316,38 @@ sizer that are not built yet, named in the last column.
      - The layout term is the largest loss over at least eight drawn and
        extracted sizings; the pick is drawn, extracted and re-simulated on RC
        before ``make size`` succeeds.
-     - The landed cell's schematic and RC figures, row by row, in CI
-       (``make landed``, ``doc/accuracy.rst`` Section 2.3). The guard table's
-       layout rows and the RC check of the pick are not built yet
-       (``redportsizer:surrogate:nsga2_yield``).
+     - The layout term of every row in ``spec/dp8t_guards.csv`` is the
+       largest loss over eight drawn and extracted sizings, the landed cell
+       among them (``make layout-reference``, ``doc/accuracy.rst``
+       Sections 5.4 and 5.5; read SNM 6.27 % of s28, read current 12.6 % of
+       s06). ``tests/test_guard.py`` picks the largest of unequal losses in
+       both orders. The RC check of the pick belongs to the search, not built
+       yet (``redportsizer:surrogate:nsga2_yield``).
    * - 11
      - A relative guard is undefined where a third of the sizings read 0 mV
        of read SNM at sf, 125 C.
      - high
      - Guards from the absolute error over sizings whose figure lies between
        half and twice the limit, at least 20 per row (10 for mean/sigma).
-     - The accuracy study prints the median absolute error of every figure
-       and counts the 0 mV points apart (``doc/accuracy.rst`` Section 2.2:
-       26 of 300 at 1.8 V on both sides). The guard table is not built yet.
+     - ``tests/test_guard.py`` gives a row whose reference holds 0 mV an
+       absolute guard and refuses a row short of near-limit sizings with its
+       count. ``spec/dp8t_guards.csv`` names the near-limit count of every
+       row, from the further sizings of ``make near-reference``
+       (``doc/accuracy.rst`` Sections 5.3 and 5.5). Two rows stay short and
+       are refused: read current, 0 of 20 (no cell inside the bounds that
+       holds its state reads less than 37.9 uA), and write trip mean/sigma
+       at 1.4 V, 4 of 10.
    * - 12
      - Guards derived anew from a patched surrogate widen until the planted
        fault surrogate_one_pair is sized into a sound cell.
      - high
      - The guard table is a committed input that ``make size`` reads and never
        rebuilds; ``[[rebuilt]]`` compares it with one derived afresh.
-     - Not built yet: the guard table and ``make size``
-       (``redportsizer:fault:surrogate_one_pair``).
+     - The guard table is committed as ``spec/dp8t_guards.csv`` and
+       derived afresh in CI by ``make guards``, which a ``[[rebuilt]]`` entry
+       of ``signoff/dp8t.toml`` compares with it (built). ``make size``, which
+       must read the committed table, and the fault belong to the search, not
+       built yet (``redportsizer:fault:surrogate_one_pair``).
    * - 13
      - The search overruns its budget: 33 lattices per new candidate, an
        unbounded lattice cache and a 10 mV retention scan at ten conditions.
