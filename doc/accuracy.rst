@@ -463,7 +463,18 @@ devices. Each device is shifted by plus and minus its own sigma VT from the
 fitted model of ``doc/device_models.rst`` (a shift of the gate voltage that its
 lattice sees), and the half-differences add in quadrature. Read SNM has a mean
 and sigma per lobe and write trip per port and side, and the worst case gives
-the row figure. ``tests/test_spread.py`` works one device's share and the
+the row figure.
+
+The cell is unchanged when its halves (Q with QB) or its ports (A with B) are
+exchanged, and so is each device's sigma VT. A Q-half device therefore moves
+one read lobe exactly as its QB-half twin moves the other, and every write case
+sees the eight devices as case a_q sees their images. Both lobes thus share
+one sigma, taken from the four Q-half devices with only the Q-half curve
+solved again, and every write case has the sigma of case a_q. That is a
+quarter of the solves of shifting every device in every case, and gives the
+same figures (``test_symmetry_gives_every_case_the_sigma_of_a_q`` in
+``tests/test_spread.py`` compares it with all four write cases under every
+shift, within a relative 1e-9). ``tests/test_spread.py`` works one device's share and the
 sigma VT of the 0.42/0.15 um access device by hand, and compares the landed
 cell's sigma/mean of write trip at 1.2 V with its 40 ngspice samples.
 

@@ -89,3 +89,62 @@ def test_against_the_ngspice_samples(landed):
     sigma = index[("landed", "write_trip_mc_sigma_mv", "tt", 27, 1.2)]
     found = spread.spread(cache, model, sizes, "write_trip", 1.2).ratio()[0]
     assert 0.7 < found / (sigma / mean) < 1.4
+
+
+# ------------------------------------------------------------------------------
+# Sensitivities against draws on the surrogate
+# ------------------------------------------------------------------------------
+
+def _drawn_cell(cache, model, sizes, count):
+    from scipy.stats import norm, qmc
+    steps = spread.sigmas_vt(model, sizes)
+    draws = norm.ppf(qmc.Sobol(len(cell.DEVICES), scramble=True, seed=1).random(count))
+    shifts = {device: draws[:, place] * steps[device][0] for place, device in enumerate(cell.DEVICES)}
+    return cell.Cell.build(cache, np.repeat(sizes, count, axis=0), "tt", 27, shifts)
+
+
+def test_sensitivities_against_sobol_draws_per_case(landed):
+    """Mean and sigma of write case a_q and of read lobe q_low at 1.4 V against 256 Sobol draws of the
+    eight VT shifts on the same equations: within 1 % of mean and 5 % of sigma."""
+    cache, model, sizes = landed
+    drawn = _drawn_cell(cache, model, sizes, 256)
+    write = spread.spread(cache, model, sizes, "write_trip", 1.4)
+    cases = spread.write_cases(drawn, 1.4)["a_q"]
+    assert np.mean(cases) == pytest.approx(write.mean["a_q"][0], rel=0.01)
+    assert np.std(cases, ddof=1) == pytest.approx(write.sigma["a_q"][0], rel=0.05)
+    read = spread.spread(cache, model, sizes, "read_snm", 1.4)
+    lobes = spread.read_lobes(drawn, 1.4)["q_low"]
+    assert np.mean(lobes) == pytest.approx(read.mean["q_low"][0], rel=0.01)
+    assert np.std(lobes, ddof=1) == pytest.approx(read.sigma["q_low"][0], rel=0.05)
+
+
+def test_symmetry_gives_every_case_the_sigma_of_a_q(landed):
+    """The shortcut by the cell's symmetry against all four write cases under every shift."""
+    cache, model, sizes = landed
+    found = spread.spread(cache, model, sizes, "write_trip", 1.4)
+    steps = spread.sigmas_vt(model, sizes)
+    base = cell.Cell.build(cache, sizes, "tt", 27)
+    squares = {}
+    for device in cell.DEVICES:
+        up = spread.write_cases(base.shifted({device: steps[device]}), 1.4)
+        down = spread.write_cases(base.shifted({device: -steps[device]}), 1.4)
+        for case in up:
+            squares[case] = squares.get(case, 0.0) + ((up[case][0] - down[case][0]) / 2.0) ** 2
+    for case, value in squares.items():
+        assert found.sigma[case][0] == pytest.approx(math.sqrt(value), rel=1e-9)
+
+
+def test_sampled_spread_of_the_whole_cell(landed):
+    """The cell's figure is the least case, so its draws spread less than one case and sit lower."""
+    cache, model, sizes = landed
+    found = spread.sampled(cache, model, sizes, "write_trip", 1.4, count=128)
+    case = spread.spread(cache, model, sizes, "write_trip", 1.4)
+    assert found.count == 128 and found.failed == 0
+    assert found.mean < case.mean["a_q"][0] and found.sigma < case.sigma["a_q"][0]
+    assert found.ratio == pytest.approx(found.sigma / found.mean)
+
+
+def test_sampled_spread_of_two_sizings_is_refused(landed):
+    cache, model, sizes = landed
+    with pytest.raises(spread.SpreadError, match="of one sizing, not 2"):
+        spread.sampled(cache, model, np.repeat(sizes, 2, axis=0), "read_snm", 1.4)

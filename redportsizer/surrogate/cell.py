@@ -175,16 +175,20 @@ class Cell:
             except lattice_module.LatticeError as error:
                 raise CellError(f"{role}: {error}") from None
             stacks[role] = lattice_module.Lattice.stack(lattices)
-        shifts = dict(shifts or {})
-        for name, values in shifts.items():
-            if name not in DEVICES:
-                raise CellError(f"shift of '{name}', which is not one of {', '.join(DEVICES)}")
-            shifts[name] = np.broadcast_to(np.asarray(values, dtype=float), (len(sizes),))
         try:
             pull_up_gidl = cache.gidl(ROLE_DEVICE["pu"], corner, temp_c)
         except (lattice_module.LatticeError, gidl_module.GidlError) as error:
             raise CellError(f"pu: {error}") from None
-        return cls(sizes, corner, int(temp_c), stacks, pull_up_gidl, shifts)
+        return cls(sizes, corner, int(temp_c), stacks, pull_up_gidl).shifted(shifts)
+
+    def shifted(self, shifts):
+        """The same cell with VT shifts in place of its own, sharing the lattice stacks."""
+        shifts = dict(shifts or {})
+        for name, values in shifts.items():
+            if name not in DEVICES:
+                raise CellError(f"shift of '{name}', which is not one of {', '.join(DEVICES)}")
+            shifts[name] = np.broadcast_to(np.asarray(values, dtype=float), (len(self.sizes),))
+        return replace(self, shifts=shifts)
 
     @property
     def count(self):
@@ -287,44 +291,51 @@ def greatest(cases):
 # Read SNM
 # ------------------------------------------------------------------------------
 
-def butterfly(cell, vdd, wordline, count=CURVE_POINTS):
-    """Both transfer curves of every sizing as (forced Q, QB, forced QB, Q).
+def half_curves(cell, vdd, wordline, half, count=CURVE_POINTS):
+    """Transfer curve of one half of every sizing as (forced input, output), None where unsettled.
 
     Each curve joins `count` outputs at evenly forced inputs with the inputs at
-    `count` even outputs, so its flat and steep parts are both sampled. A
-    sizing with an unsettled point has None in place of its curves."""
+    `count` even outputs, so its flat and steep parts are both sampled."""
     forced = np.linspace(0.0, vdd, count)
     targets = np.linspace(0.0, vdd, count + 2)[1:-1]
     members = np.repeat(np.arange(cell.count), count)
     word = {port: wordline for port in PORTS}
     bits = {port: vdd for port in PORTS}
-    curves = {}
-    for half in HALVES[:1] if cell.symmetric else HALVES:
-        ahead = cell.transfer(half, members, np.tile(forced, cell.count), vdd, word, bits).voltage
+    ahead = cell.transfer(half, members, np.tile(forced, cell.count), vdd, word, bits).voltage
 
-        # each forced output starts from the input that the forced inputs' curve suggests
-        guess = np.full((cell.count, count), 0.5 * vdd)
-        for row, curve in enumerate(ahead.reshape(cell.count, count)):
-            if np.all(np.isfinite(curve)):
-                guess[row] = np.interp(targets, curve[::-1], forced[::-1])
-        back, reachable = cell.transfer_input(half, members, np.tile(targets, cell.count), vdd, word, bits,
-                                              guess.ravel())
-        found = []
-        for row in range(cell.count):
-            span = slice(row * count, (row + 1) * count)
-            kept = reachable[span]
-            inputs = np.concatenate([forced, back.voltage[span][kept]])
-            outputs = np.concatenate([ahead[span], targets[kept]])
-            if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)):
-                found.append(None)
-                continue
-            inputs, unique = np.unique(inputs, return_index=True)
-            found.append((inputs, outputs[unique]))
-        curves[half] = found
-    curves.setdefault("qb", curves["q"])
+    # each forced output starts from the input that the forced inputs' curve suggests
+    guess = np.full((cell.count, count), 0.5 * vdd)
+    for row, curve in enumerate(ahead.reshape(cell.count, count)):
+        if np.all(np.isfinite(curve)):
+            guess[row] = np.interp(targets, curve[::-1], forced[::-1])
+    back, reachable = cell.transfer_input(half, members, np.tile(targets, cell.count), vdd, word, bits,
+                                          guess.ravel())
+    found = []
+    for row in range(cell.count):
+        span = slice(row * count, (row + 1) * count)
+        kept = reachable[span]
+        inputs = np.concatenate([forced, back.voltage[span][kept]])
+        outputs = np.concatenate([ahead[span], targets[kept]])
+        if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)):
+            found.append(None)
+            continue
+        inputs, unique = np.unique(inputs, return_index=True)
+        found.append((inputs, outputs[unique]))
+    return found
+
+
+def pair_curves(qb_curves, q_curves):
+    """Butterflies (forced Q, QB, forced QB, Q) from the curves of each half."""
     # the QB half draws QB against forced Q, the Q half Q against forced QB
     return [None if qb is None or q is None else (qb[0], qb[1], q[0], q[1])
-            for qb, q in zip(curves["qb"], curves["q"])]
+            for qb, q in zip(qb_curves, q_curves)]
+
+
+def butterfly(cell, vdd, wordline, count=CURVE_POINTS):
+    """Both transfer curves of every sizing as (forced Q, QB, forced QB, Q), None where unsettled."""
+    q_curves = half_curves(cell, vdd, wordline, "q", count)
+    qb_curves = q_curves if cell.symmetric else half_curves(cell, vdd, wordline, "qb", count)
+    return pair_curves(qb_curves, q_curves)
 
 
 def snm_of(curves):

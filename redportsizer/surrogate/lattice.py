@@ -181,7 +181,13 @@ class Lattice:
                                    f"{first.device} at {first.temp_c} C")
             if lattice.axes is not first.axes:
                 raise LatticeError("can't stack lattices on different bias points")
-        return cls(first.device, first.temp_c, np.stack([lattice.values for lattice in lattices]), first.axes)
+        stacked = cls.__new__(cls)
+        stacked.device, stacked.temp_c, stacked.axes = first.device, first.temp_c, first.axes
+        stacked.values = np.stack([lattice.values for lattice in lattices])
+
+        # the coefficients act along the bias axes alone, so each lattice's own table stacks as it is
+        stacked.table = np.stack([lattice.table for lattice in lattices])
+        return stacked
 
 
 def build(model, w_um, l_um):
@@ -197,13 +203,17 @@ def build(model, w_um, l_um):
 class Cache:
     """Lattices by (device, W, L, corner, temperature), with each size model loaded once."""
 
-    def __init__(self, model_dir, limits=None):
+    def __init__(self, model_dir, limits=None, most=None):
+        if most is not None and most < 1:
+            raise LatticeError(f"a cache bound of {most} lattices holds none")
         self.model_dir = Path(model_dir)
         self.limits = limits if limits is not None else bounds_file.load()
+        self.most = most
         self.models = {}
         self.lattices = {}
         self.built = 0
         self.reused = 0
+        self.dropped = 0
 
     def model(self, device, corner, temp_c):
         key = (device, corner, int(temp_c))
@@ -242,8 +252,16 @@ class Cache:
         key = (device, w_um, l_um, corner, int(temp_c))
         if key in self.lattices:
             self.reused += 1
+            self.lattices[key] = self.lattices.pop(key)
             return self.lattices[key]
         self.check_size(device, w_um, l_um)
-        self.lattices[key] = build(self.model(device, corner, temp_c), w_um, l_um)
+        found = build(self.model(device, corner, temp_c), w_um, l_um)
         self.built += 1
-        return self.lattices[key]
+
+        # least recently used first out, so the cache never holds more than its bound
+        if self.most is not None:
+            while len(self.lattices) >= self.most:
+                self.lattices.pop(next(iter(self.lattices)))
+                self.dropped += 1
+        self.lattices[key] = found
+        return found

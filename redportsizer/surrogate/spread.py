@@ -52,14 +52,18 @@ def sigmas_vt(model, sizes):
     return found
 
 
-def read_lobes(model, vdd):
-    """Both read SNM lobes (mV) per sizing, NaN where a curve is unsettled."""
+def _lobes(pairs):
     found = {"q_low": [], "q_high": []}
-    for pair in cell.butterfly(model, vdd, vdd):
+    for pair in pairs:
         lobes = None if pair is None else snm.lobes(*pair)
         found["q_low"].append(np.nan if lobes is None else 1e3 * lobes.q_low)
         found["q_high"].append(np.nan if lobes is None else 1e3 * lobes.q_high)
     return {name: np.array(values) for name, values in found.items()}
+
+
+def read_lobes(model, vdd):
+    """Both read SNM lobes (mV) per sizing, NaN where a curve is unsettled."""
+    return _lobes(cell.butterfly(model, vdd, vdd))
 
 
 def write_cases(model, vdd):
@@ -68,7 +72,48 @@ def write_cases(model, vdd):
     return {name: np.where(trip.wrote[name], values, np.nan) for name, values in trip.cases.items()}
 
 
-FIGURES = {"read_snm": read_lobes, "write_trip": write_cases}
+FIGURES = ("read_snm", "write_trip")
+
+# The cell is the same under an exchange of its halves (Q with QB) and of its
+# ports (A with B), and so is each device's sigma VT. The read SNM lobes swap
+# with the halves, so a Q-half device moves one lobe as its QB-half twin moves
+# the other, and every write case sees the eight devices as case a_q sees
+# their images. Both lobes therefore share one sigma from the Q-half shifts
+# alone, and every write case has the sigma of case a_q.
+Q_HALF = tuple(device for device in cell.DEVICES if device.endswith("_q"))
+
+
+def _read_spread(base, steps, vdd):
+    q_curves = cell.half_curves(base, vdd, vdd, "q")
+    nominal = _lobes(cell.pair_curves(q_curves, q_curves))
+    squares = np.zeros(base.count)
+    for device in Q_HALF:
+        moved = []
+        for sign in (1.0, -1.0):
+            shifted = cell.half_curves(base.shifted({device: sign * steps[device]}), vdd, vdd, "q")
+            moved.append(_lobes(cell.pair_curves(q_curves, shifted)))
+        for lobe in nominal:
+            squares += ((moved[0][lobe] - moved[1][lobe]) / 2.0) ** 2
+    sigma = np.sqrt(squares)
+    return Spread(nominal, {lobe: sigma for lobe in nominal})
+
+
+def _write_case(model, vdd):
+    high, bitline, low, _ = cell.write_walk(model, vdd, "a", "q")
+    trips, wrote = cell.trip_of(high, bitline, low)
+    return np.where(wrote, 1e3 * trips, np.nan)
+
+
+def _write_spread(base, steps, vdd):
+    nominal = _write_case(base, vdd)
+    squares = np.zeros(base.count)
+    for device in cell.DEVICES:
+        up = _write_case(base.shifted({device: steps[device]}), vdd)
+        down = _write_case(base.shifted({device: -steps[device]}), vdd)
+        squares += ((up - down) / 2.0) ** 2
+    sigma = np.sqrt(squares)
+    cases = [f"{port}_{side}" for port in cell.PORTS for side in cell.HALVES]
+    return Spread({case: nominal for case in cases}, {case: sigma for case in cases})
 
 
 def spread(cache, mismatch, sizes, figure, vdd, corner=CORNER, temp_c=TEMP_C):
@@ -79,14 +124,56 @@ def spread(cache, mismatch, sizes, figure, vdd, corner=CORNER, temp_c=TEMP_C):
     if figure not in FIGURES:
         raise SpreadError(f"figure '{figure}' is not one of {', '.join(FIGURES)}")
     sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
-    figure_of = FIGURES[figure]
     steps = sigmas_vt(mismatch, sizes)
-    nominal = figure_of(cell.Cell.build(cache, sizes, corner, temp_c), vdd)
+    base = cell.Cell.build(cache, sizes, corner, temp_c)
+    if figure == "read_snm":
+        return _read_spread(base, steps, vdd)
+    return _write_spread(base, steps, vdd)
 
-    squares = {name: np.zeros(len(sizes)) for name in nominal}
-    for device in cell.DEVICES:
-        up = figure_of(cell.Cell.build(cache, sizes, corner, temp_c, {device: steps[device]}), vdd)
-        down = figure_of(cell.Cell.build(cache, sizes, corner, temp_c, {device: -steps[device]}), vdd)
-        for name in nominal:
-            squares[name] += ((up[name] - down[name]) / 2.0) ** 2
-    return Spread(nominal, {name: np.sqrt(values) for name, values in squares.items()})
+
+# ------------------------------------------------------------------------------
+# Sampled spread
+# ------------------------------------------------------------------------------
+
+SAMPLED = 1024
+CHUNK   = 128
+
+
+@dataclass(frozen=True)
+class Sampled:
+    """Mean, sample sigma (n - 1) and sigma/mean of a figure over VT draws, with the draws that gave none."""
+    mean:   float
+    sigma:  float
+    ratio:  float
+    count:  int
+    failed: int
+
+
+def sampled(cache, mismatch, sizes, figure, vdd, count=SAMPLED, seed=1, corner=CORNER, temp_c=TEMP_C):
+    """sigma/mean of `figure` of one sizing over `count` scrambled Sobol draws of the eight VT shifts.
+
+    A draw that does not write reads 0 mV of write trip, and one that does not
+    settle is counted in `failed` and left out."""
+    from scipy.stats import norm, qmc
+
+    if figure not in FIGURES:
+        raise SpreadError(f"figure '{figure}' is not one of {', '.join(FIGURES)}")
+    sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    if len(sizes) != 1:
+        raise SpreadError(f"a sampled spread is of one sizing, not {len(sizes)}")
+    steps = sigmas_vt(mismatch, sizes)
+    draws = norm.ppf(np.clip(qmc.Sobol(len(cell.DEVICES), scramble=True, seed=seed).random(count),
+                             1e-12, 1 - 1e-12))
+    values = []
+    for start in range(0, count, CHUNK):
+        part = draws[start:start + CHUNK]
+        shifts = {device: part[:, place] * steps[device][0] for place, device in enumerate(cell.DEVICES)}
+        model = cell.Cell.build(cache, np.repeat(sizes, len(part), axis=0), corner, temp_c, shifts)
+        found = cell.read_snm(model, vdd) if figure == "read_snm" else cell.write_trip(model, vdd).trip_mv
+        values.append(found)
+    values = np.concatenate(values)
+    kept = values[np.isfinite(values)]
+    if len(kept) < 2:
+        raise SpreadError(f"{len(kept)} of {count} draws settled, too few for a sigma")
+    mean, sigma = float(np.mean(kept)), float(np.std(kept, ddof=1))
+    return Sampled(mean, sigma, sigma / mean if mean > 0 else float("nan"), count, count - len(kept))
