@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import math
+import numbers
 import re
 import shutil
 import statistics
@@ -36,6 +37,18 @@ T_END   = 1.04e-6
 OP_KINDS = ("read_current", "leakage")
 STEPPING = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.IGNORECASE)
 UNDECIDED = "ngspice fell back to gmin or source stepping, which drops the nodesets, so the state is not decided"
+
+# a session echoes its marker and a point's name ahead of the point's
+# analyses, and ngspice prints the temperature of each analysis
+MARKER          = "session"
+ANALYSIS        = re.compile(r"^Doing analysis at TEMP = (\S+)")
+ABSOLUTE_ZERO_C = -273.15
+SAME_TEMP_C     = 1e-6
+SAME_VDD        = 1e-6
+
+# cells times points of one session, some 40 s of ngspice, so that a slower
+# machine stays inside ngspice.TIMEOUT_S
+SESSION_CELL_POINTS = {"butterfly": 192, "write_trip": 128, "read_current": 1024, "leakage": 1024}
 
 CELL    = ngspice.CELL
 SIDES   = tuple(f"{port}_{side}" for port in ("a", "b") for side in ("q", "qb"))
@@ -72,6 +85,64 @@ def deck(kind, cells, netlists, corner, temp_c, vdd, seed=None, kit=sizing.KIT):
 
     `netlists` are the files or texts holding those subcircuits. A seed selects the
     kit's mismatch section of the corner, where every device instance draws its own."""
+    section = corner if seed is None else f"{corner}_mm"
+    title = f"{section}, {vdd:g} V, {temp_c:g} C" + ("" if seed is None else f", seed {int(seed)}")
+    return _render(kind, cells, netlists, corner, temp_c, vdd, seed, kit, title, points=())
+
+
+def session_deck(kind, cells, netlists, corner, points, seed=None, kit=sizing.KIT):
+    """Deck text of `kind` that loads the kit once and steps the (temperature, supply) `points`.
+
+    Each point writes the files of the single-point deck into its own folder, named by
+    point_name, under the run folder."""
+    points = _points(points)
+    section = corner if seed is None else f"{corner}_mm"
+    title = f"{section}, {len(points)} points" + ("" if seed is None else f", seed {int(seed)}")
+    steps = [{"name": point_name(temp_c, vdd), "marker": f"{MARKER} {point_name(temp_c, vdd)}",
+              "temp": f"{temp_c:g}", "vdd": f"{vdd:g}"} for temp_c, vdd in points]
+    first_temp_c, first_vdd = points[0]
+    return _render(kind, cells, netlists, corner, first_temp_c, first_vdd, seed, kit, title, steps)
+
+
+def point_name(temp_c, vdd):
+    """Folder of one point of a session, as in point_-40c_1.8v; ngspice lowercases the
+    names in its control lines, so they must be lowercase already."""
+    return f"point_{temp_c:g}c_{vdd:g}v"
+
+
+def _points(points):
+    """The (temperature, supply) pairs of a session as floats; any that can't be run is an error."""
+    try:
+        pairs = list(points)
+    except TypeError:
+        raise BatchError(f"points {points!r} are not a list of (temperature, supply) pairs") from None
+    if not pairs:
+        raise BatchError(f"points {points!r}: a session steps at least one (temperature, supply) point")
+    checked, names = [], {}
+    for point in pairs:
+        try:
+            temp_c, vdd = point
+        except (TypeError, ValueError):
+            raise BatchError(f"point {point!r} is not a (temperature, supply) pair") from None
+        if not _is_number(temp_c) or not temp_c > ABSOLUTE_ZERO_C:
+            raise BatchError(f"point {point!r}: temperature {temp_c!r} is not a number of degrees C above "
+                             f"{ABSOLUTE_ZERO_C:g}")
+        if not _is_number(vdd) or not vdd > 0:
+            raise BatchError(f"point {point!r}: supply {vdd!r} is not a number of volts above 0")
+        name = point_name(temp_c, vdd)
+        if name in names:
+            raise BatchError(f"point {point!r} repeats point {names[name]!r} (both are {name})")
+        names[name] = point
+        checked.append((float(temp_c), float(vdd)))
+    return checked
+
+
+def _is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _render(kind, cells, netlists, corner, temp_c, vdd, seed, kit, title, points):
+    """Deck text of a template; no `points` renders the single-point deck."""
     if kind not in KINDS:
         raise BatchError(f"bench kind '{kind}' is not one of {', '.join(KINDS)}")
     if corner not in ngspice.CORNERS:
@@ -88,13 +159,13 @@ def deck(kind, cells, netlists, corner, temp_c, vdd, seed=None, kit=sizing.KIT):
     header = [] if seed is None else [f".option seed={int(seed)}"]
     header += [f".lib {root / sizing.LIBRARY} {section}", f".temp {temp_c:g}", f".param vdd={vdd:g}"]
     header += [f".include {Path(path).resolve()}" for path in netlists]
-    title = f"{section}, {vdd:g} V, {temp_c:g} C" + ("" if seed is None else f", seed {int(seed)}")
 
     chunks = [range(start, min(start + CHUNK, len(cells))) for start in range(0, len(cells), CHUNK)]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     template = environment.get_template(f"batch_{kind}.sp.j2")
-    return template.render(cells=list(cells), chunks=chunks, header="\n".join(header), title=title)
+    return template.render(cells=list(cells), chunks=chunks, header="\n".join(header), title=title,
+                           points=points)
 
 
 # ------------------------------------------------------------------------------
@@ -287,6 +358,14 @@ def _leakage(folder, count):
     return outcomes
 
 
+# the first data file of each kind, its column and row that hold the supply
+SUPPLY_COLUMNS = {
+    "butterfly":    ("read_q", "v-sweep", -1),
+    "write_trip":   ("trip_0", "ramped",  0),
+    "read_current": ("read_0", "supply",  0),
+    "leakage":      ("leak_0", "supply",  0),
+}
+
 READERS = {"butterfly": _butterfly, "write_trip": _write_trip, "read_current": _read_current, "leakage": _leakage}
 
 
@@ -315,6 +394,117 @@ def run(kind, cells, netlists, folder, corner, temp_c, vdd, seed=None, kit=sizin
     if kind in OP_KINDS and STEPPING.search((folder / "run.log").read_text()):
         outcomes = _run_lost_again(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, reuse, outcomes)
     return outcomes
+
+
+def run_points(kind, cells, netlists, folder, corner, points, seed=None, kit=sizing.KIT):
+    """Outcome per cell at each (temperature, supply) point, {(temp_c, vdd): [Outcome, ...]}, from
+    sessions that each load the kit once, run in the empty or new `folder`.
+
+    Each point is read as its single-point deck is read. In an op kind, the lost cells of a
+    point whose operating point fell back to stepping run again in single-point decks."""
+    points = _points(points)
+    groups = session_groups(kind, len(cells), points)
+    texts = [session_deck(kind, cells, netlists, corner, group, seed, kit) for group in groups]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if any(folder.iterdir()):
+        raise BatchError(f"{folder}: run folder is not empty")
+    for temp_c, vdd in points:
+        (folder / point_name(temp_c, vdd)).mkdir()
+
+    found = {}
+    for number, (group, text) in enumerate(zip(groups, texts)):
+        name = f"session_{number}"
+        try:
+            output = ngspice.simulate(text, folder, name)
+        except ngspice.SimulationError as error:
+            raise BatchError(str(error)) from None
+        log = folder / f"{name}.log"
+        temperatures = _temperatures(output, log)
+        for temp_c, vdd in group:
+            found[(temp_c, vdd)] = _point_outcomes(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit,
+                                                   temperatures, log)
+    return found
+
+
+def session_groups(kind, count, points):
+    """The points cut into sessions of at most SESSION_CELL_POINTS[kind] cells times points, one point
+    at least."""
+    size = max(1, SESSION_CELL_POINTS[kind] // count)
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def _point_outcomes(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, temperatures, log):
+    """Outcome per cell of one point of a session, read from the point's folder."""
+    name = point_name(temp_c, vdd)
+    point_folder = folder / name
+    try:
+        _check_temperatures(temperatures.get(name, []), temp_c, log)
+        _check_supply(kind, point_folder, vdd)
+        stepped = kind in OP_KINDS and _stepped(point_folder)
+        outcomes = READERS[kind](point_folder, len(cells))
+    except BatchError as error:
+        raise BatchError(f"point {name}: {error}") from None
+    if stepped:
+        outcomes = _run_lost_again(kind, cells, netlists, point_folder, corner, temp_c, vdd, seed, kit, False,
+                                   outcomes)
+    return outcomes
+
+
+def _temperatures(output, log):
+    """Point name -> temperatures of the analyses that ngspice ran after the point's marker."""
+    found, point = {}, None
+    for number, line in enumerate(output.splitlines(), start=1):
+        if line.startswith(MARKER + " "):
+            point = line[len(MARKER) + 1:].strip()
+            found.setdefault(point, [])
+            continue
+        match = ANALYSIS.match(line)
+        if not match:
+            continue
+        if point is None:
+            raise BatchError(f"{log}:{number}: an analysis ran before the first point")
+        try:
+            found[point].append(float(match.group(1)))
+        except ValueError:
+            raise BatchError(f"{log}:{number}: temperature not a number in {line.strip()!r}") from None
+    return found
+
+
+def _check_temperatures(temperatures, temp_c, log):
+    """The point ran analyses, all at the temperature its deck gives."""
+    if not temperatures:
+        raise BatchError(f"{log}: no analysis ran")
+    wanted = float(f"{temp_c:g}")
+    wrong = [value for value in temperatures if abs(value - wanted) > SAME_TEMP_C]
+    if wrong:
+        raise BatchError(f"{log}: an analysis ran at {wrong[0]:g} C, not {wanted:g} C")
+
+
+def _check_supply(kind, folder, vdd):
+    """The first data file of the point holds the supply its deck gives."""
+    stem, column, row = SUPPLY_COLUMNS[kind]
+    path = folder / f"{stem}_0.dat"
+    supply = float(_column(_table(path), column, path)[row])
+    wanted = float(f"{vdd:g}")
+    if abs(supply - wanted) > SAME_VDD:
+        raise BatchError(f"{path}: supply {supply:g} V, not {wanted:g} V")
+
+
+def _stepped(folder):
+    """Whether an operating point of the session point in `folder` fell back to stepping."""
+    stepped = False
+    for stored in (0, 1):
+        log = folder / f"op_{stored}.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise BatchError(f"{log}: can't be read ({error.strerror})") from None
+        for number, line in enumerate(text.splitlines(), start=1):
+            if ngspice.ERROR.search(line):
+                raise BatchError(f"{log}:{number}: {line.strip()}")
+        stepped = stepped or bool(STEPPING.search(text))
+    return stepped
 
 
 def _run_lost_again(kind, cells, netlists, folder, corner, temp_c, vdd, seed, kit, reuse, outcomes):

@@ -26,12 +26,10 @@ x{{ loop.index0 }} bla blba blb blbb wla wlb vdd vss {{ cell }}
 rq{{ loop.index0 }}  forceq   x{{ loop.index0 }}.q   1e12
 rqb{{ loop.index0 }} forceqb  x{{ loop.index0 }}.qb  1e12
 {% endfor %}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-op
+{% macro steps(prefix="", temp="") -%}
+{% if temp %}reset
+option temp = {{ temp }}
+{% endif %}op
 let supply = v(vdd)
 set supply = $&supply
 {% for mode in ("read", "hold") %}
@@ -46,12 +44,31 @@ alter r{{ forced }}{{ loop.index0 }} = 1e-3
 {% endfor -%}
 dc vforce{{ forced }} 0 $supply 5m
 {% for chunk in chunks -%}
-wrdata {{ mode }}_{{ forced }}_{{ loop.index0 }}.dat{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb){% endfor %}
+wrdata {{ prefix }}{{ mode }}_{{ forced }}_{{ loop.index0 }}.dat{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb){% endfor %}
 {% endfor -%}
 {% for cell in cells -%}
 alter r{{ forced }}{{ loop.index0 }} = 1e12
 {% endfor -%}
 {% endfor -%}
 {% endfor -%}
+{%- endmacro -%}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+{% if points -%}
+* Each point starts from a reset, which also undoes the alters of the point
+* before. The temperature is set after the reset, because reset reloads the
+* deck and its .temp line.
+{% for point in points %}
+* {{ point.name }}
+echo {{ point.marker }}
+alterparam vdd = {{ point.vdd }}
+{{ steps(point.name ~ "/", point.temp) }}
+{%- endfor -%}
+{% else -%}
+{{ steps() }}
+{%- endif -%}
 .endc
 .end

@@ -32,18 +32,35 @@ vblbb{{ loop.index0 }}  blbb{{ loop.index0 }}  0  {vdd}
 x{{ loop.index0 }} bla{{ loop.index0 }} blba{{ loop.index0 }} blb{{ loop.index0 }} blbb{{ loop.index0 }} wla wlb vdd{{ loop.index0 }} vss {{ cell }}
 .nodeset v(x{{ loop.index0 }}.q)={vdd * stored} v(x{{ loop.index0 }}.qb)={vdd * (1 - stored)}
 {% endfor %}
+{% macro steps(prefix="", temp="") -%}
+foreach stored 0 1
+  alterparam stored = $stored
+  reset
+{% if temp %}  option temp = {{ temp }}
+{% endif %}  op{% if prefix %} >& {{ prefix }}op_{$stored}.log{% endif %}
+  let supply = v(vdd0)
+{% for chunk in chunks %}  wrdata {{ prefix }}leak_{$stored}_{{ loop.index0 }}.dat supply{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb) i(vdd{{ index }}) i(vbla{{ index }}) i(vblba{{ index }}) i(vblb{{ index }}) i(vblbb{{ index }}){% endfor %}
+{% endfor -%}
+end
+{%- endmacro -%}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach stored 0 1
-  alterparam stored = $stored
-  reset
-  op
-  let supply = v(vdd0)
-{% for chunk in chunks %}  wrdata leak_{$stored}_{{ loop.index0 }}.dat supply{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb) i(vdd{{ index }}) i(vbla{{ index }}) i(vblba{{ index }}) i(vblb{{ index }}) i(vblbb{{ index }}){% endfor %}
+{% if points -%}
+* The temperature is set again after every reset, because reset reloads the
+* deck and its .temp line; the reload also gives the nodesets the point's
+* supply. Each op logs to its point's folder, so a fall back to gmin or
+* source stepping is known per point.
+{% for point in points %}
+* {{ point.name }}
+echo {{ point.marker }}
+alterparam vdd = {{ point.vdd }}
+{{ steps(point.name ~ "/", point.temp) }}
 {% endfor -%}
-end
+{% else -%}
+{{ steps() }}
+{% endif -%}
 .endc
 .end

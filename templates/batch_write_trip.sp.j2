@@ -32,18 +32,33 @@ vblbb  blbb   0  pwl(0 {vdd} {tstart} {vdd} {tstart + tramp} {vdd * (1 - (1 - po
 x{{ loop.index0 }} bla blba blb blbb wla wlb vdd vss {{ cell }}
 .ic v(x{{ loop.index0 }}.q)={vdd * side_q} v(x{{ loop.index0 }}.qb)={vdd * (1 - side_q)}
 {% endfor %}
+{% macro steps(prefix="", temp="") -%}
+foreach case 0 1 2 3
+  alterparam case = $case
+  reset
+{% if temp %}  option temp = {{ temp }}
+{% endif %}  tran 1n 1.04u 0 1n
+  let ramped = v(bla) + v(blba) + v(blb) + v(blbb) - 3 * v(vdd)
+{% for chunk in chunks %}  wrdata {{ prefix }}trip_{$case}_{{ loop.index0 }}.dat ramped{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb){% endfor %}
+{% endfor -%}
+end
+{%- endmacro -%}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach case 0 1 2 3
-  alterparam case = $case
-  reset
-  tran 1n 1.04u 0 1n
-  let ramped = v(bla) + v(blba) + v(blb) + v(blbb) - 3 * v(vdd)
-{% for chunk in chunks %}  wrdata trip_{$case}_{{ loop.index0 }}.dat ramped{% for index in chunk %} v(x{{ index }}.q) v(x{{ index }}.qb){% endfor %}
+{% if points -%}
+* The temperature is set again after every reset, because reset reloads the
+* deck and its .temp line.
+{% for point in points %}
+* {{ point.name }}
+echo {{ point.marker }}
+alterparam vdd = {{ point.vdd }}
+{{ steps(point.name ~ "/", point.temp) }}
 {% endfor -%}
-end
+{% else -%}
+{{ steps() }}
+{% endif -%}
 .endc
 .end
