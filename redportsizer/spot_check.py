@@ -13,9 +13,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from redportsizer import characterise, ngspice, sizing, views
+from redportsizer import characterise, ngspice, npz, sizing, views
 from redportsizer.characterise import DEVICES, QUANTITIES, SIGN
-from redportsizer.surrogate import devices
 
 TEMPLATE   = "spot_check.sp.j2"
 SEED       = 1
@@ -166,7 +165,7 @@ def save(path, job, points, values, kit=sizing.KIT, seed=SEED):
 def load(path):
     """A points file, refused on a missing array, mismatched shapes or a non-finite value."""
     path = Path(path)
-    raw = devices.open_npz(path, KEYS, SpotCheckError)
+    raw = npz.open_npz(path, KEYS, SpotCheckError)
 
     # conditions
     for key in ("device", "model", "corner", "temp_c", "kit"):

@@ -6,13 +6,12 @@
 import argparse
 import sys
 import time
-import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from redportsizer import characterise
+from redportsizer import characterise, npz
 from redportsizer.surrogate import acm, gp
 
 OUTPUTS        = ("vt", "n", "log_is")
@@ -53,26 +52,10 @@ class Sweep:
                 f"VDS {self.vds[index]:g} V, VSB {self.vsb[index]:g} V")
 
 
-def open_npz(path, keys, error=ModelError):
-    """Every array of an npz file, refused with `error` when missing, garbled or short of `keys`."""
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path}: no such file")
-    try:
-        with np.load(path, allow_pickle=False) as archive:
-            raw = {key: archive[key] for key in archive.files}
-    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as found:
-        raise error(f"{path}: not a readable npz file ({found})") from None
-    missing = [key for key in keys if key not in raw]
-    if missing:
-        raise error(f"{path}: no array {', '.join(missing)}")
-    return raw
-
-
 def load_sweep(path):
     """A sweep file, refused on a missing array, a non-finite value or a VDS = 0 point."""
     path = Path(path)
-    raw = open_npz(path, SWEEP_KEYS)
+    raw = npz.open_npz(path, SWEEP_KEYS, ModelError)
     sweep = Sweep(path=path, device=str(raw["device"]), corner=str(raw["corner"]),
                   temp_c=int(raw["temp_c"]), w_um=raw["w_um"], l_um=raw["l_um"], kind=raw["kind"],
                   vgs=raw["vgs"], vds=raw["vds"], vsb=raw["vsb"],
@@ -191,7 +174,7 @@ MODEL_KEYS = model_keys(OUTPUTS)
 
 
 def load_model(path):
-    raw = open_npz(path, MODEL_KEYS)
+    raw = npz.open_npz(path, MODEL_KEYS, ModelError)
     posteriors = {}
     for name in OUTPUTS:
         x, alpha, theta = raw[f"{name}_x"], raw[f"{name}_alpha"], raw[f"{name}_theta"]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from redportsizer.surrogate import devices
+from redportsizer import npz
 
 # BSIM4 gives this current apart from id, so the ACM lattice does not carry it.
 # It is taken with the gate at the source and no body bias, as the off
@@ -84,7 +84,7 @@ def model_path(folder, device, corner, temp_c):
 
 
 def load(path):
-    raw = devices.open_npz(path, KEYS, GidlError)
+    raw = npz.open_npz(path, KEYS, GidlError)
     model = GidlModel(str(raw["device"]), str(raw["corner"]), int(raw["temp_c"]), raw["log_w"], raw["log_l"],
                       raw["vds"], raw["log_gidl"])
     shape = (len(model.log_w), len(model.log_l), len(model.vds))

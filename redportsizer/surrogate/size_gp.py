@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from redportsizer import characterise
+from redportsizer import characterise, npz
 from redportsizer.surrogate import acm, devices, gidl, gp
 
 OUTPUTS   = ("vt", "n", "log_id")
@@ -94,7 +94,7 @@ MODEL_KEYS = devices.model_keys(OUTPUTS)
 
 def load(path):
     """A size model, refused with its name when missing, garbled or of the wrong shape."""
-    raw = devices.open_npz(path, MODEL_KEYS, SizeModelError)
+    raw = npz.open_npz(path, MODEL_KEYS, SizeModelError)
     count = int(np.prod(GRID_SIZE))
     posteriors = {}
     for name in OUTPUTS:
