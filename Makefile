@@ -26,10 +26,10 @@ WORKERS     ?= 2
 FIT_THREADS ?= 1
 
 .PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
-        accuracy-reference landed-reference near-reference layout-reference layout-mismatch guards \
-        update-guards update-accuracy update-views test signoff mc clean
+        accuracy-reference landed-reference near-reference cost layout-reference layout-mismatch guards \
+        update-guards update-accuracy update-views size test signoff mc clean
 
-all: views layout characterise fit spot transistor mismatch accuracy guards
+all: views layout characterise fit spot transistor mismatch accuracy guards size
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -166,6 +166,12 @@ near-reference: $(MODELS_DONE) build/mismatch/.done | venv
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
 	    $(PYTHON) -m redportsizer.near --workers $(WORKERS)
 
+# surrogate against ngspice on the committed sizing at every condition of the
+# rows, the ngspice runs one at a time; outside CI
+cost: $(MODELS_DONE) build/mismatch/.done | venv
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
+	    $(PYTHON) -m redportsizer.cost --sizing $(SIZING)
+
 # RC figures of the drawn study sizings at each row's worst schematic
 # condition, then their mismatch runs on both netlists; outside CI
 layout-reference: | venv
@@ -191,6 +197,22 @@ $(GUARD_TABLE): $(MODELS_DONE) build/mismatch/.done $(CELL_MODEL) $(STUDY) redpo
 
 update-guards: $(GUARD_TABLE)
 	cp $(GUARD_TABLE) spec/dp8t_guards.csv
+
+# NSGA-II over the cell equations, the pick and its re-simulation; it reads the
+# committed guard table and never the study or the guard derivation
+SIZE_DONE   := build/size/sizing.toml
+SIZE_INPUTS := redportsizer/size.py redportsizer/surrogate/search.py redportsizer/surrogate/spread.py \
+               redportsizer/surrogate/guard.py redportsizer/batch.py redportsizer/near.py redportsizer/reference.py \
+               redportsizer/layout_study.py redportsizer/spec.py layout/dp8t_cell.py layout/primitives.py \
+               layout/rules.py spec/dp8t_guards.csv signoff/dp8t.toml signoff/dp8t.limits.toml \
+               signoff/study_layouts.toml $(wildcard templates/batch_*.sp.j2) $(wildcard benches/*.sp) \
+               $(wildcard benches/*_post.py)
+
+size: $(SIZE_DONE)
+
+$(SIZE_DONE): $(MODELS_DONE) build/mismatch/.done $(CELL_MODEL) $(BOUNDS) $(SIZE_INPUTS)
+	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
+	    $(PYTHON) -m redportsizer.size --workers $(WORKERS) --out build/size
 
 # ngspice figures of the committed sizing, outside CI
 landed-reference: | venv

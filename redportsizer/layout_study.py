@@ -300,15 +300,8 @@ def targets(picks, rows, tables):
 
 def sizing_text(entry):
     """A sizing file of one table entry, as cells/dp8t/sizing.toml holds it."""
-    cell = entry.sizing
-    lines = ["# " + "=" * 78, "# sizing.toml", f"# Sizing {entry.name} of the layout study", "# " + "=" * 78, "",
-             f'kit    = "{cell.kit}"',
-             f'origin = "{_relative(cell.path)}:{entry.line}, sizing {entry.name}"', "",
-             "# widths and lengths in um, on the 0.005 um grid"]
-    for role in sizing.DEVICES:
-        device = cell.device(role)
-        lines += [f"[{role}]", f"w = {device.w:.3f}", f"l = {device.l:.3f}", ""]
-    return "\n".join(lines).rstrip("\n") + "\n"
+    return sizing.text(entry.sizing, f"Sizing {entry.name} of the layout study",
+                       f"{_relative(entry.sizing.path)}:{entry.line}, sizing {entry.name}")
 
 
 def _relative(path):

@@ -111,6 +111,17 @@ def kit_root(kit):
 # Loading
 # ------------------------------------------------------------------------------
 
+def text(cell, description, origin, generated=None):
+    """A sizing file for `cell` as cells/dp8t/sizing.toml holds it, under a line naming its generator."""
+    lines = [] if generated is None else [generated]
+    lines += ["# " + "=" * 78, "# sizing.toml", f"# {description}", "# " + "=" * 78, "",
+              f'kit    = "{cell.kit}"', f'origin = "{origin}"', "", "# widths and lengths in um, on the 0.005 um grid"]
+    for role in DEVICES:
+        device = cell.device(role)
+        lines += [f"[{role}]", f"w = {device.w:.3f}", f"l = {device.l:.3f}", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def load(path=DEFAULT_PATH):
     """The sizing in `path`, checked for kit, grid and model bins."""
     path = Path(path)

@@ -11,6 +11,8 @@ from redportsizer import sizing
 ROOT           = Path(__file__).resolve().parent.parent
 DEFAULT_CONFIG = ROOT / "signoff" / "dp8t.toml"
 CORNERS        = ("tt", "ss", "ff", "sf", "fs")
+KIT            = "sky130"
+BENCHES        = ("butterfly", "write_trip", "read_current", "leakage", "retention", "dp8t_cell")
 CELL_ROWS      = ("butterfly.read_snm_mv", "write_trip.write_trip_mv", "read_current.read_current_ua",
                   "leakage.hold_leakage_pa", "retention.drv_mv", "dp8t_cell.area_um2")
 
@@ -117,6 +119,12 @@ def load(path=DEFAULT_CONFIG):
         included = ROOT / include if not Path(include).is_absolute() else Path(include)
         files.insert(0, (included, *_read(included)))
 
+    for file_path, file_text, file_data in files:
+        kit = file_data.get("kit")
+        if kit is not None and kit != KIT:
+            _fail(file_path, file_text, f"kit '{kit}' is not the kit whose devices the sizer models "
+                                        f"({KIT}, sizes on {sizing.KIT})", "kit")
+
     corners = {}
     for file_path, file_text, file_data in files:
         corners.update(_corners(file_path, file_text, file_data))
@@ -126,7 +134,13 @@ def load(path=DEFAULT_CONFIG):
     rows = []
     for file_path, file_text, file_data in files:
         for entry in file_data.get("spec", []):
-            if entry.get("cell", "dp8t_cell") != "dp8t_cell" or entry.get("figure") not in CELL_ROWS:
+            if entry.get("cell", "dp8t_cell") != "dp8t_cell":
+                continue
+            figure = entry.get("figure")
+            if figure not in CELL_ROWS:
+                if isinstance(figure, str) and figure.split(".")[0] in BENCHES:
+                    _fail(file_path, file_text, f"row '{entry.get('name')}' names figure '{figure}', which "
+                                                f"the sizer does not model", f"\"{figure}\"")
                 continue
             low, high = entry.get("min"), entry.get("max")
             for bound in (low, high):

@@ -1,0 +1,465 @@
+# ==============================================================================
+# search.py
+# Rows, guards and figures of the cell search
+# ==============================================================================
+
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from redportsizer import sizing, spec
+from redportsizer.surrogate import cell, guard, lattice, size_gp, spread
+
+ROOT      = Path(__file__).resolve().parents[2]
+LAYOUT    = ROOT / "layout" / "dp8t_cell.py"
+AREA_ROW  = "dp8t_cell.area_um2"
+RETENTION = "retention.drv_mv"
+
+# a margin that no sizing can have, for a figure the equations could not settle
+UNSETTLED = -1.0
+
+BENCH_OF = {"butterfly.read_snm_mv": "read_snm", "write_trip.write_trip_mv": "write_trip",
+            "read_current.read_current_ua": "read_current", "leakage.hold_leakage_pa": "hold_leakage",
+            RETENTION: "retention"}
+
+
+class SearchError(ValueError):
+    """A row, guard or input that the search can't use, named with its file and line where it has one."""
+
+
+# ------------------------------------------------------------------------------
+# Rows with their guards
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Target:
+    """One row of the configuration with the guard that the search applies to it.
+
+    A row that the guard table refuses for want of near-limit sizings keeps its
+    layout term alone, since the surrogate term could not be measured there."""
+    row:    spec.Row
+    guard:  float
+    source: str
+
+    @property
+    def name(self):
+        return self.row.name
+
+    @property
+    def low(self):
+        return self.row.low is not None
+
+    @property
+    def limit(self):
+        return self.row.low if self.low else self.row.high
+
+    @property
+    def guarded(self):
+        """The limit that the surrogate's figure must meet."""
+        return self.limit + self.guard if self.low else self.limit - self.guard
+
+    def margin(self, values):
+        """(figure after guard) / limit - 1 for a lower limit, the mirror for an upper; UNSETTLED where NaN."""
+        values = np.asarray(values, dtype=float)
+        with np.errstate(invalid="ignore"):
+            found = (values - self.guard) / self.limit - 1.0 if self.low else 1.0 - (values + self.guard) / self.limit
+        return np.where(np.isnan(found), UNSETTLED, found)
+
+
+def targets(rows, guards, guards_path):
+    """A Target per row of the configuration, area apart; every row needs a guard row of the same sense."""
+    found = []
+    for row in rows:
+        if row.figure == AREA_ROW:
+            continue
+        entry = guards.get(row.name)
+        if entry is None:
+            raise SearchError(f"{guards_path}: no guard for row '{row.name}' of {row.source}")
+        limit = row.low if row.low is not None else row.high
+        sense = "min" if row.low is not None else "max"
+        if entry.sense != sense or abs(entry.limit - limit) > 1e-9 * max(1.0, abs(limit)):
+            raise SearchError(f"{guards_path}: row '{row.name}' is guarded as {entry.sense} {entry.limit:g}, "
+                              f"but {row.source} sets {sense} {limit:g}")
+        if not entry.refused:
+            found.append(Target(row, entry.guard, "table"))
+        elif entry.layout_loss is not None:
+            found.append(Target(row, guard.layout_term(limit, entry.layout_loss),
+                                f"layout term alone ({entry.status})"))
+        else:
+            raise SearchError(f"{guards_path}: row '{row.name}' is refused ({entry.status}) and has no layout loss")
+    return found
+
+
+def area_limit(rows):
+    """The greatest cell area of the configuration's area row."""
+    for row in rows:
+        if row.figure == AREA_ROW:
+            if row.high is None:
+                raise SearchError(f"{row.source}: area row '{row.name}' has no max")
+            return row.high
+    raise SearchError("the configuration has no area row")
+
+
+def check_models(found, model_dir):
+    """Every device model that the rows' conditions need is on disk, else name the row and its file."""
+    for target in found:
+        for condition in target.row.conditions:
+            for device in sorted(set(cell.ROLE_DEVICE.values())):
+                path = size_gp.model_path(model_dir, device, condition.corner, condition.temp_c)
+                if not Path(path).is_file():
+                    raise SearchError(f"{target.row.source}: row '{target.name}' needs {device} at "
+                                      f"{condition.corner}, {condition.temp_c} C, which has no model ({path})")
+
+
+# ------------------------------------------------------------------------------
+# Layout area
+# ------------------------------------------------------------------------------
+
+def _layout_module():
+    spec_file = importlib.util.spec_from_file_location("dp8t_cell_layout", LAYOUT)
+    module = importlib.util.module_from_spec(spec_file)
+    spec_file.loader.exec_module(module)
+    return module
+
+
+class Area:
+    """The layout generator's own bounding-box area of each sizing, computed once per sizing."""
+
+    def __init__(self):
+        self.layout = _layout_module()
+        self.known = {}
+
+    def __call__(self, sizes):
+        found = np.empty(len(sizes))
+        for index, row in enumerate(np.asarray(sizes, dtype=float)):
+            key = tuple(np.round(row, 3))
+            if key not in self.known:
+                devices = {role: sizing.Device(key[2 * place], key[2 * place + 1])
+                           for place, role in enumerate(sizing.DEVICES)}
+                self.known[key] = self.layout.area_um2(sizing.Sizing(kit=sizing.KIT, path=Path("search"), **devices))
+            found[index] = self.known[key]
+        return found
+
+
+# ------------------------------------------------------------------------------
+# Figures of a population
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Evaluation:
+    """Row figures of a population: worst over each row's conditions, with the condition that gives it."""
+    sizes:   np.ndarray
+    figures: dict = field(default_factory=dict)
+    worst:   dict = field(default_factory=dict)
+    each:    dict = field(default_factory=dict)
+
+
+def _condition_figure(model_cell, bench, vdd, test_v=None):
+    if bench == "read_snm":
+        return cell.read_snm(model_cell, vdd)
+    if bench == "write_trip":
+        return cell.write_trip(model_cell, vdd).trip_mv
+    if bench == "read_current":
+        return cell.read_current(model_cell, vdd).current_ua
+    if bench == "hold_leakage":
+        return cell.hold_leakage(model_cell, vdd)[0]
+    if bench == "retention":
+        return cell.holds(model_cell, test_v)
+    raise SearchError(f"bench '{bench}' has no equations")
+
+
+def evaluate(found, sizes, cache, mismatch):
+    """Figures of every target for the sizes (count, 6).
+
+    The retention row is a test, not a voltage: 1 where the hold curves still
+    cross three times at the limit less its guard, 0 where they cross once, NaN
+    where unsettled."""
+    sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    result = Evaluation(sizes)
+    cells = {}
+
+    def model_cell(corner, temp_c):
+        key = (corner, temp_c)
+        if key not in cells:
+            cells[key] = cell.Cell.build(cache, sizes, corner, temp_c)
+        return cells[key]
+
+    for target in found:
+        bench = BENCH_OF[target.row.figure]
+        per_condition = []
+        for condition in target.row.conditions:
+            if target.row.statistic:
+                figure = "read_snm" if bench == "read_snm" else "write_trip"
+                values = spread.spread(cache, mismatch, sizes, figure, condition.vdd, condition.corner,
+                                       condition.temp_c).ratio()
+            else:
+                test_v = 1e-3 * target.guarded if bench == "retention" else None
+                values = _condition_figure(model_cell(condition.corner, condition.temp_c), bench, condition.vdd,
+                                           test_v)
+            per_condition.append(np.asarray(values, dtype=float))
+        table = np.vstack(per_condition)
+        worse_is_low = target.low or bench == "retention"
+        ordered = np.where(np.isnan(table), -np.inf if worse_is_low else np.inf, table)
+        pick = np.argmin(ordered, axis=0) if worse_is_low else np.argmax(ordered, axis=0)
+        value = table[pick, np.arange(len(sizes))]
+        result.figures[target.name] = np.where(np.any(np.isnan(table), axis=0), np.nan, value)
+        result.worst[target.name] = [target.row.conditions[index] for index in pick]
+        result.each[target.name] = table
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+def margins(found, evaluation):
+    """Normalised margin of every row after its guard; the retention test gives 0 where it holds."""
+    found_margins = {}
+    for target in found:
+        values = evaluation.figures[target.name]
+        if target.row.figure == RETENTION:
+            found_margins[target.name] = np.where(values == 1.0, 0.0, UNSETTLED)
+        else:
+            found_margins[target.name] = target.margin(values)
+    return found_margins
+
+
+def least_margin(found, row_margins):
+    """Least margin over the rows that have a figure, the retention test apart, and the row that gives it."""
+    names = [target.name for target in found if target.row.figure != RETENTION]
+    table = np.vstack([row_margins[name] for name in names])
+    pick = np.argmin(table, axis=0)
+    return table[pick, np.arange(table.shape[1])], [names[index] for index in pick]
+
+
+# ------------------------------------------------------------------------------
+# Grid of the six variables
+# ------------------------------------------------------------------------------
+
+class Grid:
+    """W and L of the three devices as integer steps of the bounds' grid from each lower bound."""
+
+    def __init__(self, limits):
+        self.grid = limits.grid_um
+        ranges = [getattr(limits.devices[role], key) for role in sizing.DEVICES for key in ("w", "l")]
+        self.lower = np.array([low for low, _ in ranges])
+        self.upper = np.array([high for _, high in ranges])
+        self.steps = np.round((self.upper - self.lower) / self.grid).astype(int)
+
+    def sizes(self, indices):
+        indices = np.clip(np.round(np.asarray(indices, dtype=float)), 0, self.steps)
+        return np.round(self.lower + indices * self.grid, 3)
+
+    def indices(self, sizes):
+        return np.round((np.asarray(sizes, dtype=float) - self.lower) / self.grid).astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Scores of a population
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Score:
+    """Objectives, constraints and row figures of one sizing.
+
+    `screened` is true where the mean/sigma rows were not computed because a
+    cheaper row or the area already failed; their constraints then read 0."""
+    sizes:      tuple
+    area:       float
+    figures:    dict
+    worst:      dict
+    margins:    dict
+    least:      float
+    least_row:  str
+    screened:   bool
+
+    def objectives(self, leakage_row):
+        leakage = self.figures[leakage_row]
+        return [self.area, leakage if np.isfinite(leakage) else 1e9, -self.least]
+
+    def constraints(self, found, limit):
+        values = [0.0 if self.screened and target.row.statistic else -self.margins[target.name]
+                  for target in found]
+        return values + [self.area / limit - 1.0]
+
+    def feasible(self, limit):
+        return not self.screened and self.area <= limit and all(value >= 0 for value in self.margins.values())
+
+
+class Judge:
+    """Scores of sizings from the cell equations, the mean/sigma rows only where every other row is met."""
+
+    def __init__(self, found, limit, cache, mismatch, area=None):
+        self.found = found
+        self.limit = limit
+        self.cache = cache
+        self.mismatch = mismatch
+        self.area = area or Area()
+        self.cheap = [target for target in found if not target.row.statistic]
+        self.costly = [target for target in found if target.row.statistic]
+
+    def __call__(self, sizes):
+        sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+        areas = self.area(sizes)
+        first = evaluate(self.cheap, sizes, self.cache, self.mismatch)
+        first_margins = margins(self.cheap, first)
+        passed = (areas <= self.limit) & np.all(np.vstack([first_margins[t.name] >= 0 for t in self.cheap]), axis=0)
+
+        figures = {name: values.copy() for name, values in first.figures.items()}
+        worst = {name: list(values) for name, values in first.worst.items()}
+        for target in self.costly:
+            figures[target.name] = np.full(len(sizes), np.nan)
+            worst[target.name] = [target.row.conditions[0]] * len(sizes)
+        chosen = np.flatnonzero(passed)
+        if chosen.size:
+            second = evaluate(self.costly, sizes[chosen], self.cache, self.mismatch)
+            for target in self.costly:
+                figures[target.name][chosen] = second.figures[target.name]
+
+        merged = Evaluation(sizes, figures, worst)
+        row_margins = margins(self.found, merged)
+        scores = []
+        for index in range(len(sizes)):
+            kept = [t.name for t in self.found if t.row.figure != RETENTION and (passed[index] or not t.row.statistic)]
+            values = {name: float(row_margins[name][index]) for name in row_margins}
+            least_row = min(kept, key=lambda name: values[name])
+            scores.append(Score(tuple(np.round(sizes[index], 3)), float(areas[index]),
+                                {name: float(figures[name][index]) for name in figures},
+                                {name: worst[name][index] for name in worst},
+                                {name: values[name] for name in values
+                                 if passed[index] or not spec_statistic(self.found, name)},
+                                values[least_row], least_row, not bool(passed[index])))
+        return scores
+
+
+def spec_statistic(found, name):
+    return any(target.name == name and target.row.statistic for target in found)
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+_worker = {}
+
+
+def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most):
+    from redportsizer import bounds
+    from redportsizer.surrogate import mismatch as mismatch_module
+    limits = bounds.load(bounds_path)
+    cache = lattice.Cache(model_dir, limits, most=most)
+    _worker["judge"] = Judge(found, limit, cache, mismatch_module.load(mismatch_path, limits))
+
+
+def _judge_chunk(sizes):
+    return _worker["judge"](sizes)
+
+
+class Pool:
+    """Judges spread over worker processes, with every score kept by its sizing so none is judged twice."""
+
+    def __init__(self, found, limit, model_dir, mismatch_path, bounds_path, workers, most):
+        import multiprocessing
+        from concurrent.futures import ProcessPoolExecutor
+        if workers < 1:
+            raise SearchError(f"workers = {workers}; at least one is needed")
+        self.workers = workers
+        self.known = {}
+        self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                                            initializer=_start_worker,
+                                            initargs=(found, limit, model_dir, mismatch_path, bounds_path, most))
+
+    def scores(self, sizes):
+        sizes = np.round(np.atleast_2d(np.asarray(sizes, dtype=float)), 3)
+        keys = [tuple(row) for row in sizes]
+        new = list(dict.fromkeys(key for key in keys if key not in self.known))
+        if new:
+            chunks = [chunk for chunk in np.array_split(np.array(new), self.workers) if len(chunk)]
+            for chunk_scores in self.executor.map(_judge_chunk, chunks):
+                for score in chunk_scores:
+                    self.known[score.sizes] = score
+        return [self.known[key] for key in keys]
+
+    def close(self):
+        self.executor.shutdown(cancel_futures=True)
+
+
+# ------------------------------------------------------------------------------
+# NSGA-II
+# ------------------------------------------------------------------------------
+
+POPULATION  = 64
+GENERATIONS = 24
+SEED        = 1
+CACHE_MOST  = 2048
+ETA         = 15
+
+
+def _problem(grid, pool, found, limit, leakage_row, history):
+    from pymoo.core.problem import Problem
+
+    class CellProblem(Problem):
+        def __init__(self):
+            super().__init__(n_var=len(grid.steps), n_obj=3, n_ieq_constr=len(found) + 1,
+                             xl=np.zeros(len(grid.steps)), xu=grid.steps.astype(float), vtype=int)
+
+        def _evaluate(self, x, out, *args, **kwargs):
+            scores = pool.scores(grid.sizes(x))
+            history.append(len(scores))
+            out["F"] = np.array([score.objectives(leakage_row) for score in scores])
+            out["G"] = np.array([score.constraints(found, limit) for score in scores])
+
+    return CellProblem()
+
+
+@dataclass
+class Result:
+    """The final population's scores, its feasible non-dominated points and the count judged."""
+    population: list
+    front:      list
+    judged:     int
+    batches:    list
+
+
+def run(grid, pool, found, limit, leakage_row, population=POPULATION, generations=GENERATIONS, seed=SEED):
+    """NSGA-II over the grid indices, SBX crossover and polynomial mutation, both rounded to the grid."""
+    from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.operators.crossover.sbx import SBX
+    from pymoo.operators.mutation.pm import PM
+    from pymoo.operators.repair.rounding import RoundingRepair
+    from pymoo.operators.sampling.rnd import IntegerRandomSampling
+    from pymoo.optimize import minimize
+
+    history = []
+    algorithm = NSGA2(pop_size=population, sampling=IntegerRandomSampling(),
+                      crossover=SBX(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
+                      mutation=PM(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
+                      eliminate_duplicates=True)
+    problem = _problem(grid, pool, found, limit, leakage_row, history)
+    result = minimize(problem, algorithm, ("n_gen", generations), seed=seed, verbose=False)
+    final = pool.scores(grid.sizes(result.pop.get("X")))
+    front = [] if result.opt is None else pool.scores(grid.sizes(result.opt.get("X")))
+    front = [score for score in front if score.feasible(limit)]
+    return Result(final, front, len(pool.known), history)
+
+
+# ------------------------------------------------------------------------------
+# Pick
+# ------------------------------------------------------------------------------
+
+AREA_SHARE = 0.02
+
+
+def pick(areas, least_margins, share=AREA_SHARE):
+    """Index of the pick: among points within `share` of the smallest area, the largest least margin.
+
+    A tie in margin goes to the smaller area, then to the first."""
+    areas = np.asarray(areas, dtype=float)
+    least_margins = np.asarray(least_margins, dtype=float)
+    if not areas.size:
+        raise SearchError("no point is feasible, so there is nothing to pick")
+    smallest = np.min(areas)
+    close = np.flatnonzero(areas <= smallest * (1.0 + share))
+    return int(min(close, key=lambda index: (-least_margins[index], areas[index], index)))

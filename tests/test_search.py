@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_search.py
+# Tests of the cell search: guards, margins, worst conditions, pick and cache
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from redportsizer import bounds, spec
+from redportsizer.surrogate import guard, lattice, mismatch, search, spread, study
+
+ROOT   = Path(__file__).resolve().parent.parent
+GUARDS = ROOT / "spec" / "dp8t_guards.csv"
+
+# the sizer's pick of a short run, and the same with AX twice as wide
+PICK     = (0.725, 0.155, 0.910, 0.290, 0.650, 0.290)
+AX_TWICE = (0.725, 0.155, 0.910, 0.290, 1.300, 0.290)
+HAND     = (1.000, 0.150, 0.420, 0.150, 0.420, 0.150)
+
+
+@pytest.fixture(scope="module")
+def targets():
+    return search.targets(spec.load(), guard.load(GUARDS), GUARDS)
+
+
+@pytest.fixture(scope="module")
+def surrogate():
+    limits = bounds.load()
+    return lattice.Cache(ROOT / study.MODELS, limits), mismatch.load(ROOT / spread.MISMATCH, limits)
+
+
+def target(found, name):
+    return next(entry for entry in found if entry.name == name)
+
+
+# ------------------------------------------------------------------------------
+# Guards and margins
+# ------------------------------------------------------------------------------
+
+def test_guards_come_from_the_committed_table(targets):
+    """Every row but area has a target, each with the table's guard or, where refused, its layout term."""
+    table = guard.load(GUARDS)
+    assert [entry.name for entry in targets] == [row.name for row in spec.load() if row.figure != search.AREA_ROW]
+    assert target(targets, "read_snm").guard == pytest.approx(table["read_snm"].guard)
+    assert target(targets, "read_current").guard == pytest.approx(0.126 * 15)
+    assert target(targets, "read_current").source.startswith("layout term alone")
+
+
+@pytest.mark.parametrize("step, met", [(1e-6, True), (-1e-6, False)])
+def test_guard_just_past_and_just_under_a_lower_limit(targets, step, met):
+    read_snm = target(targets, "read_snm")
+    value = 120.0 + read_snm.guard + step
+    assert (read_snm.margin([value])[0] >= 0) == met
+
+
+@pytest.mark.parametrize("step, met", [(-1e-9, True), (1e-9, False)])
+def test_guard_just_under_and_just_past_an_upper_limit(targets, step, met):
+    statistic = target(targets, "read_snm_mc_1v4")
+    value = 0.25 - statistic.guard + step
+    assert (statistic.margin([value])[0] >= 0) == met
+
+
+def test_margin_of_an_unsettled_figure_fails(targets):
+    assert target(targets, "read_snm").margin([np.nan])[0] == search.UNSETTLED < 0
+
+
+def test_guard_of_another_sense_is_refused(tmp_path):
+    text = GUARDS.read_text().replace("read_snm,mV,120,min", "read_snm,mV,120,max")
+    (tmp_path / "guards.csv").write_text(text)
+    with pytest.raises(search.SearchError, match="guarded as max 120"):
+        search.targets(spec.load(), guard.load(tmp_path / "guards.csv"), tmp_path / "guards.csv")
+
+
+def test_row_with_no_guard_is_refused(tmp_path):
+    lines = [line for line in GUARDS.read_text().splitlines() if not line.startswith("hold_leakage,")]
+    (tmp_path / "guards.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(search.SearchError, match="no guard for row 'hold_leakage'"):
+        search.targets(spec.load(), guard.load(tmp_path / "guards.csv"), tmp_path / "guards.csv")
+
+
+# ------------------------------------------------------------------------------
+# Worst condition
+# ------------------------------------------------------------------------------
+
+def test_worst_corner_changes_with_the_sizing(targets, surrogate):
+    """Read SNM at 1.2 V is worst at sf, -40 C for the pick and at sf, 125 C with AX twice as wide."""
+    row = target(targets, "read_snm_1v2")
+    found = search.evaluate([row], np.array([PICK, AX_TWICE]), *surrogate)
+    assert [(c.corner, c.temp_c) for c in found.worst[row.name]] == [("sf", -40), ("sf", 125)]
+    table = found.each[row.name]
+    assert found.figures[row.name][0] == pytest.approx(np.min(table[:, 0]))
+    assert found.figures[row.name][1] == pytest.approx(np.min(table[:, 1]))
+
+
+def test_worst_of_an_upper_row_is_the_greatest(targets, surrogate):
+    row = target(targets, "retention_voltage")
+    found = search.evaluate([row], np.array([HAND]), *surrogate)
+    assert found.figures[row.name][0] in (0.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Pick
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pick_takes_the_smallest_area_outside_the_share(order):
+    areas, margins = np.array([10.0, 12.0])[list(order)], np.array([0.1, 0.5])[list(order)]
+    assert areas[search.pick(areas, margins)] == 10.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pick_takes_the_largest_margin_inside_the_share(order):
+    areas, margins = np.array([10.0, 10.19])[list(order)], np.array([0.1, 0.5])[list(order)]
+    assert margins[search.pick(areas, margins)] == 0.5
+
+
+def test_pick_share_edge():
+    """10.2 is exactly 2 % over 10.0 and inside; 10.2001 is just outside."""
+    assert search.pick([10.0, 10.2], [0.1, 0.5]) == 1
+    assert search.pick([10.0, 10.2001], [0.1, 0.5]) == 0
+
+
+def test_pick_tie_in_margin_goes_to_the_smaller_area():
+    assert search.pick([10.1, 10.0], [0.3, 0.3]) == 1
+
+
+def test_pick_of_nothing_is_refused():
+    with pytest.raises(search.SearchError, match="no point is feasible"):
+        search.pick([], [])
+
+
+# ------------------------------------------------------------------------------
+# Lattice cache
+# ------------------------------------------------------------------------------
+
+def test_cache_never_holds_more_than_its_bound():
+    cache = lattice.Cache(ROOT / study.MODELS, bounds.load(), most=3)
+    widths = (0.42, 0.5, 0.6, 0.7, 0.8, 0.5, 0.9)          # 0.5 is dropped before its second use
+    for width in widths:
+        cache.lattice("nfet", width, 0.15, "tt", 27)
+        assert len(cache.lattices) <= 3
+    assert cache.built == 7 and cache.reused == 0 and cache.dropped == 4
+
+
+def test_cache_keeps_the_most_recently_used():
+    cache = lattice.Cache(ROOT / study.MODELS, bounds.load(), most=2)
+    for width in (0.42, 0.5, 0.42, 0.6):
+        cache.lattice("nfet", width, 0.15, "tt", 27)
+    assert {key[1] for key in cache.lattices} == {0.42, 0.6}
+
+
+def test_cache_bound_of_none_is_refused():
+    with pytest.raises(lattice.LatticeError, match="holds none"):
+        lattice.Cache(ROOT / study.MODELS, bounds.load(), most=0)
+
+
+# ------------------------------------------------------------------------------
+# Judge and search
+# ------------------------------------------------------------------------------
+
+def test_screened_sizing_is_infeasible_with_no_mean_sigma(targets, surrogate):
+    """A sizing that misses read SNM gets no mean/sigma run, and its mean/sigma constraints read 0."""
+    limit = search.area_limit(spec.load())
+    judge = search.Judge(targets, limit, *surrogate)
+    bad, good = judge(np.array([AX_TWICE, PICK]))
+    assert bad.screened and not bad.feasible(limit) and np.isnan(bad.figures["read_snm_mc_1v4"])
+    constraints = dict(zip([t.name for t in targets], bad.constraints(targets, limit)))
+    assert constraints["read_snm_mc_1v4"] == 0.0 and constraints["read_snm"] > 0
+    assert not good.screened and good.feasible(limit)
+    assert good.least == pytest.approx(min(value for name, value in good.margins.items()
+                                           if name != "retention_voltage"))
+
+
+def test_same_seed_gives_the_same_search():
+    limits = bounds.load()
+    rows = spec.load()
+    found = search.targets(rows, guard.load(GUARDS), GUARDS)
+    limit = search.area_limit(rows)
+    results = []
+    for _ in range(2):
+        pool = search.Pool(found, limit, ROOT / study.MODELS, ROOT / spread.MISMATCH, limits.path, 1, 512)
+        try:
+            result = search.run(search.Grid(limits), pool, found, limit, "hold_leakage", population=8,
+                                generations=2, seed=3)
+        finally:
+            pool.close()
+        results.append([score.sizes for score in result.population])
+    assert results[0] == results[1]
+
+
+def test_grid_round_trip():
+    grid = search.Grid(bounds.load())
+    assert tuple(grid.sizes(grid.indices(np.array(PICK)))) == PICK
+    assert tuple(grid.sizes(np.zeros(6))) == (0.42, 0.15, 0.42, 0.15, 0.42, 0.15)
