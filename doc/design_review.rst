@@ -47,9 +47,9 @@ changes, and of budgets. Its nine findings are given in the table below.
        (30 to 40 ms) and one ngspice operating point of the same device
        (Section 6.6 there). The cell equations are timed against ngspice on
        the 30 sizings of the accuracy study in one run of ``make
-       accuracy-reference`` (``doc/accuracy.rst`` Section 4). The benchmark of
-       one generation waits for NSGA-II, which is not built yet
-       (``redportsizer:surrogate:nsga2_yield`` on the pending list).
+       accuracy-reference`` (``doc/accuracy.rst`` Section 4). One generation
+       of 64 takes about 11 s on 2 cores, and 24 generations 296 s
+       (``doc/search.rst`` Sections 2 and 4).
    * - 2
      - The CI budget had no line for the tile, its Liberty or its sign-off,
        and ``make`` ran sign-off a second time.
@@ -77,7 +77,9 @@ changes, and of budgets. Its nine findings are given in the table below.
        chosen design survives stays in and is listed as a miss with its
        figure.
      - The faults check of ``signoff run signoff/dp8t.toml`` (built). The size
-       report's fault figures belong to the sizer, not built yet.
+       report prints the pick's read SNM with PD at 0.42/0.15 um and with AX
+       twice as wide (``doc/search.rst`` Section 4: 38.4 and 32.1 mV at sf,
+       125 C, both failing).
    * - 5
      - A bare operating point puts every cell at Q = QB = 0.78 V, so tile
        leakage reads milliamperes and unwritten words read noise.
@@ -295,8 +297,8 @@ After the device models landed, the plan of the search, the pick and the sized
 cell was read by one reviewer against the requirements and the measured figures
 of the landed cell. Its five findings continue the numbering of the first
 review, and are given in the table below. Findings 10 to 12 are covered by
-the guard table, in part, and findings 13 and 14 by the search and its
-re-simulation, which are not built yet, as the last column names.
+the guard table, and findings 13 and 14 by the search and its re-simulation
+(``doc/search.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +323,8 @@ re-simulation, which are not built yet, as the last column names.
        among them (``make layout-reference``, ``doc/accuracy.rst``
        Sections 5.4 and 5.5; read SNM 6.27 % of s28, read current 12.6 % of
        s06). ``tests/test_guard.py`` picks the largest of unequal losses in
-       both orders. The RC check of the pick belongs to the search, not built
-       yet (``redportsizer:surrogate:nsga2_yield``).
+       both orders. ``make size`` draws, extracts and benches its pick on RC
+       before it writes a sizing (``doc/search.rst`` Section 3).
    * - 11
      - A relative guard is undefined where a third of the sizings read 0 mV
        of read SNM at sf, 125 C.
@@ -345,9 +347,11 @@ re-simulation, which are not built yet, as the last column names.
        rebuilds; ``[[rebuilt]]`` compares it with one derived afresh.
      - The guard table is committed as ``spec/dp8t_guards.csv`` and
        derived afresh in CI by ``make guards``, which a ``[[rebuilt]]`` entry
-       of ``signoff/dp8t.toml`` compares with it (built). ``make size``, which
-       must read the committed table, and the fault belong to the search, not
-       built yet (``redportsizer:fault:surrogate_one_pair``).
+       of ``signoff/dp8t.toml`` compares with it (built). ``make size`` reads
+       the committed table alone (``test_size_has_no_prerequisite_on_the_study_or_the_guards``
+       in ``tests/test_size.py``), and the fault surrogate_one_pair is a
+       ``[[fault]]`` whose patched pick misses read SNM on the schematic
+       (16.82 mV, ``doc/search.rst`` Section 6).
    * - 13
      - The search overruns its budget: 33 lattices per new candidate, an
        unbounded lattice cache and a 10 mV retention scan at ten conditions.
@@ -358,7 +362,12 @@ re-simulation, which are not built yet, as the last column names.
      - The cell equations' retention scan takes a stride and gives the full
        scan's figure (``test_cell.py``), and their cost against ngspice is
        measured (``doc/accuracy.rst`` Section 4: 11.0 ms per sizing and bench
-       condition). The timed generation and the cache bound are not built yet.
+       condition). In the search the retention row is the three-crossing test
+       at the limit less its guard, the cache is bounded at 2,048 lattices
+       (``test_cache_never_holds_more_than_its_bound`` in
+       ``tests/test_search.py``), and the counts were fixed from a timed
+       generation, 24 generations of 64 within the 5-minute budget
+       (``doc/search.rst`` Section 2).
    * - 14
      - Re-simulating 12 points at 52 conditions with mismatch takes 15 to 16
        minutes on 2 cores, and the CI table summed past 60 minutes.
@@ -366,5 +375,9 @@ re-simulation, which are not built yet, as the last column names.
      - Full re-simulation with 40 samples for the pick only, one ngspice
        session per corner and bench, and the fault run stopped at the pick's
        first miss.
-     - CI prints its step times on every run (README Section 3). The
-       re-simulation is not built yet.
+     - CI prints its step times on every run (README Section 3). The pick
+       alone gets every condition with 40 samples, the other points the
+       nominal conditions, each kind and corner is one stepped ngspice
+       session, and ``make size`` stops at the pick's first miss; the
+       re-simulation of 12 points took 118 s on 2 cores (``doc/search.rst``
+       Section 4).
