@@ -10,6 +10,11 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 SIZING      := cells/dp8t/sizing.toml
 
+# the committed sizing and its ngspice reference; landed_sizing.csv and
+# landed_reference.csv keep the hand choice that the guard study drew
+SIZED_SIZING := tests/cases/sized_sizing.csv
+SIZED_TABLE  := tests/cases/sized_reference.csv
+
 CELL_SCH    := build/xschem/dp8t_cell.sch
 CELL_SYM    := build/xschem/dp8t_cell.sym
 CELL_SPICE  := build/xschem/dp8t_cell.spice
@@ -27,7 +32,7 @@ FIT_THREADS ?= 1
 
 .PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
         accuracy-reference landed-reference near-reference cost layout-reference layout-mismatch guards \
-        update-guards update-accuracy update-views size test signoff mc clean
+        update-guards update-accuracy update-views size update-sizing layout-check test signoff mc clean
 
 all: views layout characterise fit spot transistor mismatch accuracy guards size
 
@@ -141,7 +146,8 @@ build/accuracy/.done: $(MODELS_DONE) $(CELL_MODEL) $(STUDY) tests/cases/accuracy
 # the landed cell three ways; reads the figures of the last sign-off run
 landed: $(MODELS_DONE) | venv
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
-	    $(PYTHON) -m redportsizer.surrogate.study landed --report build/accuracy/landed.rst
+	    $(PYTHON) -m redportsizer.surrogate.study landed --report build/accuracy/landed.rst \
+	    --landed-sizing $(SIZED_SIZING) --landed-reference $(SIZED_TABLE)
 
 # the documents' copies of the study and of the landed cell's three ways
 update-accuracy:
@@ -214,11 +220,22 @@ $(SIZE_DONE): $(MODELS_DONE) build/mismatch/.done $(CELL_MODEL) $(BOUNDS) $(SIZE
 	OPENBLAS_NUM_THREADS=$(FIT_THREADS) OMP_NUM_THREADS=$(FIT_THREADS) \
 	    $(PYTHON) -m redportsizer.size --workers $(WORKERS) --out build/size
 
+# the pick and its re-simulated front become the committed sizing; sign-off
+# compares both with what make size has just written
+update-sizing: $(SIZE_DONE)
+	cp build/size/sizing.toml $(SIZING)
+	cp build/size/pareto.csv cells/dp8t/pareto.csv
+
+# DRC and LVS of the smallest and largest sizings of the bounds and three
+# front points of the committed size report
+layout-check: | venv
+	$(PYTHON) -m redportsizer.layout_check --pareto cells/dp8t/pareto.csv
+
 # ngspice figures of the committed sizing, outside CI
 landed-reference: | venv
-	$(PYTHON) -m redportsizer.sizing_table --sizing $(SIZING) --out tests/cases/landed_sizing.csv
-	$(PYTHON) -m redportsizer.reference --sizings tests/cases/landed_sizing.csv \
-	    --out tests/cases/landed_reference.csv --work build/reference_landed --workers $(WORKERS)
+	$(PYTHON) -m redportsizer.sizing_table --sizing $(SIZING) --out $(SIZED_SIZING)
+	$(PYTHON) -m redportsizer.reference --sizings $(SIZED_SIZING) \
+	    --out $(SIZED_TABLE) --work build/reference_landed --workers $(WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -341,6 +341,28 @@ def extracted_path(name):
 
 def build(entry, config=CONFIG):
     """Sizing file, GDS, schematic netlist and RC netlist of one sizing; the RC netlist's path."""
+    draw(entry)
+    name = entry.name
+    folder = folder_of(name)
+
+    # RC extraction and LVS
+    netlist = extracted_path(name)
+    command = ["signoff", "extract", config, views.CELL, "-D", f"sizing={name}", "-j", str(EXTRACT_CORES),
+               "--out", str(folder / "signoff"), "--to", str(netlist.parent)]
+    try:
+        extracted = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_SECONDS)
+    except FileNotFoundError:
+        raise LayoutStudyError(f"{name}: signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LayoutStudyError(f"{name}: signoff extract ran past {EXTRACT_SECONDS} s") from None
+    if extracted.returncode != 0:
+        raise LayoutStudyError(f"{name}: signoff extract failed: {_tail(extracted.stdout + extracted.stderr)}")
+    _check_extracted(name, netlist)
+    return netlist
+
+
+def draw(entry):
+    """Sizing file, GDS and schematic netlist of one sizing in its own emptied folder."""
     name = entry.name
     folder = folder_of(name)
     shutil.rmtree(folder, ignore_errors=True)
@@ -366,21 +388,7 @@ def build(entry, config=CONFIG):
         views.netlist(schematic / f"{views.CELL}.sch", schematic / f"{views.CELL}.spice")
     except (views.ViewsError, sizing.SizingError) as error:
         raise LayoutStudyError(f"{name}: {error}") from None
-
-    # RC extraction and LVS
-    netlist = extracted_path(name)
-    command = ["signoff", "extract", config, views.CELL, "-D", f"sizing={name}", "-j", str(EXTRACT_CORES),
-               "--out", str(folder / "signoff"), "--to", str(netlist.parent)]
-    try:
-        extracted = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_SECONDS)
-    except FileNotFoundError:
-        raise LayoutStudyError(f"{name}: signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LayoutStudyError(f"{name}: signoff extract ran past {EXTRACT_SECONDS} s") from None
-    if extracted.returncode != 0:
-        raise LayoutStudyError(f"{name}: signoff extract failed: {_tail(extracted.stdout + extracted.stderr)}")
-    _check_extracted(name, netlist)
-    return netlist
+    return folder
 
 
 # ------------------------------------------------------------------------------
@@ -519,16 +527,6 @@ def load_inputs(sizings, sizings_table, landed_sizing, landed_table, bounds_path
     return limits, entries, landed_entries[0], tables
 
 
-def check_landed(landed, committed_path=sizing.DEFAULT_PATH):
-    """The landed entry must be the committed sizing."""
-    committed = sizing.load(committed_path)
-    for role in sizing.DEVICES:
-        if landed.sizing.device(role) != committed.device(role):
-            raise LayoutStudyError(f"{landed.sizing.path}:{landed.line}: {role} {landed.sizing.device(role)} is "
-                                   f"not the committed {committed.device(role)} of {committed_path}; "
-                                   f"run make landed-reference")
-
-
 def generator_text(arguments, workers, excluded):
     text = (f"redportsizer/layout_study.py from {arguments.sizings} and {arguments.landed_sizing}, "
             f"RC netlists of {arguments.config}, commit {reference.commit()}, {workers} workers")
@@ -544,7 +542,9 @@ def study(arguments):
     limits, entries, landed, tables = load_inputs(arguments.sizings, arguments.sizings_table,
                                                   arguments.landed_sizing, arguments.landed_table,
                                                   arguments.bounds)
-    check_landed(landed)
+
+    # The landed entry is the hand choice that was committed when the study
+    # ran; the sizer's pick is drawn and extracted by make size itself.
     excluded = tuple(arguments.exclude or ())
     picks = choose(landed, entries, limits, COUNT, excluded)
     rows = study_rows(arguments.spec)

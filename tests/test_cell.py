@@ -40,7 +40,7 @@ def stand_in(count=1, shifts=None, model=Curved):
 
 @pytest.fixture(scope="module")
 def hand_cells():
-    """The landed sizing on the real size models, at tt 27 C and ss -40 C."""
+    """The committed sizing on the real size models, at tt 27 C and ss -40 C."""
     cache = lattice.Cache(MODELS)
     sizes = cell.population([sizing.load()])
     return {(corner, temp): cell.Cell.build(cache, sizes, corner, temp) for corner, temp in (("tt", 27), ("ss", -40))}
@@ -248,7 +248,7 @@ def test_unsettled_walk_is_no_figure():
 # ------------------------------------------------------------------------------
 
 def landed_reference(figure, corner, temp_c, vdd=1.8):
-    rows = reference.load(ROOT / "tests" / "cases" / "landed_reference.csv")
+    rows = reference.load(ROOT / "tests" / "cases" / "sized_reference.csv")
     return reference.value(rows, "landed", figure, corner, temp_c, vdd)
 
 

@@ -95,7 +95,7 @@ def test_missing_pending_list_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_committed_landed_table_is_the_committed_sizing():
-    study.check_landed(sizing_table.load(CASES / "landed_sizing.csv"), sizing.load())
+    study.check_landed(sizing_table.load(CASES / "sized_sizing.csv"), sizing.load())
 
 
 def test_stale_landed_table_fails(tmp_path):

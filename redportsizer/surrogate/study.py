@@ -275,8 +275,8 @@ def report_lines(summaries, met):
 # Landed cell: surrogate, schematic and RC extraction
 # ------------------------------------------------------------------------------
 
-LANDED_SIZING    = "tests/cases/landed_sizing.csv"
-LANDED_REFERENCE = "tests/cases/landed_reference.csv"
+LANDED_SIZING    = "tests/cases/sized_sizing.csv"
+LANDED_REFERENCE = "tests/cases/sized_reference.csv"
 RC_FIGURES       = "build/signoff/dp8t/spec/values.csv"
 LANDED_ROWS      = {"read_snm": "read_snm_mv", "write_trip": "write_trip_mv",
                     "read_snm_1v2": "read_snm_mv", "write_trip_1v2": "write_trip_mv",
