@@ -1,0 +1,149 @@
+# ==============================================================================
+# layout_check.py
+# DRC and LVS of sizings across the bounds
+# ==============================================================================
+
+import argparse
+import csv
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from redportsizer import bounds, layout_study, sizing, sizing_table
+
+ROOT    = Path(__file__).resolve().parent.parent
+PARETO  = "cells/dp8t/pareto.csv"
+CONFIG  = layout_study.CONFIG
+CHECKS  = ("drc", "lvs")
+FRONT   = 3
+SECONDS = 600
+
+
+class LayoutCheckError(RuntimeError):
+    """A sizing that can't be drawn or checked, or a table that can't be read, named in the message."""
+
+
+# ------------------------------------------------------------------------------
+# Sizings
+# ------------------------------------------------------------------------------
+
+def _sizing(values, origin):
+    devices = {role: sizing.Device(round(float(values[2 * place]), 3), round(float(values[2 * place + 1]), 3))
+               for place, role in enumerate(sizing.DEVICES)}
+    return sizing.Sizing(kit=sizing.KIT, path=Path(origin), **devices)
+
+
+def extremes(limits):
+    """The sizing with every device at its lower bounds, and the one at its upper bounds."""
+    least = [getattr(limits.devices[role], key)[0] for role in sizing.DEVICES for key in ("w", "l")]
+    greatest = [getattr(limits.devices[role], key)[1] for role in sizing.DEVICES for key in ("w", "l")]
+    return [sizing_table.Entry("bounds_least", _sizing(least, limits.path), 0),
+            sizing_table.Entry("bounds_greatest", _sizing(greatest, limits.path), 0)]
+
+
+def front_points(path, count=FRONT):
+    """The first, middle and last of the other front points of a size report's table, by area."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LayoutCheckError(f"{path}: can't be read ({error.strerror})") from None
+    body = [(number, line) for number, line in enumerate(lines, start=1) if line and not line.startswith("#")]
+    if not body:
+        raise LayoutCheckError(f"{path}: holds no header")
+    header = next(csv.reader([body[0][1]]))
+    wanted = ["point", *sizing_table.COLUMNS, "area_um2"]
+    if any(column not in header for column in wanted):
+        raise LayoutCheckError(f"{path}:{body[0][0]}: header lacks one of {', '.join(wanted)}")
+    found = {}
+    for number, line in body[1:]:
+        fields = dict(zip(header, next(csv.reader([line]))))
+        if not fields.get("point", "").startswith("front_") or fields["point"] in found:
+            continue
+        try:
+            values = [float(fields[column]) for column in sizing_table.COLUMNS]
+            area = float(fields["area_um2"])
+        except (KeyError, ValueError):
+            raise LayoutCheckError(f"{path}:{number}: a size or the area is not a number") from None
+        found[fields["point"]] = (area, sizing_table.Entry(fields["point"], _sizing(values, path), number))
+    if not found:
+        raise LayoutCheckError(f"{path}: holds no front point")
+    ordered = [entry for _, entry in sorted(found.values(), key=lambda pair: (pair[0], pair[1].name))]
+    places = sorted({0, (len(ordered) - 1) // 2, len(ordered) - 1})[:count]
+    return [ordered[place] for place in places]
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Outcome:
+    name:    str
+    passed:  bool
+    lines:   tuple
+
+
+def verdict(name, printed):
+    """Whether signoff's printed run passed DRC and LVS, with the lines of every check that did not."""
+    lines = printed.splitlines()
+    passed = {check: any(line.split()[:2] == ["PASS", check] for line in lines if line.strip()) for check in CHECKS}
+    failed, keep = [], False
+    for line in lines:
+        if line[:5] in ("FAIL ", "ERROR"):
+            keep = True
+        elif not line.startswith(" "):
+            keep = False
+        if keep:
+            failed.append(line)
+    last = lines[-1] if lines else ""
+    ended = last.startswith("SIGNOFF PARTIAL") or last.startswith("SIGNOFF PASS")
+    if not ended:
+        failed.append(f"last line is not a verdict: {last!r}")
+    missing = [check for check in CHECKS if not passed[check]]
+    if missing and not failed:
+        failed.append(f"no PASS line for {', '.join(missing)}")
+    return Outcome(name, ended and not missing and not failed, tuple(failed))
+
+
+def check(entry, config=CONFIG):
+    layout_study.draw(entry)
+    command = ["signoff", "run", config, "-D", f"sizing={entry.name}", "--only", ",".join(CHECKS)]
+    try:
+        ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
+    except FileNotFoundError:
+        raise LayoutCheckError("signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LayoutCheckError(f"{entry.name}: signoff ran past {SECONDS} s") from None
+    return verdict(entry.name, ran.stdout + ran.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DRC and LVS of sizings across the bounds")
+    parser.add_argument("--bounds", default=str(bounds.DEFAULT_PATH))
+    parser.add_argument("--pareto", default=PARETO)
+    args = parser.parse_args(argv)
+    try:
+        entries = extremes(bounds.load(args.bounds)) + front_points(args.pareto)
+        outcomes = []
+        for entry in entries:
+            outcome = check(entry)
+            outcomes.append(outcome)
+            cell = entry.sizing
+            sizes = "  ".join(f"{role.upper()} {cell.device(role).w:.3f}/{cell.device(role).l:.3f}"
+                              for role in sizing.DEVICES)
+            print(f"layout_check: {entry.name:<16} {sizes}  {'clean' if outcome.passed else 'FAILED'}")
+            for line in outcome.lines:
+                print(f"    {line}")
+    except (LayoutCheckError, layout_study.LayoutStudyError, bounds.BoundsError) as error:
+        print(f"layout_check: {error}", file=sys.stderr)
+        return 1
+    failed = [outcome.name for outcome in outcomes if not outcome.passed]
+    print(f"layout_check: {len(outcomes) - len(failed)} of {len(outcomes)} sizings clean in DRC and LVS"
+          + (f"; failed: {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

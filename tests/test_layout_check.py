@@ -1,0 +1,84 @@
+# ==============================================================================
+# test_layout_check.py
+# Tests of the DRC and LVS run across the bounds
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from redportsizer import bounds, layout_check
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PASSED = """signoff 1.6c: study_layouts-x (analog, sky130); logs in build/signoff/study_layouts-x
+PASS  lvs          2 of 2 items passed, 1 s
+PASS  drc          1 of 1 items passed, 3 s
+        note: antenna rules are not run
+SIGNOFF PARTIAL study_layouts-x (not signed off): 2 passed; not run: lock, pex
+"""
+
+HEADER = ("point,pd_w,pd_l,pu_w,pu_l,ax_w,ax_l,area_um2,least_margin,row,unit,limit,guard,conditions,surrogate,"
+          "ngspice,ngspice_worst,met")
+
+
+def test_clean_run_passes():
+    assert layout_check.verdict("x", PASSED).passed
+
+
+def test_failed_drc_is_listed_with_its_rule():
+    printed = PASSED.replace("PASS  drc          1 of 1 items passed, 3 s",
+                             "FAIL  drc          0 of 1 items passed, 3 s\n    dp8t_cell: poly.2 (2 shapes)")
+    outcome = layout_check.verdict("x", printed)
+    assert not outcome.passed and outcome.lines == ("FAIL  drc          0 of 1 items passed, 3 s",
+                                                   "    dp8t_cell: poly.2 (2 shapes)",
+                                                   "        note: antenna rules are not run")
+
+
+def test_missing_check_fails():
+    outcome = layout_check.verdict("x", PASSED.replace("PASS  lvs          2 of 2 items passed, 1 s\n", ""))
+    assert not outcome.passed and outcome.lines == ("no PASS line for lvs",)
+
+
+def test_run_with_no_verdict_fails():
+    outcome = layout_check.verdict("x", PASSED.rsplit("SIGNOFF", 1)[0])
+    assert not outcome.passed and "last line is not a verdict" in outcome.lines[-1]
+
+
+def test_extremes_of_the_bounds():
+    least, greatest = layout_check.extremes(bounds.load())
+    assert (least.sizing.pd.w, least.sizing.ax.l) == (0.42, 0.15)
+    assert (greatest.sizing.pd.w, greatest.sizing.pu.w, greatest.sizing.ax.l) == (2.0, 1.0, 0.5)
+
+
+def table(tmp_path, rows):
+    path = tmp_path / "pareto.csv"
+    path.write_text("# generated\n" + HEADER + "\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def row(point, area, width="0.700"):
+    return f"{point},0.800,0.150,0.450,0.195,{width},0.290,{area},0.1,read_snm,mV,120,14.6,nominal,150,151,tt,yes"
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_front_points_by_area_in_both_orders(tmp_path, order):
+    rows = [row("front_01", "11.0"), row("front_02", "12.0"), row("front_03", "13.0"), row("front_04", "14.0")]
+    found = layout_check.front_points(table(tmp_path, [rows[place] for place in order] + [row("pick", "10.0")]))
+    assert [entry.name for entry in found] == ["front_01", "front_02", "front_04"]
+
+
+def test_garbled_front_point_is_refused_with_its_line(tmp_path):
+    path = table(tmp_path, [row("front_01", "11.0"), row("front_02", "12.0", width="wide")])
+    with pytest.raises(layout_check.LayoutCheckError, match=r"pareto\.csv:4: a size or the area is not a number"):
+        layout_check.front_points(path)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(layout_check.LayoutCheckError, match="can't be read"):
+        layout_check.front_points(tmp_path / "none.csv")
+
+
+def test_table_with_no_front_point_is_refused(tmp_path):
+    with pytest.raises(layout_check.LayoutCheckError, match="holds no front point"):
+        layout_check.front_points(table(tmp_path, [row("pick", "10.0")]))
