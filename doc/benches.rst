@@ -478,3 +478,306 @@ the specification sets them, the read current at -40 C and the hold leakage at
 
 The four ramps of a symmetric cell agree within about 2 mV, which is the
 resolution that the 1 ns time step gives the write trip.
+
+8 Sized cell
+------------
+
+The committed sizing is now the pick of ``make size`` (``doc/search.rst``):
+PD 0.805/0.150, PU 0.455/0.195 and AX 0.705/0.290 um, copied to
+``cells/dp8t/sizing.toml`` with its re-simulated front
+(``cells/dp8t/pareto.csv``) by ``make update-sizing``. The figures in this
+section come from the runs listed below, all on 2026-12-25 on the working tree
+of the adoption before its commit (base a663fcd), with the views and the layout
+rebuilt from the new sizing.
+
+- Sign-off: ``signoff run signoff/dp8t.toml`` (``taskset -c 4-7``, 425 s). Its
+  only failed item was the pending row of ``write_trip_1v2``, which no longer
+  fails and has been removed, so the run ended in SIGNOFF FAIL on that item
+  alone. Lock, rebuilt (five files), lvs, pex, drc and all six planted faults
+  passed.
+- Schematic: ``make landed-reference`` (``tests/cases/sized_reference.csv``),
+  and ``make landed`` for the table of Section 8.1.
+- Mismatch: ``make mc``, that is ``signoff sim signoff/dp8t.toml BENCH --corner
+  tt --samples 300 --at vdd=V`` for both benches at 1.4 V and 1.2 V (75 to
+  85 s each).
+- Low supply: ``signoff sim signoff/dp8t.toml BENCH --at vdd=1.0 --at
+  temp=-40,125`` for both benches, and ``signoff sim signoff/dp8t.toml
+  write_trip --corner fs --samples 300 --at vdd=1.0 --at temp=-40,125``
+  (149 s).
+
+8.1 Three ways
+~~~~~~~~~~~~~~
+
+The figures of every row at its worst condition on the RC extraction are given
+below three ways: the surrogate at that condition, ngspice on the schematic
+netlist, and the sign-off run on the RC extraction. The last column says
+whether the row's guard covered the surrogate's difference from the RC figure,
+that is whether the surrogate's figure less its guard (plus it, for an upper
+limit) is no better than the RC figure. The mean/sigma rows give the
+surrogate's sensitivities, the schematic's 40 samples of ``make size`` and the
+sign-off's 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Surrogate
+     - Schematic
+     - RC
+     - Guard
+     - Covered
+   * - read_snm (mV)
+     - sf, 125 C, 1.8 V
+     - 154.5
+     - 160.0
+     - 151.0
+     - 14.6
+     - yes (139.9)
+   * - write_trip (mV)
+     - fs, 125 C, 1.8 V
+     - 647.1
+     - 637.2
+     - 635.6
+     - 15.4
+     - yes (631.7)
+   * - read_current (uA)
+     - ss, -40 C, 1.8 V
+     - 113.6
+     - 112.9
+     - 106.8
+     - 1.89
+     - no (111.7)
+   * - read_snm_mc_1v4
+     - tt, 27 C, 1.4 V
+     - 0.0660
+     - 0.0524
+     - 0.0530
+     - 0.0954
+     - yes (0.161)
+   * - write_trip_mc_1v4
+     - tt, 27 C, 1.4 V
+     - 0.0290
+     - 0.0276
+     - 0.0248
+     - 0.0212
+     - yes (0.050)
+   * - hold_leakage (pA)
+     - tt, 27 C, 1.8 V
+     - 3.82
+     - 3.99
+     - 3.99
+     - 4
+     - yes (7.82)
+   * - retention_voltage (mV)
+     - fs, 125 C, 1.8 V
+     - holds at 446
+     - 350
+     - 350
+     - 154
+     - yes
+   * - read_snm_mc_1v2
+     - tt, 27 C, 1.2 V
+     - 0.0718
+     - 0.0564
+     - 0.0558
+     - 0.0782
+     - yes (0.150)
+   * - write_trip_mc_1v2
+     - tt, 27 C, 1.2 V
+     - 0.0387
+     - 0.0370
+     - 0.0326
+     - 0.0312
+     - yes (0.070)
+   * - read_snm_1v2 (mV)
+     - sf, -40 C, 1.2 V
+     - 159.1
+     - 161.5
+     - 158.7
+     - 7.46
+     - yes (151.6)
+   * - write_trip_1v2 (mV)
+     - fs, -40 C, 1.2 V
+     - 314.6
+     - 307.2
+     - 306.9
+     - 27.7
+     - yes (286.9)
+
+Every row is met on the RC extraction, the project's rows at 1.2 V among
+them. The read current guard did not cover the difference. That row is refused
+by the guard table for want of near-limit sizings, so its guard is the layout
+term alone, 12.6 % of the 15 uA limit. The cell's RC loss of 5.4 % at
+106.8 uA is 6.1 uA, which the guard, taken at the limit, does not reach. At
+seven times the limit this does not change the verdict, but it is a gap of the
+guard derivation for a row whose figure lies far from its limit. The
+surrogate's read SNM at sf, 125 C lies 5.5 mV below the schematic's, which
+the listed miss ``test_read_snm_of_the_sized_cell_matches_the_bench_at_its_worst_corner``
+in ``tests/test_curves.py`` records against the 5 mV that the hand choice met.
+
+8.2 Area
+~~~~~~~~
+
+The sized cell measures 3.725 x 2.995 um (11.156 um2) against 4.08 x 2.92 um
+(11.914 um2) for the hand choice, 6.4 % smaller, and 14 um2 is the limit.
+
+8.3 Mismatch
+~~~~~~~~~~~~
+
+The 300-sample runs of ``make mc`` on the RC extraction at tt, 27 C are given
+in the table below, as sigma/mean, beside the hand choice's run of Section 4 of
+the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.4 V
+     - 1.2 V
+     - hand choice, 1.4 V
+     - hand choice, 1.2 V
+   * - read SNM
+     - 0.0514
+     - 0.0550
+     - 0.057
+     - 0.062
+   * - write trip
+     - 0.0235
+     - 0.0309
+     - 0.104
+     - 0.146
+
+8.4 Low supply
+~~~~~~~~~~~~~~
+
+Read SNM and write trip at 1.0 V, past the specification's range and gating
+nothing, are given in the table below on the RC extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_snm_mv, -40 C
+     - read_snm_mv, 125 C
+     - write_trip_mv, -40 C
+     - write_trip_mv, 125 C
+   * - tt
+     - 187.51
+     - 197.53
+     - 286.93
+     - 265.87
+   * - ss
+     - 190.56
+     - 202.44
+     - 276.73
+     - 259.64
+   * - ff
+     - 182.81
+     - 190.32
+     - 290.68
+     - 272.24
+   * - sf
+     - 137.64
+     - 149.99
+     - 358.49
+     - 344.70
+   * - fs
+     - 235.54
+     - 241.90
+     - 202.07
+     - 195.96
+
+The hand choice wrote at 45.2 mV at fs, -40 C and 56.1 mV at fs, 125 C at
+1.0 V, and 15 of 40 (-40 C) and 13 of 40 (125 C) of its mismatch samples did
+not write. The sized cell writes at 202.07 mV and 195.96 mV there. Of its 300
+mismatch samples at fs, each temperature, every one printed a write trip (the
+run reports sigma/mean over 300 samples), the least 147.98 mV at -40 C and
+145.95 mV at 125 C, with sigma/mean 0.066 and 0.063.
+
+8.5 Leakage, read current and coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The further figures of the sign-off run on the RC extraction are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+   * - ``hold_leakage_q_low_pa``
+     - 3.99
+     - tt, 27 C, 1.8 V
+   * - ``hold_leakage_q_high_pa``
+     - 3.98
+     - tt, 27 C, 1.8 V
+   * - ``read_current_a_q_ua``
+     - 116.24
+     - ss, -40 C, 1.8 V
+   * - ``read_current_b_q_ua``
+     - 106.78
+     - ss, -40 C, 1.8 V
+   * - ``read_current_a_qb_ua``
+     - 106.78
+     - ss, -40 C, 1.8 V
+   * - ``read_current_b_qb_ua``
+     - 116.24
+     - ss, -40 C, 1.8 V
+   * - ``coupled_mv`` (worst of the four bitlines)
+     - 31.37
+     - tt, 27 C, 1.8 V
+
+The hold leakage is about a quarter of the hand choice's 14.84 pA, with a
+longer pull-up (0.195 um) and longer access devices (0.290 um) than the hand
+choice's 0.15 um. As in the hand choice, the
+access device that shares its diffusion with the pull-down reads more than the
+one that reaches the storage node through contacts and li1, here by 8.9 %. The
+port coupling is 31.37 mV against 15.99 mV for the hand choice, within the
+project's 90 mV.
+
+8.6 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+The planted faults of the specification were caught on the sized cell by the
+same sign-off run, with the figures given in the table below. The two sizing
+faults were written again for the new sizing file (PD width cut to 0.42 um,
+AX width doubled to 1.41 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure
+   * - pulldown_min
+     - spec:read_snm
+     - 33.86 mV at sf, 125 C
+   * - access_double
+     - spec:read_snm
+     - 20.93 mV at sf, 125 C
+   * - storage_short
+     - lvs
+     - Q and QB merged into BLA
+   * - poly_spacing
+     - drc
+     - two poly.2 errors
+   * - shield_removed
+     - spec:port_coupling
+     - 587.6 mV at tt, 27 C
+   * - surrogate_one_pair
+     - ``make size``
+     - the patched pick misses read SNM on the schematic
+
+8.7 Layout across the bounds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make layout-check`` (``python -m redportsizer.layout_check``) draws the
+sizing with every device at its lower bounds, the one at its upper bounds, and
+the first, middle and last of the other front points of
+``cells/dp8t/pareto.csv``, and runs ``signoff run --only drc,lvs`` on each
+through ``signoff/study_layouts.toml``. All five were clean in one run
+(``taskset -c 2,3 python -m redportsizer.layout_check --pareto
+build/size/pareto.csv``, 23 s, on the same working tree), so none is listed as
+failing.

@@ -14,8 +14,8 @@ Section 5.5. It picks one point of the feasible front, re-simulates it in
 ngspice on the schematic netlist and on its own RC extraction, and writes
 ``build/size/sizing.toml`` only when the pick meets every binding row on both.
 This follows the surrogate scheme of Trends in Analog IC Design, Chapter 5. The
-committed sizing stays the hand choice of ``doc/read_ratio.rst`` until the pick
-is adopted.
+pick of Section 4 is the committed sizing, copied by ``make update-sizing``,
+and its sign-off figures are in ``doc/benches.rst`` Section 8.
 
 1 Rows and guards
 -----------------
