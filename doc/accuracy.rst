@@ -602,12 +602,14 @@ about 40 times the run above.
 eight sizings with the layout generator, extracts each with ``signoff extract``
 (RC) through ``signoff/study_layouts.toml``, which points at those layouts, and
 runs the project's single-cell benches on each RC netlist at each row's worst
-schematic condition. The sizings are the landed cell, the study sizings of
+schematic condition. The sizings are the landed cell (the hand choice, which
+was the committed sizing when the study ran), the study sizings of
 least and greatest gate area, of smallest device width and of largest device
 length, and three more picked by maximin distance in the bounds, given in the
 table below (``tests/cases/layout_sizings.csv``). In the extraction of each,
 netgen reported that the circuits match uniquely. No DRC was run on these
-layouts; part 4c runs DRC on the sizer's front points.
+layouts. ``make layout-check`` runs DRC and LVS on the extremes of the bounds
+and three of the sizer's front points (``doc/benches.rst`` Section 8.7).
 
 .. list-table::
    :header-rows: 1
