@@ -235,8 +235,7 @@ def ngspice_figure(row, outcomes):
         values = found[0].values
         if row.statistic:
             mean_name, sigma_name = near.MC_FIGURES[bench]
-            mean, sigma = values.get(mean_name), values.get(sigma_name)
-            each.append(None if mean is None or sigma is None or mean <= 0 else sigma / mean)
+            each.append(near.sigma_over_mean(values.get(mean_name), values.get(sigma_name)))
         else:
             each.append(values.get(row.figure.split(".")[1]))
     worst, where = _worst(row, each)

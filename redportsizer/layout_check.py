@@ -28,18 +28,12 @@ class LayoutCheckError(RuntimeError):
 # Sizings
 # ------------------------------------------------------------------------------
 
-def _sizing(values, origin):
-    devices = {role: sizing.Device(round(float(values[2 * place]), 3), round(float(values[2 * place + 1]), 3))
-               for place, role in enumerate(sizing.DEVICES)}
-    return sizing.Sizing(kit=sizing.KIT, path=Path(origin), **devices)
-
-
 def extremes(limits):
     """The sizing with every device at its lower bounds, and the one at its upper bounds."""
     least = [getattr(limits.devices[role], key)[0] for role in sizing.DEVICES for key in ("w", "l")]
     greatest = [getattr(limits.devices[role], key)[1] for role in sizing.DEVICES for key in ("w", "l")]
-    return [sizing_table.Entry("bounds_least", _sizing(least, limits.path), 0),
-            sizing_table.Entry("bounds_greatest", _sizing(greatest, limits.path), 0)]
+    return [sizing_table.Entry("bounds_least", sizing.from_values(least, limits.path), 0),
+            sizing_table.Entry("bounds_greatest", sizing.from_values(greatest, limits.path), 0)]
 
 
 def front_points(path, count=FRONT):
@@ -66,7 +60,7 @@ def front_points(path, count=FRONT):
             area = float(fields["area_um2"])
         except (KeyError, ValueError):
             raise LayoutCheckError(f"{path}:{number}: a size or the area is not a number") from None
-        found[fields["point"]] = (area, sizing_table.Entry(fields["point"], _sizing(values, path), number))
+        found[fields["point"]] = (area, sizing_table.Entry(fields["point"], sizing.from_values(values, path), number))
     if not found:
         raise LayoutCheckError(f"{path}: holds no front point")
     ordered = [entry for _, entry in sorted(found.values(), key=lambda pair: (pair[0], pair[1].name))]

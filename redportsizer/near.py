@@ -118,8 +118,7 @@ def row_figure(study_row, index, name):
             keys = [(key_base[0], mean_name) + key_base[1:], (key_base[0], sigma_name) + key_base[1:]]
             if any(key not in index for key in keys):
                 return "missing"
-            mean, sigma = (index[key] for key in keys)
-            values.append(None if mean is None or sigma is None or mean <= 0 else sigma / mean)
+            values.append(sigma_over_mean(*(index[key] for key in keys)))
         else:
             key = (key_base[0], study_row.figure) + key_base[1:]
             if key not in index:
@@ -177,24 +176,36 @@ def run_deck(deck, netlist, cell=None, reuse=False):
     outcomes = batch.run(deck.kind, cells, [netlist], deck.folder, deck.corner, deck.temp_c, deck.vdd,
                          seed=MC_SEED if deck.samples > 1 else None, reuse=reuse)
     seconds = (time.perf_counter() - begin) / len(deck.names)
+    return outcome_rows(deck.kind, deck.names, deck.samples, outcomes, deck.corner, deck.temp_c, deck.vdd,
+                        f"{seconds:.2f}")
+
+
+def outcome_rows(kind, names, samples, outcomes, corner, temp_c, vdd, seconds):
+    """Reference rows of one batch's outcomes: per sizing, the kind's figures, or the mean and sigma of
+    its `samples` copies; `seconds` is the text of the seconds field."""
     rows = []
-    for position, name in enumerate(deck.names):
-        where = [name, None, deck.corner, deck.temp_c, f"{deck.vdd:g}"]
-        if deck.samples > 1:
-            samples = outcomes[position * deck.samples:(position + 1) * deck.samples]
-            figure = batch.FIGURES[deck.kind][0]
-            found = batch.spread([outcome.figures.get(figure) for outcome in samples])
-            failed = [outcome.reason for outcome in samples if outcome.reason]
-            for column, value in zip(MC_FIGURES[deck.kind], (None, None) if found is None else found[:2]):
-                reason = f"{len(failed)} of {deck.samples} samples print no figure: {failed[0]}" if failed else ""
-                rows.append(where[:1] + [column] + where[2:] + [_field(value), f"{seconds:.2f}", reason])
+    for position, name in enumerate(names):
+        where = [name, None, corner, temp_c, f"{vdd:g}"]
+        if samples > 1:
+            group = outcomes[position * samples:(position + 1) * samples]
+            figure = batch.FIGURES[kind][0]
+            found = batch.spread([outcome.figures.get(figure) for outcome in group])
+            failed = [outcome.reason for outcome in group if outcome.reason]
+            for column, value in zip(MC_FIGURES[kind], (None, None) if found is None else found[:2]):
+                reason = f"{len(failed)} of {samples} samples print no figure: {failed[0]}" if failed else ""
+                rows.append(where[:1] + [column] + where[2:] + [_field(value), seconds, reason])
             continue
         outcome = outcomes[position]
-        for figure in batch.FIGURES[deck.kind]:
+        for figure in batch.FIGURES[kind]:
             value = outcome.figures.get(figure)
-            rows.append(where[:1] + [figure] + where[2:] + [_field(value), f"{seconds:.2f}",
+            rows.append(where[:1] + [figure] + where[2:] + [_field(value), seconds,
                                                               outcome.reason if value is None else ""])
     return rows
+
+
+def sigma_over_mean(mean, sigma):
+    """sigma/mean of a mismatch run; none where either is none or the mean is not above zero."""
+    return None if mean is None or sigma is None or mean <= 0 else sigma / mean
 
 
 def _field(value):

@@ -298,13 +298,14 @@ class Row:
     line:    int
 
 
-def _number(path, number, column, field):
+def number_field(path, number, column, field, error=ReferenceTableError):
+    """A finite number from a table's field, else `error` naming the file, line and column."""
     try:
         value = float(field)
     except ValueError:
-        raise ReferenceTableError(f"{path}:{number}: {column} {field!r} is not a number") from None
+        raise error(f"{path}:{number}: {column} {field!r} is not a number") from None
     if not math.isfinite(value):
-        raise ReferenceTableError(f"{path}:{number}: {column} {field!r} is not finite")
+        raise error(f"{path}:{number}: {column} {field!r} is not finite")
     return value
 
 
@@ -338,15 +339,15 @@ def load(path, known=None):
         if corner not in ngspice.CORNERS:
             raise ReferenceTableError(f"{path}:{number}: corner {corner!r} is not one of "
                                       f"{', '.join(ngspice.CORNERS)}")
-        temp_c = _number(path, number, "temp_c", temp_c)
-        vdd = _number(path, number, "vdd", vdd)
-        seconds = _number(path, number, "seconds", seconds)
+        temp_c = number_field(path, number, "temp_c", temp_c)
+        vdd = number_field(path, number, "vdd", vdd)
+        seconds = number_field(path, number, "seconds", seconds)
         if value == NONE:
             if not reason:
                 raise ReferenceTableError(f"{path}:{number}: value none without a reason")
             value = None
         else:
-            value = _number(path, number, "value", value)
+            value = number_field(path, number, "value", value)
             if reason:
                 raise ReferenceTableError(f"{path}:{number}: reason {reason!r} on a value")
 

@@ -84,12 +84,6 @@ def spread_along_area(front, chosen, count=OTHERS):
     return [rest[place] for place in places]
 
 
-def sizing_of(sizes, origin):
-    devices = {role: sizing.Device(round(float(sizes[2 * place]), 3), round(float(sizes[2 * place + 1]), 3))
-               for place, role in enumerate(sizing.DEVICES)}
-    return sizing.Sizing(kit=sizing.KIT, path=Path(origin), **devices)
-
-
 def variants(pick_sizing):
     """The pick with PD cut to the kit's least size, and with AX twice as wide."""
     pd_min = sizing.Sizing(pick_sizing.kit, sizing.Device(sizing.W_MIN_UM, sizing.L_MIN_UM), pick_sizing.pu,
@@ -169,18 +163,7 @@ def _session_rows(kind, names, copies, corner, conditions, netlist, work):
                              seed=near.MC_SEED if copies > 1 else None)
     rows = []
     for (temp_c, vdd), outcomes in found.items():
-        where = [corner, temp_c, f"{vdd:g}"]
-        for position, name in enumerate(names):
-            if copies > 1:
-                group = outcomes[position * copies:(position + 1) * copies]
-                spread_found = batch.spread([outcome.figures.get(batch.FIGURES[kind][0]) for outcome in group])
-                for column, value in zip(near.MC_FIGURES[kind], (None, None) if spread_found is None
-                                         else spread_found[:2]):
-                    rows.append([name, column, *where, near._field(value), "", ""])
-                continue
-            for figure in batch.FIGURES[kind]:
-                rows.append([name, figure, *where, near._field(outcomes[position].figures.get(figure)), "",
-                             outcomes[position].reason])
+        rows += near.outcome_rows(kind, names, copies, outcomes, corner, temp_c, vdd, "")
     return rows
 
 
@@ -249,8 +232,7 @@ def ngspice_figure(target, runs, name, conditions=None):
             pair = [runs.index.get((name, figure) + key, "not run") for figure in (mean_name, sigma_name)]
             if "not run" in pair:
                 return "not run", None
-            mean, sigma = pair
-            values.append((None if mean is None or sigma is None or mean <= 0 else sigma / mean, condition))
+            values.append((near.sigma_over_mean(*pair), condition))
         else:
             figure = target.row.figure.split(".")[1]
             value = runs.index.get((name, figure) + key, "not run")
@@ -312,8 +294,7 @@ def rc_check(pick_sizing, targets, runs, work, workers):
             rows = future.result()
             values = {fields[1]: None if fields[5] == reference.NONE else float(fields[5]) for fields in rows}
             mean_name, sigma_name = near.MC_FIGURES[KIND_OF[target.row.figure]]
-            mean, sigma = values.get(mean_name), values.get(sigma_name)
-            found[target.name] = (None if mean is None or sigma is None or mean <= 0 else sigma / mean, condition)
+            found[target.name] = (near.sigma_over_mean(values.get(mean_name), values.get(sigma_name)), condition)
     return found, time.perf_counter() - begin
 
 
@@ -470,15 +451,17 @@ def size(args, report):
                             f"inside {args.bounds}, so there is no pick and nothing is written")
         chosen = result.front[search.pick([s.area for s in result.front], [s.least for s in result.front])]
         others = spread_along_area(result.front, chosen)
-        pick_sizing = sizing_of(chosen.sizes, str(out / "sizing.toml"))
+        pick_sizing = sizing.from_values(chosen.sizes, str(out / "sizing.toml"))
         named = {PICK: pick_sizing, **variants(pick_sizing)}
         for place, score in enumerate(others, start=1):
-            named[f"front_{place:02d}"] = sizing_of(score.sizes, str(out / "pareto.csv"))
+            named[f"front_{place:02d}"] = sizing.from_values(score.sizes, str(out / "pareto.csv"))
         other_names = [name for name in named if name.startswith("front_")]
         report.say(f"size: pick {format_sizes(chosen.sizes)}, area {chosen.area:.4f} um2, least margin "
                    f"{chosen.least:.4f} ({chosen.least_row}), of {len(result.front)} feasible front points")
 
-        # the pick's mean/sigma over VT draws on the surrogate, on the idle search workers
+        # the others' surrogate figures at nominal conditions and the pick's mean/sigma over VT draws,
+        # on the idle search workers and their lattice caches
+        nominal_future = pool.executor.submit(_nominal, np.array([s.sizes for s in others])) if others else None
         sampled = {}
         for target in targets:
             if target.row.statistic:
@@ -491,14 +474,11 @@ def size(args, report):
         runs = resimulate(named, targets, other_names, out / "resim", args.workers)
         report.say(f"size: re-simulated the pick and {len(other_names)} front points in {runs.seconds:.1f} s")
         sampled = {name: future.result() for name, future in sampled.items()}
+        nominal_figures = nominal_future.result() if nominal_future else {}
     finally:
         pool.close()
 
-    cache = lattice.Cache(args.models, given.limits)
-    coefficients = mismatch.load(args.mismatch, given.limits)
     other_scores = {name: score for name, score in zip(other_names, others)}
-    nominal_figures = surrogate_nominal(targets, np.array([s.sizes for s in others]), cache, coefficients) \
-        if others else {}
 
     lines = []
     pick_figures = {}
@@ -514,7 +494,7 @@ def size(args, report):
             lines.append(Line(name, other_scores[name], target, "nominal",
                               float(nominal_figures[target.name][place]), value, worst))
 
-    _table(report, "schematic", lines, targets, chosen)
+    _table(report, "schematic", lines)
     miss = _first_miss(targets, pick_figures)
     rc_figures = None
     if miss is None:
@@ -542,6 +522,11 @@ def size(args, report):
     (out / "report.txt").write_text("\n".join(report.lines) + "\n")
 
 
+def _nominal(sizes):
+    judge = search._worker["judge"]
+    return surrogate_nominal(judge.found, sizes, judge.cache, judge.mismatch)
+
+
 def _sampled(sizes, figure, vdd, corner, temp_c):
     judge = search._worker["judge"]
     return spread.sampled(judge.cache, judge.mismatch, sizes, figure, vdd, corner=corner, temp_c=temp_c)
@@ -552,7 +537,7 @@ def format_sizes(sizes):
                      for place, role in enumerate(sizing.DEVICES))
 
 
-def _table(report, title, lines, targets, chosen):
+def _table(report, title, lines):
     report.say(f"size: {title} figures, surrogate beside ngspice (worst over the conditions named; the "
                f"surrogate's retention row is whether the hold curves cross three times at the limit less its guard)")
     report.say(f"  {'point':<10} {'row':<18} {'conditions':<8} {'guard':>8} {'surrogate':>10} {'ngspice':>10}  "

@@ -111,6 +111,13 @@ def kit_root(kit):
 # Loading
 # ------------------------------------------------------------------------------
 
+def from_values(values, path):
+    """A sizing of kit KIT from six numbers in um, W and L of each of DEVICES in turn."""
+    devices = {role: Device(round(float(values[2 * place]), 3), round(float(values[2 * place + 1]), 3))
+               for place, role in enumerate(DEVICES)}
+    return Sizing(kit=KIT, path=Path(path), **devices)
+
+
 def text(cell, description, origin, generated=None):
     """A sizing file for `cell` as cells/dp8t/sizing.toml holds it, under a line naming its generator."""
     lines = [] if generated is None else [generated]

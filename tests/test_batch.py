@@ -274,6 +274,16 @@ def fake_session(points, written, count=1, ran_at=None, stepped=(), op_logs=True
     return simulate
 
 
+def then(simulate, change):
+    """The stand-in `simulate`, with `change(folder)` applied to its output files after it."""
+    def changed(text, folder, name="run"):
+        output = simulate(text, folder, name)
+        change(folder)
+        return output
+
+    return changed
+
+
 def test_missing_point_output_fails_with_its_name(monkeypatch, tmp_path):
     monkeypatch.setattr(batch.ngspice, "simulate", fake_session(POINTS, written=POINTS[:1]))
     with pytest.raises(batch.BatchError, match=r"point point_125c_1.2v: .*point_125c_1.2v/read_0_0.dat: can't be read"):
@@ -288,14 +298,10 @@ def test_missing_op_log_fails(monkeypatch, tmp_path):
 
 def test_op_error_fails_with_its_line(monkeypatch, tmp_path):
     """An op's messages go to its own log, not to the session's, so its errors are looked for there."""
-    simulate = fake_session(POINTS, written=POINTS)
-
-    def failed_op(text, folder, name="run"):
-        output = simulate(text, folder, name)
+    def failed_op(folder):
         (folder / batch.point_name(*POINTS[1]) / "op_1.log").write_text("\nError: no convergence in op\n")
-        return output
 
-    monkeypatch.setattr(batch.ngspice, "simulate", failed_op)
+    monkeypatch.setattr(batch.ngspice, "simulate", then(fake_session(POINTS, written=POINTS), failed_op))
     with pytest.raises(batch.BatchError, match=r"point point_125c_1.2v: .*op_1.log:2: Error: no convergence"):
         batch.run_points("read_current", ["x"], [], tmp_path / "session", "ss", POINTS)
 
@@ -308,15 +314,11 @@ def test_point_run_at_another_temperature_fails(monkeypatch, tmp_path):
 
 
 def test_point_at_another_supply_fails(monkeypatch, tmp_path):
-    simulate = fake_session(POINTS, written=POINTS)
-
-    def other_supply(text, folder, name="run"):
-        output = simulate(text, folder, name)
+    def other_supply(folder):
         path = folder / batch.point_name(*POINTS[1]) / "read_0_0.dat"
         path.write_text(path.read_text().replace("\n1.2 ", "\n1.8 "))
-        return output
 
-    monkeypatch.setattr(batch.ngspice, "simulate", other_supply)
+    monkeypatch.setattr(batch.ngspice, "simulate", then(fake_session(POINTS, written=POINTS), other_supply))
     with pytest.raises(batch.BatchError, match=r"point point_125c_1.2v: .*supply 1.8 V, not 1.2 V"):
         batch.run_points("read_current", ["x"], [], tmp_path / "session", "ss", POINTS)
 

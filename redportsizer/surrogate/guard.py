@@ -6,7 +6,6 @@
 import argparse
 import csv
 import io
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -129,13 +128,7 @@ def text(guards):
 def _field_number(path, number, column, field, none_allowed):
     if field == "none" and none_allowed:
         return None
-    try:
-        value = float(field)
-    except ValueError:
-        raise GuardError(f"{path}:{number}: {column} {field!r} is not a number") from None
-    if not math.isfinite(value):
-        raise GuardError(f"{path}:{number}: {column} {field!r} is not finite")
-    return value
+    return reference.number_field(path, number, column, field, GuardError)
 
 
 def load(path):

@@ -136,9 +136,7 @@ class Area:
         for index, row in enumerate(np.asarray(sizes, dtype=float)):
             key = tuple(np.round(row, 3))
             if key not in self.known:
-                devices = {role: sizing.Device(key[2 * place], key[2 * place + 1])
-                           for place, role in enumerate(sizing.DEVICES)}
-                self.known[key] = self.layout.area_um2(sizing.Sizing(kit=sizing.KIT, path=Path("search"), **devices))
+                self.known[key] = self.layout.area_um2(sizing.from_values(key, "search"))
             found[index] = self.known[key]
         return found
 
@@ -299,6 +297,7 @@ class Judge:
         self.area = area or Area()
         self.cheap = [target for target in found if not target.row.statistic]
         self.costly = [target for target in found if target.row.statistic]
+        self.statistic = {target.name for target in self.costly}
 
     def __call__(self, sizes):
         sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
@@ -329,13 +328,9 @@ class Judge:
                                 {name: float(figures[name][index]) for name in figures},
                                 {name: worst[name][index] for name in worst},
                                 {name: values[name] for name in values
-                                 if passed[index] or not spec_statistic(self.found, name)},
+                                 if passed[index] or name not in self.statistic},
                                 values[least_row], least_row, not bool(passed[index])))
         return scores
-
-
-def spec_statistic(found, name):
-    return any(target.name == name and target.row.statistic for target in found)
 
 
 # ------------------------------------------------------------------------------
