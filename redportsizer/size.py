@@ -442,6 +442,9 @@ def size(args, report):
                             args.seed)
         searched = time.perf_counter() - begin
         report.say(f"size: searched {result.judged} sizings in {searched:.1f} s ({run})")
+        report.say("size: CPU time of the search by stage, over both workers and the parent")
+        for line in search.profile_lines(result.generations):
+            report.say(line)
         if args.search_only:
             report.say(f"size: {len(result.front)} feasible front points; --search-only, so nothing is picked "
                        f"or written")

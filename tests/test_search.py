@@ -194,3 +194,38 @@ def test_grid_round_trip():
     grid = search.Grid(bounds.load())
     assert tuple(grid.sizes(grid.indices(np.array(PICK)))) == PICK
     assert tuple(grid.sizes(np.zeros(6))) == (0.42, 0.15, 0.42, 0.15, 0.42, 0.15)
+
+
+# ------------------------------------------------------------------------------
+# Stage profile
+# ------------------------------------------------------------------------------
+
+def generation(number, stages, wall=1.0, judged=64):
+    return search.Generation(number, 64, judged, wall, stages)
+
+
+def test_stage_totals_add_up_over_generations():
+    found = search.stage_totals([generation(1, {"write walks": 1.5, "lattice builds": 0.5}),
+                                 generation(2, {"write walks": 2.0})])
+    assert found["write walks"] == pytest.approx(3.5) and found["lattice builds"] == pytest.approx(0.5)
+    assert set(found) == set(search.STAGES) and found["leakage"] == 0.0
+
+
+def test_profile_shares_of_the_first_and_last_generation():
+    """The share of a stage is its CPU time over the column's whole; here 3 of 4 s and then 1 of 4 s."""
+    lines = search.profile_lines([generation(1, {"transfer curves": 3.0, "lattice builds": 1.0}),
+                                  generation(2, {"transfer curves": 1.0, "lattice builds": 3.0}, judged=60)])
+    row = next(line for line in lines if line.strip().startswith("transfer curves")).split()
+    assert row[2:] == ["3.00", "s", "75.0", "%", "1.00", "s", "25.0", "%", "4.00", "s", "50.0", "%"]
+    judged = next(line for line in lines if line.strip().startswith("sizings judged")).split()
+    assert judged[2:] == ["64", "60", "124"]
+
+
+def test_stage_outside_the_list_is_refused():
+    with pytest.raises(search.SearchError, match="stage 'solver'"):
+        search.stage_totals([generation(3, {"solver": 1.0})])
+
+
+def test_profile_of_no_generation_is_refused():
+    with pytest.raises(search.SearchError, match="no generation"):
+        search.profile_lines([])

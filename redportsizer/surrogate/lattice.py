@@ -3,6 +3,7 @@
 # Bias lattices of the device models, cached by size
 # ==============================================================================
 
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -201,7 +202,9 @@ def build(model, w_um, l_um):
 # ------------------------------------------------------------------------------
 
 class Cache:
-    """Lattices by (device, W, L, corner, temperature), with each size model loaded once."""
+    """Lattices by (device, W, L, corner, temperature), with each size model loaded once.
+
+    `seconds` counts the CPU time spent loading models and building lattices."""
 
     def __init__(self, model_dir, limits=None, most=None):
         if most is not None and most < 1:
@@ -214,6 +217,7 @@ class Cache:
         self.built = 0
         self.reused = 0
         self.dropped = 0
+        self.seconds = 0.0
 
     def model(self, device, corner, temp_c):
         key = (device, corner, int(temp_c))
@@ -255,7 +259,9 @@ class Cache:
             self.lattices[key] = self.lattices.pop(key)
             return self.lattices[key]
         self.check_size(device, w_um, l_um)
+        begin = time.process_time()
         found = build(self.model(device, corner, temp_c), w_um, l_um)
+        self.seconds += time.process_time() - begin
         self.built += 1
 
         # least recently used first out, so the cache never holds more than its bound

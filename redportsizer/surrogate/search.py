@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import importlib.util
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,6 +24,15 @@ UNSETTLED = -1.0
 BENCH_OF = {"butterfly.read_snm_mv": "read_snm", "write_trip.write_trip_mv": "write_trip",
             "read_current.read_current_ua": "read_current", "leakage.hold_leakage_pa": "hold_leakage",
             RETENTION: "retention"}
+
+# stages of a judgement, for the profile of the search; the CPU time of each
+STAGE_OF = {"read_snm": "transfer curves", "write_trip": "write walks", "read_current": "read current",
+            "hold_leakage": "leakage", "retention": "retention tests"}
+SPREAD_STAGE = "mean/sigma sensitivities"
+LATTICE_STAGE = "lattice builds"
+START_STAGE = "process start"
+PARENT_STAGE = "pymoo and the parent"
+STAGES = (START_STAGE, LATTICE_STAGE, *STAGE_OF.values(), SPREAD_STAGE, PARENT_STAGE)
 
 
 class SearchError(ValueError):
@@ -168,12 +178,13 @@ def _condition_figure(model_cell, bench, vdd, test_v=None):
     raise SearchError(f"bench '{bench}' has no equations")
 
 
-def evaluate(found, sizes, cache, mismatch):
+def evaluate(found, sizes, cache, mismatch, stages=None):
     """Figures of every target for the sizes (count, 6).
 
     The retention row is a test, not a voltage: 1 where the hold curves still
     cross three times at the limit less its guard, 0 where they cross once, NaN
-    where unsettled."""
+    where unsettled. Where `stages` is given, the CPU seconds of each target are
+    added to it under its stage, lattice builds apart."""
     sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
     result = Evaluation(sizes)
     cells = {}
@@ -186,6 +197,7 @@ def evaluate(found, sizes, cache, mismatch):
 
     for target in found:
         bench = BENCH_OF[target.row.figure]
+        begin, built = time.process_time(), cache.seconds
         per_condition = []
         for condition in target.row.conditions:
             if target.row.statistic:
@@ -205,6 +217,11 @@ def evaluate(found, sizes, cache, mismatch):
         result.figures[target.name] = np.where(np.any(np.isnan(table), axis=0), np.nan, value)
         result.worst[target.name] = [target.row.conditions[index] for index in pick]
         result.each[target.name] = table
+        if stages is not None:
+            building = cache.seconds - built
+            stage = SPREAD_STAGE if target.row.statistic else STAGE_OF[bench]
+            stages[stage] = stages.get(stage, 0.0) + time.process_time() - begin - building
+            stages[LATTICE_STAGE] = stages.get(LATTICE_STAGE, 0.0) + building
     return result
 
 
@@ -298,11 +315,12 @@ class Judge:
         self.cheap = [target for target in found if not target.row.statistic]
         self.costly = [target for target in found if target.row.statistic]
         self.statistic = {target.name for target in self.costly}
+        self.stages = {}
 
     def __call__(self, sizes):
         sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
         areas = self.area(sizes)
-        first = evaluate(self.cheap, sizes, self.cache, self.mismatch)
+        first = evaluate(self.cheap, sizes, self.cache, self.mismatch, self.stages)
         first_margins = margins(self.cheap, first)
         passed = (areas <= self.limit) & np.all(np.vstack([first_margins[t.name] >= 0 for t in self.cheap]), axis=0)
 
@@ -313,7 +331,7 @@ class Judge:
             worst[target.name] = [target.row.conditions[0]] * len(sizes)
         chosen = np.flatnonzero(passed)
         if chosen.size:
-            second = evaluate(self.costly, sizes[chosen], self.cache, self.mismatch)
+            second = evaluate(self.costly, sizes[chosen], self.cache, self.mismatch, self.stages)
             for target in self.costly:
                 figures[target.name][chosen] = second.figures[target.name]
 
@@ -343,13 +361,23 @@ _worker = {}
 def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most):
     from redportsizer import bounds
     from redportsizer.surrogate import mismatch as mismatch_module
+    begin = time.process_time()
     limits = bounds.load(bounds_path)
     cache = lattice.Cache(model_dir, limits, most=most)
     _worker["judge"] = Judge(found, limit, cache, mismatch_module.load(mismatch_path, limits))
+    _worker["start"] = time.process_time() - begin
 
 
 def _judge_chunk(sizes):
-    return _worker["judge"](sizes)
+    """Scores of a chunk, and the CPU seconds of each stage that it took (the worker's start on its first)."""
+    judge = _worker["judge"]
+    judge.stages = {}
+    scores = judge(sizes)
+    stages = dict(judge.stages)
+    start = _worker.pop("start", None)
+    if start is not None:
+        stages[START_STAGE] = start
+    return scores, stages
 
 
 class Pool:
@@ -362,6 +390,7 @@ class Pool:
             raise SearchError(f"workers = {workers}; at least one is needed")
         self.workers = workers
         self.known = {}
+        self.stages = {}
         self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
                                             initializer=_start_worker,
                                             initargs=(found, limit, model_dir, mismatch_path, bounds_path, most))
@@ -372,9 +401,11 @@ class Pool:
         new = list(dict.fromkeys(key for key in keys if key not in self.known))
         if new:
             chunks = [chunk for chunk in np.array_split(np.array(new), self.workers) if len(chunk)]
-            for chunk_scores in self.executor.map(_judge_chunk, chunks):
+            for chunk_scores, stages in self.executor.map(_judge_chunk, chunks):
                 for score in chunk_scores:
                     self.known[score.sizes] = score
+                for stage, seconds in stages.items():
+                    self.stages[stage] = self.stages.get(stage, 0.0) + seconds
         return [self.known[key] for key in keys]
 
     def close(self):
@@ -392,7 +423,7 @@ CACHE_MOST  = 2048
 ETA         = 15
 
 
-def _problem(grid, pool, found, limit, leakage_row, history):
+def _problem(grid, pool, found, limit, leakage_row, history, parent_clock):
     from pymoo.core.problem import Problem
 
     class CellProblem(Problem):
@@ -401,21 +432,39 @@ def _problem(grid, pool, found, limit, leakage_row, history):
                              xl=np.zeros(len(grid.steps)), xu=grid.steps.astype(float), vtype=int)
 
         def _evaluate(self, x, out, *args, **kwargs):
+            begin = time.perf_counter()
+            pool.stages = {PARENT_STAGE: time.process_time() - parent_clock[0]}
+            before = len(pool.known)
             scores = pool.scores(grid.sizes(x))
-            history.append(len(scores))
             out["F"] = np.array([score.objectives(leakage_row) for score in scores])
             out["G"] = np.array([score.constraints(found, limit) for score in scores])
+            history.append(Generation(len(history) + 1, len(scores), len(pool.known) - before,
+                                      time.perf_counter() - begin, dict(pool.stages)))
+            parent_clock[0] = time.process_time()
 
     return CellProblem()
 
 
 @dataclass
+class Generation:
+    """One batch of the search: its sizings, those judged anew, the wall seconds of their judgement
+    and the CPU seconds of each stage. The parent's stage is its CPU time between two batches, which
+    is pymoo's own work on the generation."""
+    number:  int
+    sizings: int
+    judged:  int
+    wall:    float
+    stages:  dict
+
+
+@dataclass
 class Result:
-    """The final population's scores, its feasible non-dominated points and the count judged."""
-    population: list
-    front:      list
-    judged:     int
-    batches:    list
+    """The final population's scores, its feasible non-dominated points, the count judged and each
+    generation's record."""
+    population:  list
+    front:       list
+    judged:      int
+    generations: list
 
 
 def run(grid, pool, found, limit, leakage_row, population=POPULATION, generations=GENERATIONS, seed=SEED):
@@ -427,17 +476,52 @@ def run(grid, pool, found, limit, leakage_row, population=POPULATION, generation
     from pymoo.operators.sampling.rnd import IntegerRandomSampling
     from pymoo.optimize import minimize
 
-    history = []
+    history, parent_clock = [], [time.process_time()]
     algorithm = NSGA2(pop_size=population, sampling=IntegerRandomSampling(),
                       crossover=SBX(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
                       mutation=PM(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
                       eliminate_duplicates=True)
-    problem = _problem(grid, pool, found, limit, leakage_row, history)
+    problem = _problem(grid, pool, found, limit, leakage_row, history, parent_clock)
     result = minimize(problem, algorithm, ("n_gen", generations), seed=seed, verbose=False)
     final = pool.scores(grid.sizes(result.pop.get("X")))
     front = [] if result.opt is None else pool.scores(grid.sizes(result.opt.get("X")))
     front = [score for score in front if score.feasible(limit)]
     return Result(final, front, len(pool.known), history)
+
+
+def stage_totals(generations):
+    """CPU seconds of each stage over the generations given, every stage of STAGES named."""
+    totals = dict.fromkeys(STAGES, 0.0)
+    for generation in generations:
+        for stage, seconds in generation.stages.items():
+            if stage not in totals:
+                raise SearchError(f"generation {generation.number} has a stage '{stage}' outside {STAGES}")
+            totals[stage] += seconds
+    return totals
+
+
+def profile_lines(generations):
+    """The stage table of the first generation, the last and the whole search: CPU seconds and shares."""
+    if not generations:
+        raise SearchError("the search recorded no generation, so there is nothing to profile")
+    columns = [("generation 1", [generations[0]]),
+               (f"generation {generations[-1].number}", [generations[-1]]),
+               ("all", generations)]
+    totals = [stage_totals(chosen) for _, chosen in columns]
+    lines = [f"  {'stage':<26}" + "".join(f"{title:>26}" for title, _ in columns)]
+    for stage in STAGES:
+        cells = []
+        for found in totals:
+            whole = sum(found.values())
+            share = 100.0 * found[stage] / whole if whole > 0 else 0.0
+            cells.append(f"{found[stage]:>12.2f} s {share:>9.1f} %")
+        lines.append(f"  {stage:<26}" + "".join(f"{cell:>26}" for cell in cells))
+    lines.append(f"  {'CPU in all':<26}" + "".join(f"{sum(found.values()):>12.2f} s {'':>11}" for found in totals))
+    walls = [sum(generation.wall for generation in chosen) for _, chosen in columns]
+    lines.append(f"  {'wall of the judgements':<26}" + "".join(f"{wall:>12.2f} s {'':>11}" for wall in walls))
+    judged = [sum(generation.judged for generation in chosen) for _, chosen in columns]
+    lines.append(f"  {'sizings judged':<26}" + "".join(f"{count:>14d} {'':>11}" for count in judged))
+    return lines
 
 
 # ------------------------------------------------------------------------------
