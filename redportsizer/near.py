@@ -232,11 +232,11 @@ def run_decks(deck_list, netlist, workers, reuse=False):
 def _surrogate_values(study_row_name, config, sizings, models, coefficients, bounds_path):
     """The surrogate's row figure of each sizing (sigma/mean for a statistic row), None where it has
     none; in a worker process."""
-    from redportsizer.surrogate import guard, lattice, mismatch
+    from redportsizer.surrogate import lattice, mismatch, study
 
     limits = bounds.load(bounds_path)
     study_row = next(row for row in study_rows(spec.load(config)) if row.name == study_row_name)
-    return guard.surrogate_figures(study_row, sizings, lattice.Cache(models, limits),
+    return study.row_figures(study_row, sizings, lattice.Cache(models, limits),
                                    mismatch.load(coefficients, limits))
 
 

@@ -397,6 +397,26 @@ def plot(population, pick_score, limit, path):
     plt.close(figure)
 
 
+def hypervolume_plot(generations, reference, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    axes.plot([g.number for g in generations], [g.hypervolume for g in generations], marker=".", color="tab:blue")
+    after = search.settled_after([g.hypervolume for g in generations])
+    if after is not None:
+        axes.axvline(after, color="grey", linestyle="--", label=f"settled after generation {after}")
+        axes.legend(loc="lower right")
+    area, leakage, margin = reference
+    axes.set_xlabel("generation")
+    axes.set_ylabel(f"hypervolume ({search.HYPERVOLUME_UNIT})")
+    axes.set_title(f"Feasible points, reference {area:g} um2, {leakage:g} pA, margin {0.0 - margin:g}")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -444,6 +464,9 @@ def size(args, report):
         report.say(f"size: searched {result.judged} sizings in {searched:.1f} s ({run})")
         report.say("size: CPU time of the search by stage, over both workers and the parent")
         for line in search.profile_lines(result.generations):
+            report.say(line)
+        report.say("size: hypervolume of the population's feasible points after each generation")
+        for line in search.hypervolume_lines(result.generations, result.reference):
             report.say(line)
         if args.search_only:
             report.say(f"size: {len(result.front)} feasible front points; --search-only, so nothing is picked "
@@ -511,6 +534,7 @@ def size(args, report):
     (out / "report.txt").write_text("\n".join(report.lines) + "\n")
     (out / "pareto.csv").write_text(pareto_text(lines, run))
     plot(result.population, chosen, limit, out / "pareto.png")
+    hypervolume_plot(result.generations, result.reference, out / "hypervolume.png")
     if miss is not None:
         target, value, condition = miss
         raise SizeError(f"{MISSED[6:]} {target.name} on the schematic: {_number(value, 4)} {target.row.unit} at "
@@ -520,8 +544,8 @@ def size(args, report):
         raise SizeError(f"{MISSED[6:]} {target.name} on its RC extraction: {_number(value, 4)} {target.row.unit} "
                         f"at {_condition_text(condition)} ({_limit_text(target)}), so no sizing is written")
     (out / "sizing.toml").write_text(sizing_text(pick_sizing, chosen, run))
-    report.say(f"size: wrote {out / 'sizing.toml'}, {out / 'pareto.csv'}, {out / 'report.txt'} and "
-               f"{out / 'pareto.png'}")
+    report.say(f"size: wrote {out / 'sizing.toml'}, {out / 'pareto.csv'}, {out / 'report.txt'}, "
+               f"{out / 'pareto.png'} and {out / 'hypervolume.png'}")
     (out / "report.txt").write_text("\n".join(report.lines) + "\n")
 
 

@@ -66,6 +66,21 @@ def test_unsettled_point_is_no_figure(monkeypatch):
     assert np.isnan(cell.read_current(model, VDD).current_ua[0])
 
 
+def test_long_step_out_of_a_rail_tail_is_not_settled():
+    """A pull-down linear in v under a fixed current, its slope twice too steep (as the surrogate's
+    can be at microvolts of VDS), seen from the solver's nearest start to 0 V. The first Newton step
+    lands near 7e-8 V, less than the tolerance from where it began, with the root at 11 mV: the
+    point must be left unsettled or settle at the root, never at 7e-8 V."""
+    root, steep, span = 0.011, 2.0, 0.39
+
+    def balance(v, index):
+        return np.log(root) - np.log(v), -steep / v
+
+    found = cell.solve(balance, np.zeros(1), np.full(1, span), guess=np.full(1, 1e-16))
+    assert not found.converged[0] or abs(found.voltage[0] - root) < cell.TOLERANCE_V
+    assert found.converged[0] or np.isnan(found.voltage[0])
+
+
 # ------------------------------------------------------------------------------
 # Picks over ports, sides and stored values
 # ------------------------------------------------------------------------------

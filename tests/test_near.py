@@ -193,7 +193,7 @@ def test_surrogate_gives_no_read_current_where_ngspice_loses_the_state():
     """The first three screened sizings whose ngspice read current is none, because the cell does not hold
     its state with both wordlines on at ss, -40 C, must have no surrogate read current either."""
     from redportsizer import bounds, sizing_table
-    from redportsizer.surrogate import guard, lattice, mismatch, spread, study
+    from redportsizer.surrogate import lattice, mismatch, spread, study
 
     limits = bounds.load()
     rows = reference.load(ROOT / near.OUT_TABLE, near.KNOWN)
@@ -202,7 +202,7 @@ def test_surrogate_gives_no_read_current_where_ngspice_loses_the_state():
     assert len(lost) == 3
     entries = {entry.name: entry for entry in sizing_table.load(ROOT / near.OUT_SIZING, limits)}
     study_row = rows_by_name()["read_current"]
-    found = guard.surrogate_figures(study_row, [entries[name].sizing for name in lost],
-                                    lattice.Cache(ROOT / study.MODELS, limits),
-                                    mismatch.load(ROOT / spread.MISMATCH, limits))
+    found = study.row_figures(study_row, [entries[name].sizing for name in lost],
+                               lattice.Cache(ROOT / study.MODELS, limits),
+                               mismatch.load(ROOT / spread.MISMATCH, limits))
     assert found == [None, None, None], f"{lost}: surrogate read current {found} uA"

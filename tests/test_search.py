@@ -173,7 +173,7 @@ def test_screened_sizing_is_infeasible_with_no_mean_sigma(targets, surrogate):
                                            if name != "retention_voltage"))
 
 
-def test_same_seed_gives_the_same_search():
+def test_same_seed_gives_the_same_search_and_pick():
     limits = bounds.load()
     rows = spec.load()
     found = search.targets(rows, guard.load(GUARDS), GUARDS)
@@ -186,7 +186,10 @@ def test_same_seed_gives_the_same_search():
                                 generations=2, seed=3)
         finally:
             pool.close()
-        results.append([score.sizes for score in result.population])
+        front = result.front
+        chosen = front[search.pick([s.area for s in front], [s.least for s in front])].sizes if front else None
+        results.append(([score.sizes for score in result.population], chosen,
+                        [g.hypervolume for g in result.generations]))
     assert results[0] == results[1]
 
 
@@ -229,3 +232,64 @@ def test_stage_outside_the_list_is_refused():
 def test_profile_of_no_generation_is_refused():
     with pytest.raises(search.SearchError, match="no generation"):
         search.profile_lines([])
+
+
+# ------------------------------------------------------------------------------
+# Hypervolume and convergence
+# ------------------------------------------------------------------------------
+
+REFERENCE = np.array([4.0, 4.0, 4.0])
+THREE = np.array([[1.0, 2.0, 3.0], [2.0, 1.0, 3.0], [3.0, 3.0, 1.0]])
+
+
+def test_hypervolume_of_three_points_by_hand():
+    """Boxes to (4, 4, 4) of 6, 6 and 3; pairs overlap by 4, 1 and 1, all three by 1: 6 + 6 + 3 - 6 + 1 = 10."""
+    assert search.hypervolume(THREE, REFERENCE) == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_dominated_point_adds_nothing_in_either_order(first):
+    dominated = np.array([[2.5, 2.5, 3.5]])
+    points = np.vstack([dominated, THREE] if first else [THREE, dominated])
+    assert search.hypervolume(points, REFERENCE) == pytest.approx(10.0, rel=1e-12)
+
+
+def test_point_on_the_reference_adds_nothing():
+    """A point just inside the reference adds its small box; one on it adds nothing."""
+    assert search.hypervolume(np.array([[3.999, 0.0, 0.0]]), REFERENCE) == pytest.approx(0.001 * 16, rel=1e-9)
+    assert search.hypervolume(np.array([[4.0, 0.0, 0.0]]), REFERENCE) == 0.0
+    assert search.hypervolume(np.zeros((0, 3)), REFERENCE) == 0.0
+
+
+def test_garbled_points_are_refused():
+    with pytest.raises(search.SearchError, match="finite"):
+        search.hypervolume(np.array([[1.0, np.nan, 1.0]]), REFERENCE)
+    with pytest.raises(search.SearchError, match="shape"):
+        search.hypervolume(np.array([1.0, 2.0]), REFERENCE)
+
+
+def test_reference_point_is_the_limits(targets):
+    limit = search.area_limit(spec.load())
+    assert list(search.reference_point(targets, limit, "hold_leakage")) == [14.0, 50.0, 0.0]
+    with pytest.raises(search.SearchError, match="no row 'leak'"):
+        search.reference_point(targets, limit, "leak")
+
+
+@pytest.mark.parametrize("gain, settled", [(0.0049, 1), (0.0051, None)])
+def test_settled_just_under_and_just_past_the_share(gain, settled):
+    """Eleven generations each `gain` above the last: the one window gains 10 times that."""
+    volumes = [1.0 + gain / 10 * step for step in range(11)]
+    assert search.settled_after(volumes) == settled
+
+
+def test_settled_after_the_last_gain():
+    """A gain of 10 % at generation 6 and nothing after: the window from generation 5 holds the gain,
+    every window from generation 6 on holds none."""
+    volumes = [1.0] * 5 + [1.1] * 20
+    assert search.settled_after(volumes) == 6
+    assert search.settled_after(volumes[:10]) is None
+
+
+def test_missing_hypervolume_is_refused():
+    with pytest.raises(search.SearchError, match="no hypervolume"):
+        search.settled_after([1.0, None, 1.0])

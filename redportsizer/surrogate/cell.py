@@ -114,9 +114,15 @@ def solve(balance, low, high, guess=None):
 
         # A halving step deep in a rail's tail moves v by microvolts while the
         # root is far off, so only a Newton step, or a bracket closed in v,
-        # counts as settled.
+        # counts as settled. A long Newton step out of a tail (from 1e-16 V to
+        # 7e-7 V, where the surrogate's slope was 1.45 times too steep) is
+        # also short in v, so a step settles only where one more step of the
+        # same length in s, as far again as a slope twice too steep leaves the
+        # root, would still be short in v.
         width = span[active] * (1.0 / (1.0 + np.exp(-s_high[active])) - 1.0 / (1.0 + np.exp(-s_low[active])))
-        settled = (inside & (np.abs(v_moved - v) < TOLERANCE_V)) | (width < TOLERANCE_V) | (f == 0)
+        again = low[active] + span[active] / (1.0 + np.exp(-(2.0 * moved - s[active])))
+        short = (np.abs(v_moved - v) < TOLERANCE_V) & (np.abs(again - v_moved) < TOLERANCE_V)
+        settled = (inside & short) | (width < TOLERANCE_V) | (f == 0)
         voltage[active] = np.where(f == 0, v, v_moved)
         s[active] = moved
         converged[active[settled]] = True
@@ -247,13 +253,15 @@ class Cell:
         members = np.asarray(members)
         vout, supply, word, bit = _per_point(members, vout, vdd, wordlines, bitlines)
 
+        # the access devices see the output and the bitlines alone, so their current is fixed
+        access = -sum(self.current(f"ax{port}_{half}", members, vout, word[port], bit[port], 0.0).id
+                      for port in PORTS)
+
         def balance(v, index):
             who, out = members[index], vout[index]
             down = self.current(f"pd_{half}", who, out, v, 0.0, 0.0)
             pull_up = self.current(f"pu_{half}", who, out, v, supply[index], supply[index])
-            access = [self.current(f"ax{port}_{half}", who, out, word[port][index], bit[port][index], 0.0)
-                      for port in PORTS]
-            into = -pull_up.id - sum(current.id for current in access)
+            into = -pull_up.id + access[index]
             return log_balance(into, down.id, -pull_up.d_vg, down.d_vg)
 
         points = np.arange(len(members))
@@ -369,11 +377,14 @@ class WriteTrip:
     wrote:   dict
 
 
-def write_walk(cell, vdd, port, side, count=WRITE_POINTS):
+def write_walk(cell, vdd, port, side, count=WRITE_POINTS, low=None):
     """Written bitline against the high node, and the other node, on a descending grid.
 
     Returns (high, bitline, low, flags): flags is +1 where the bitline would have
-    to be below 0 V, -1 where above the supply, 0 where it was solved."""
+    to be below 0 V, -1 where above the supply, 0 where it was solved. The other
+    node depends on the other half's devices alone, so a walk of a cell that
+    differs only in the written half may pass it in `low` (count of the cell by
+    `count`) in place of solving it again."""
     other_side = HALVES[1 - HALVES.index(side)]
     other_port = PORTS[1 - PORTS.index(port)]
     high = np.linspace(vdd, 0.0, count + 1)[1:]
@@ -381,9 +392,14 @@ def write_walk(cell, vdd, port, side, count=WRITE_POINTS):
     node = np.tile(high, cell.count)
 
     # the other half follows the high node, its port-on access to a bitline at vdd
-    word = {port: vdd, other_port: 0.0}
-    bits = {port: vdd, other_port: vdd}
-    low = cell.transfer(other_side, members, node, vdd, word, bits).voltage
+    if low is None:
+        word = {port: vdd, other_port: 0.0}
+        bits = {port: vdd, other_port: vdd}
+        low = cell.transfer(other_side, members, node, vdd, word, bits).voltage
+    else:
+        low = np.ravel(low)
+        if low.shape != node.shape:
+            raise CellError(f"the other node has {low.size} points where the walk has {node.size}")
 
     # what the latch drives into the high node, and the written access device
     held = [cell.current(f"pu_{side}", members, node, low, vdd, vdd),

@@ -191,34 +191,6 @@ def _entries(paths, limits):
 
 
 # ------------------------------------------------------------------------------
-# Surrogate figures of a row
-# ------------------------------------------------------------------------------
-
-def surrogate_figures(study_row, sizings, cache, model):
-    """The surrogate's row figure of each sizing: worst over the row's conditions, None where any has none."""
-    sizes = cell.population(sizings)
-    values = np.full(len(sizings), np.nan)
-    first = True
-    for condition in study_row.row.conditions:
-        if study_row.statistic:
-            figure = "read_snm" if study_row.figure == "read_snm_mv" else "write_trip"
-            found = spread.spread(cache, model, sizes, figure, condition.vdd, condition.corner,
-                                  condition.temp_c).ratio()
-        else:
-            bench = study_row.row.figure.split(".")[0]
-            model_cell = cell.Cell.build(cache, sizes, condition.corner, condition.temp_c)
-            found = np.array([np.nan if value is None else value for value in
-                              study.bench_figures(model_cell, condition.vdd, bench)[study_row.figure]])
-        if first:
-            values, first = found, False
-        elif study_row.row.low is not None:
-            values = np.where(np.isnan(values) | np.isnan(found), np.nan, np.minimum(values, found))
-        else:
-            values = np.where(np.isnan(values) | np.isnan(found), np.nan, np.maximum(values, found))
-    return [None if np.isnan(value) else float(value) for value in values]
-
-
-# ------------------------------------------------------------------------------
 # Layout losses
 # ------------------------------------------------------------------------------
 
@@ -281,7 +253,7 @@ def derive(args):
         if not surrogate:
             surrogate["cache"] = lattice.Cache(args.models, limits)
             surrogate["model"] = mismatch.load(args.mismatch, limits)
-        found = surrogate_figures(study_row, [entries[name].sizing for name in close], surrogate["cache"],
+        found = study.row_figures(study_row, [entries[name].sizing for name in close], surrogate["cache"],
                                   surrogate["model"])
         pairs = [(figures[name], value) for name, value in zip(close, found)]
         term = surrogate_term(pairs)

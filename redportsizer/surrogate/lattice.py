@@ -105,10 +105,26 @@ AXES = (CubicAxis(VGS_POINTS), CubicAxis(VDS_POINTS), LinearAxis(VSB_POINTS))
 def coefficients(values, axes=AXES):
     """Knot values, and second derivatives along VGS, along VDS and along both."""
     gate, drain = axes[0].curvature, axes[1].curvature
-    along_gate = np.einsum("ai,...ijk->...ajk", gate, values)
-    along_drain = np.einsum("bj,...ijk->...ibk", drain, values)
-    along_both = np.einsum("bj,...ijk->...ibk", drain, along_gate)
+    shape = values.shape
+    flat_gate = values.reshape(*shape[:-3], shape[-3], shape[-2] * shape[-1])
+    along_gate = np.matmul(gate, flat_gate).reshape(shape)
+    along_drain = np.matmul(drain, values)
+    along_both = np.matmul(drain, along_gate)
     return np.stack([values, along_gate, along_drain, along_both], axis=-5)
+
+
+def flat_table(values, axes=AXES):
+    """The coefficients of one lattice as rows of (term, output) over its points, VSB fastest.
+
+    The points come last so that every step of an interpolation runs over one
+    long row of points."""
+    table = coefficients(values, axes)
+    return np.ascontiguousarray(table.reshape(12, -1))
+
+
+def corner_steps(drains, bodies):
+    """Point steps from the lower corner of a lattice cell to its eight corners, VGS end slowest."""
+    return np.array([(p * drains + q) * bodies + r for p in (0, 1) for q in (0, 1) for r in (0, 1)])
 
 
 # ------------------------------------------------------------------------------
@@ -119,15 +135,18 @@ def coefficients(values, axes=AXES):
 class Lattice:
     """VT, n and log IS of a device on the bias lattice, for one size or a stack of sizes.
 
-    `values` has shape (3, VGS, VDS, VSB) for one size, or (count, 3, VGS, VDS, VSB)
-    for a stack whose entries pair with the biases they are evaluated at."""
+    `values` has shape (3, VGS, VDS, VSB) for one size. A stack keeps only the
+    coefficient rows of its sizes side by side, and its entries pair with the
+    biases they are evaluated at."""
     device: str
     temp_c: int
     values: np.ndarray
     axes:   tuple = AXES
 
     def __post_init__(self):
-        self.table = coefficients(self.values, self.axes)
+        self.shape = self.values.shape[-3:]
+        self.count = None
+        self.flat = flat_table(self.values, self.axes)
 
     def parameters(self, vgs, vds, vsb, members=None):
         """VT, n and log IS at the biases, and their slopes in VGS, VDS and VSB.
@@ -138,38 +157,54 @@ class Lattice:
         pairs with the biases one to one."""
         shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb)).shape
         vgs, vds, vsb = (np.ravel(np.broadcast_to(v, shape)) for v in (vgs, vds, vsb))
+        count = len(vgs)
         gate, drain, body = (axis.place(v) for axis, v in zip(self.axes, (vgs, vds, vsb)))
-        stacked = self.values.ndim == 5
+        stacked = self.count is not None
         if members is not None:
             if not stacked:
                 raise LatticeError("members name lattices of a stack, and this lattice is one size")
             rows = np.ravel(np.broadcast_to(np.asarray(members, dtype=int), shape))
-            if rows.size and (rows.min() < 0 or rows.max() >= len(self.values)):
-                raise LatticeError(f"a member index is outside the stack of {len(self.values)} lattices")
-        elif stacked and len(self.values) != len(vgs):
-            raise LatticeError(f"a stack of {len(self.values)} lattices can't pair with {len(vgs)} biases")
+            if rows.size and (rows.min() < 0 or rows.max() >= self.count):
+                raise LatticeError(f"a member index is outside the stack of {self.count} lattices")
+        elif stacked:
+            if self.count != count:
+                raise LatticeError(f"a stack of {self.count} lattices can't pair with {count} biases")
+            rows = np.arange(count)
         else:
-            rows = np.arange(len(vgs))
+            rows = None
 
-        values = np.zeros((3, len(vgs)))
-        slopes = np.zeros((3, 3, len(vgs)))
-        for p in (0, 1):
-            for q in (0, 1):
-                for r in (0, 1):
-                    at = (gate.index + p, drain.index + q, body.index + r)
-                    corner = (np.moveaxis(self.table[(rows, slice(None), slice(None)) + at], 0, -1)
-                              if stacked else self.table[(slice(None), slice(None)) + at])
-                    # corner: (knot, VGS bend, VDS bend, both) x output x point
-                    def mix(g_value, g_bend, d_value, d_bend):
-                        return (g_value * d_value * corner[0] + g_bend * d_value * corner[1]
-                                + g_value * d_bend * corner[2] + g_bend * d_bend * corner[3])
-                    plain = mix(gate.value[p], gate.bend[p], drain.value[q], drain.bend[q])
-                    values += body.value[r] * plain
-                    slopes[:, 0] += body.value[r] * mix(gate.slope[p], gate.bend_slope[p],
-                                                        drain.value[q], drain.bend[q])
-                    slopes[:, 1] += body.value[r] * mix(gate.value[p], gate.bend[p],
-                                                        drain.slope[q], drain.bend_slope[q])
-                    slopes[:, 2] += body.slope[r] * plain
+        # the eight corners of each point's lattice cell in one gather: (term, output, VGS end, VDS end,
+        # VSB end, point); np.take, because indexing by an array of positions is many times slower here
+        gates, drains, bodies = self.shape
+        base = (gate.index * drains + drain.index) * bodies + body.index
+        if rows is not None:
+            base = base + rows * (gates * drains * bodies)
+        at = (corner_steps(drains, bodies)[:, None] + base[None, :]).ravel()
+        corners = np.take(self.flat, at, axis=1).reshape(4, 3, 2, 2, 2, count)
+
+        # along VSB (linear), then VDS, then VGS
+        def along_body(weights):
+            return weights[0] * corners[:, :, :, :, 0] + weights[1] * corners[:, :, :, :, 1]
+
+        def along_drain(held, value, bend):
+            # the terms that pair with the VGS knot value, and those that pair with the VGS bend
+            knot = (value[0] * held[0, :, :, 0] + bend[0] * held[2, :, :, 0]
+                    + value[1] * held[0, :, :, 1] + bend[1] * held[2, :, :, 1])
+            curved = (value[0] * held[1, :, :, 0] + bend[0] * held[3, :, :, 0]
+                      + value[1] * held[1, :, :, 1] + bend[1] * held[3, :, :, 1])
+            return knot, curved
+
+        def along_gate(knot, curved, value, bend):
+            return value[0] * knot[:, 0] + bend[0] * curved[:, 0] + value[1] * knot[:, 1] + bend[1] * curved[:, 1]
+
+        held = along_body(body.value)
+        knot, curved = along_drain(held, drain.value, drain.bend)
+        values = along_gate(knot, curved, gate.value, gate.bend)
+        slopes = np.empty((3, 3, count))
+        slopes[:, 0] = along_gate(knot, curved, gate.slope, gate.bend_slope)
+        slopes[:, 1] = along_gate(*along_drain(held, drain.slope, drain.bend_slope), gate.value, gate.bend)
+        slopes[:, 2] = along_gate(*along_drain(along_body(body.slope), drain.value, drain.bend),
+                                  gate.value, gate.bend)
         return values, slopes
 
     @classmethod
@@ -184,10 +219,10 @@ class Lattice:
                 raise LatticeError("can't stack lattices on different bias points")
         stacked = cls.__new__(cls)
         stacked.device, stacked.temp_c, stacked.axes = first.device, first.temp_c, first.axes
-        stacked.values = np.stack([lattice.values for lattice in lattices])
+        stacked.values, stacked.shape, stacked.count = None, first.shape, len(lattices)
 
-        # the coefficients act along the bias axes alone, so each lattice's own table stacks as it is
-        stacked.table = np.stack([lattice.table for lattice in lattices])
+        # the coefficients act along the bias axes alone, so each lattice's own rows stack as they are
+        stacked.flat = np.concatenate([lattice.flat for lattice in lattices], axis=1)
         return stacked
 
 
@@ -200,6 +235,33 @@ def build(model, w_um, l_um):
 # ------------------------------------------------------------------------------
 # Cache by device, size and condition
 # ------------------------------------------------------------------------------
+
+# glibc's mallopt parameters, and the bounds set here
+M_TRIM_THRESHOLD = -1
+M_TOP_PAD        = -2
+M_MMAP_THRESHOLD = -3
+MMAP_FLOOR       = 32 << 20
+TRIM_FLOOR       = 1 << 30
+TOP_PAD          = 64 << 20
+
+
+def keep_freed_memory():
+    """Keep freed blocks in the process rather than return them to the kernel; True where glibc took it.
+
+    glibc maps every block over 128 kB afresh and unmaps it when freed, and
+    most temporaries of an evaluation are of that size, so each of their pages
+    faulted again on its next use. That took two thirds of the time of a
+    lattice evaluation on this machine."""
+    import ctypes
+    import ctypes.util
+    name = ctypes.util.find_library("c")
+    try:
+        libc = ctypes.CDLL(name)
+        settings = ((M_MMAP_THRESHOLD, MMAP_FLOOR), (M_TRIM_THRESHOLD, TRIM_FLOOR), (M_TOP_PAD, TOP_PAD))
+        return all(libc.mallopt(option, value) == 1 for option, value in settings)
+    except (OSError, AttributeError, TypeError):
+        return False
+
 
 class Cache:
     """Lattices by (device, W, L, corner, temperature), with each size model loaded once.
@@ -218,6 +280,7 @@ class Cache:
         self.reused = 0
         self.dropped = 0
         self.seconds = 0.0
+        keep_freed_memory()
 
     def model(self, device, corner, temp_c):
         key = (device, corner, int(temp_c))

@@ -449,44 +449,132 @@ def _problem(grid, pool, found, limit, leakage_row, history, parent_clock):
 class Generation:
     """One batch of the search: its sizings, those judged anew, the wall seconds of their judgement
     and the CPU seconds of each stage. The parent's stage is its CPU time between two batches, which
-    is pymoo's own work on the generation."""
-    number:  int
-    sizings: int
-    judged:  int
-    wall:    float
-    stages:  dict
+    is pymoo's own work on the generation. `hypervolume` is that of the population's feasible points
+    once the generation has joined it (HYPERVOLUME_UNIT, see reference_point)."""
+    number:      int
+    sizings:     int
+    judged:      int
+    wall:        float
+    stages:      dict
+    hypervolume: float | None = None
 
 
 @dataclass
 class Result:
-    """The final population's scores, its feasible non-dominated points, the count judged and each
-    generation's record."""
+    """The final population's scores, its feasible non-dominated points, the count judged, each
+    generation's record and the hypervolume's reference point."""
     population:  list
     front:       list
     judged:      int
     generations: list
+    reference:   tuple
 
 
 def run(grid, pool, found, limit, leakage_row, population=POPULATION, generations=GENERATIONS, seed=SEED):
     """NSGA-II over the grid indices, SBX crossover and polynomial mutation, both rounded to the grid."""
     from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.core.callback import Callback
     from pymoo.operators.crossover.sbx import SBX
     from pymoo.operators.mutation.pm import PM
     from pymoo.operators.repair.rounding import RoundingRepair
     from pymoo.operators.sampling.rnd import IntegerRandomSampling
     from pymoo.optimize import minimize
 
+    reference = reference_point(found, limit, leakage_row)
     history, parent_clock = [], [time.process_time()]
+
+    class Volume(Callback):
+        def notify(self, algorithm):
+            begin = time.process_time()
+            objectives, violation = algorithm.pop.get("F", "CV")
+            history[-1].hypervolume = hypervolume(objectives[np.ravel(violation) <= 0.0], reference)
+            parent_clock[0] += time.process_time() - begin
+
     algorithm = NSGA2(pop_size=population, sampling=IntegerRandomSampling(),
                       crossover=SBX(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
                       mutation=PM(prob=1.0, eta=ETA, vtype=float, repair=RoundingRepair()),
                       eliminate_duplicates=True)
     problem = _problem(grid, pool, found, limit, leakage_row, history, parent_clock)
-    result = minimize(problem, algorithm, ("n_gen", generations), seed=seed, verbose=False)
+    result = minimize(problem, algorithm, ("n_gen", generations), seed=seed, verbose=False, callback=Volume())
     final = pool.scores(grid.sizes(result.pop.get("X")))
     front = [] if result.opt is None else pool.scores(grid.sizes(result.opt.get("X")))
     front = [score for score in front if score.feasible(limit)]
-    return Result(final, front, len(pool.known), history)
+    return Result(final, front, len(pool.known), history, tuple(reference))
+
+
+# ------------------------------------------------------------------------------
+# Convergence
+# ------------------------------------------------------------------------------
+
+HYPERVOLUME_UNIT = "um2 pA"
+SETTLED_SHARE    = 0.005
+SETTLED_SPAN     = 10
+
+
+def reference_point(found, limit, leakage_row):
+    """Area limit, the leakage row's limit and no margin: the worst objectives that a sizing may have."""
+    for target in found:
+        if target.name == leakage_row:
+            return np.array([limit, target.limit, 0.0])
+    raise SearchError(f"no row '{leakage_row}' among the rows, so the hypervolume has no reference point")
+
+
+def hypervolume(points, reference):
+    """Volume that the minimised points (count, 3) dominate up to the reference point.
+
+    A point not below the reference in every objective adds nothing, and no
+    point gives 0. A point that is not a number is refused."""
+    reference = np.asarray(reference, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if points.size == 0:
+        return 0.0
+    if points.ndim != 2 or points.shape[1] != len(reference):
+        raise SearchError(f"hypervolume of points of shape {points.shape} against a reference of {len(reference)}")
+    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(reference)):
+        raise SearchError("a point or the reference of the hypervolume is not a finite number")
+    inside = points[np.all(points < reference, axis=1)]
+    if not len(inside):
+        return 0.0
+    from pymoo.indicators.hv import HV
+    return float(HV(ref_point=reference)(inside))
+
+
+def settled_after(volumes, share=SETTLED_SHARE, span=SETTLED_SPAN):
+    """First generation (from 1) after which the hypervolume never gains `share` or more of itself
+    over `span` generations, or None where that is not shown within the run.
+
+    It needs `span` generations beyond the one named; a run shorter than that, or a
+    hypervolume of 0, shows nothing. A missing figure is refused."""
+    volumes = [None if value is None else float(value) for value in volumes]
+    if any(value is None or not np.isfinite(value) or value < 0 for value in volumes):
+        raise SearchError("a generation has no hypervolume, so its convergence can't be judged")
+    found = None
+    for start in range(len(volumes) - span - 1, -1, -1):
+        first, last = volumes[start], volumes[start + span]
+        if first <= 0 or last - first >= share * first:
+            break
+        found = start + 1
+    return found
+
+
+def hypervolume_lines(generations, reference, per_line=8):
+    """Hypervolume of every generation, `per_line` to a line, with the reference point and where it settled."""
+    if not generations:
+        raise SearchError("the search recorded no generation, so it has no hypervolume")
+    volumes = [generation.hypervolume for generation in generations]
+    area, leakage, margin = reference
+    lines = [f"  reference point: area {area:g} um2, hold leakage {leakage:g} pA, least margin {0.0 - margin:g}; "
+             f"hypervolume in {HYPERVOLUME_UNIT}"]
+    for start in range(0, len(generations), per_line):
+        chosen = generations[start:start + per_line]
+        lines.append(f"  {chosen[0].number:>4}-{chosen[-1].number:<4}" +
+                     "".join(f"{'none' if g.hypervolume is None else f'{g.hypervolume:.4f}':>10}" for g in chosen))
+    after = settled_after(volumes)
+    lines.append(f"  settled (gains under {100 * SETTLED_SHARE:g} % over {SETTLED_SPAN} generations) after "
+                 f"generation {after}" if after is not None else
+                 f"  not settled: the hypervolume still gains {100 * SETTLED_SHARE:g} % or more over "
+                 f"{SETTLED_SPAN} generations near the end, or the run is shorter than {SETTLED_SPAN + 1}")
+    return lines
 
 
 def stage_totals(generations):

@@ -98,18 +98,21 @@ def _read_spread(base, steps, vdd):
     return Spread(nominal, {lobe: sigma for lobe in nominal})
 
 
-def _write_case(model, vdd):
-    high, bitline, low, _ = cell.write_walk(model, vdd, "a", "q")
+def _write_case(model, vdd, low=None):
+    """Write trip (mV) of case a_q per sizing, NaN where it does not write, and the walk's other node."""
+    high, bitline, low, _ = cell.write_walk(model, vdd, "a", "q", low=low)
     trips, wrote = cell.trip_of(high, bitline, low)
-    return np.where(wrote, 1e3 * trips, np.nan)
+    return np.where(wrote, 1e3 * trips, np.nan), low
 
 
 def _write_spread(base, steps, vdd):
-    nominal = _write_case(base, vdd)
+    # a shift in the written (Q) half leaves the other node of the walk as it is
+    nominal, low = _write_case(base, vdd)
     squares = np.zeros(base.count)
     for device in cell.DEVICES:
-        up = _write_case(base.shifted({device: steps[device]}), vdd)
-        down = _write_case(base.shifted({device: -steps[device]}), vdd)
+        kept = low if device in Q_HALF else None
+        up, _ = _write_case(base.shifted({device: steps[device]}), vdd, kept)
+        down, _ = _write_case(base.shifted({device: -steps[device]}), vdd, kept)
         squares += ((up - down) / 2.0) ** 2
     sigma = np.sqrt(squares)
     cases = [f"{port}_{side}" for port in cell.PORTS for side in cell.HALVES]

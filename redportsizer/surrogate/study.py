@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from redportsizer import bounds, reference, sizing, sizing_table, spec
-from redportsizer.surrogate import cell, devices, lattice, size_gp
+from redportsizer.surrogate import cell, devices, lattice, size_gp, spread
 
 ROOT     = Path(__file__).resolve().parents[2]
 SIZINGS  = "tests/cases/accuracy_sizings.csv"
@@ -91,6 +91,35 @@ def evaluate(cache, sizes, rows):
             for name, values in bench_figures(model, vdd, bench).items():
                 found[(name, corner, temp_c, round(vdd, 6))] = values
     return found, time.perf_counter() - begin
+
+
+# ------------------------------------------------------------------------------
+# Surrogate figures of a row
+# ------------------------------------------------------------------------------
+
+def row_figures(study_row, sizings, cache, model):
+    """The surrogate's figure of a study row (near.StudyRow) for each sizing: worst over the row's
+    conditions, None where any has none."""
+    sizes = cell.population(sizings)
+    values = np.full(len(sizings), np.nan)
+    first = True
+    for condition in study_row.row.conditions:
+        if study_row.statistic:
+            figure = "read_snm" if study_row.figure == "read_snm_mv" else "write_trip"
+            found = spread.spread(cache, model, sizes, figure, condition.vdd, condition.corner,
+                                  condition.temp_c).ratio()
+        else:
+            bench = study_row.row.figure.split(".")[0]
+            model_cell = cell.Cell.build(cache, sizes, condition.corner, condition.temp_c)
+            found = np.array([np.nan if value is None else value for value in
+                              bench_figures(model_cell, condition.vdd, bench)[study_row.figure]])
+        if first:
+            values, first = found, False
+        elif study_row.row.low is not None:
+            values = np.where(np.isnan(values) | np.isnan(found), np.nan, np.minimum(values, found))
+        else:
+            values = np.where(np.isnan(values) | np.isnan(found), np.nan, np.maximum(values, found))
+    return [None if np.isnan(value) else float(value) for value in values]
 
 
 # ------------------------------------------------------------------------------
