@@ -164,13 +164,47 @@ def test_screened_sizing_is_infeasible_with_no_mean_sigma(targets, surrogate):
     """A sizing that misses read SNM gets no mean/sigma run, and its mean/sigma constraints read 0."""
     limit = search.area_limit(spec.load())
     judge = search.Judge(targets, limit, *surrogate)
-    bad, good = judge(np.array([AX_TWICE, PICK]))
+    bad, good = judge(np.array([PAST_SNM, PICK]))
     assert bad.screened and not bad.feasible(limit) and np.isnan(bad.figures["read_snm_mc_1v4"])
     constraints = dict(zip([t.name for t in targets], bad.constraints(targets, limit)))
     assert constraints["read_snm_mc_1v4"] == 0.0 and constraints["read_snm"] > 0
     assert not good.screened and good.feasible(limit)
     assert good.least == pytest.approx(min(value for name, value in good.margins.items()
                                            if name != "retention_voltage"))
+
+
+# sizings whose first missed row, in the judge's order, is missed by less than its guard (write trip
+# at 1.2 V, 259.9 mV against 250 mV and 277.7 after its guard) and by more (hold leakage 126.5 pA
+# against 50 pA; read SNM 97.9 mV against 120 mV), and one over the area limit; figures of the
+# surrogate at 9c40988, read off a full evaluation of 300 drawn sizings (seed 5)
+WITHIN_GUARD = (0.720, 0.320, 0.620, 0.310, 0.435, 0.385)
+PAST_LIMIT   = (0.525, 0.430, 0.915, 0.155, 0.585, 0.170)
+PAST_SNM     = (0.485, 0.215, 0.530, 0.285, 0.665, 0.430)
+OVER_AREA    = (2.000, 0.500, 1.000, 0.500, 2.000, 0.500)
+
+
+def test_row_by_row_judge_keeps_the_full_evaluation_s_feasible_set_and_signs(targets, surrogate):
+    """Against every row judged on every sizing: the same feasible sizings, the same margin on every
+    row that the judge took, and a screened sizing always fails a row or the area."""
+    limit = search.area_limit(spec.load())
+    sizes = np.array([PICK, WITHIN_GUARD, PAST_LIMIT, PAST_SNM, AX_TWICE, OVER_AREA])
+    scores = search.Judge(targets, limit, *surrogate)(sizes)
+    full = search.margins(targets, search.evaluate(targets, sizes, *surrogate))
+    areas = search.Area()(sizes)
+    for index, score in enumerate(scores):
+        feasible = areas[index] <= limit and all(full[t.name][index] >= 0 for t in targets)
+        assert score.feasible(limit) == feasible
+        for name, margin in score.margins.items():
+            assert margin == pytest.approx(full[name][index], rel=1e-9, abs=1e-12)
+        if score.screened:
+            assert max(score.constraints(targets, limit)) > 0
+    within, past, snm, over = scores[1:4] + scores[5:]
+    assert within.screened and "write_trip_1v2" in within.margins and "read_snm_1v2" in within.margins
+    assert within.margins["write_trip_1v2"] < 0 and "read_snm_mc_1v4" not in within.margins
+    assert past.margins["hold_leakage"] < 0 and "write_trip" not in past.margins
+    assert snm.margins["read_snm"] < 0 and "retention_voltage" not in snm.margins
+    assert over.margins == {} and over.least_row == search.NO_ROW
+    assert not scores[0].screened and scores[0].feasible(limit)
 
 
 def test_same_seed_gives_the_same_search_and_pick():

@@ -21,6 +21,9 @@ RETENTION = "retention.drv_mv"
 # a margin that no sizing can have, for a figure the equations could not settle
 UNSETTLED = -1.0
 
+# the least row of a sizing judged on no row with a figure
+NO_ROW = "none"
+
 BENCH_OF = {"butterfly.read_snm_mv": "read_snm", "write_trip.write_trip_mv": "write_trip",
             "read_current.read_current_ua": "read_current", "leakage.hold_leakage_pa": "hold_leakage",
             RETENTION: "retention"}
@@ -178,22 +181,24 @@ def _condition_figure(model_cell, bench, vdd, test_v=None):
     raise SearchError(f"bench '{bench}' has no equations")
 
 
-def evaluate(found, sizes, cache, mismatch, stages=None):
-    """Figures of every target for the sizes (count, 6).
+def evaluate(found, sizes, cache, mismatch, stages=None, cells=None, rows=None):
+    """Figures of every target for the sizes (count, 6), or for the sizes of `rows` alone.
 
     The retention row is a test, not a voltage: 1 where the hold curves still
     cross three times at the limit less its guard, 0 where they cross once, NaN
     where unsettled. Where `stages` is given, the CPU seconds of each target are
-    added to it under its stage, lattice builds apart."""
-    sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    added to it under its stage, lattice builds apart. `cells` keeps the cells
+    of all the sizes by condition from one call to the next."""
+    all_sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    sizes = all_sizes if rows is None else all_sizes[rows]
     result = Evaluation(sizes)
-    cells = {}
+    cells = {} if cells is None else cells
 
     def model_cell(corner, temp_c):
         key = (corner, temp_c)
         if key not in cells:
-            cells[key] = cell.Cell.build(cache, sizes, corner, temp_c)
-        return cells[key]
+            cells[key] = cell.Cell.build(cache, all_sizes, corner, temp_c)
+        return cells[key] if rows is None else cells[key].subset(rows)
 
     for target in found:
         bench = BENCH_OF[target.row.figure]
@@ -279,8 +284,10 @@ class Grid:
 class Score:
     """Objectives, constraints and row figures of one sizing.
 
-    `screened` is true where the mean/sigma rows were not computed because a
-    cheaper row or the area already failed; their constraints then read 0."""
+    `screened` is true where some rows were not judged because a cheaper row or
+    the area already failed (see Judge); `margins` holds the judged rows alone,
+    and the others' constraints read 0. `least_row` is NO_ROW where no row with
+    a figure was judged, and `least` then reads UNSETTLED."""
     sizes:      tuple
     area:       float
     figures:    dict
@@ -295,16 +302,33 @@ class Score:
         return [self.area, leakage if np.isfinite(leakage) else 1e9, -self.least]
 
     def constraints(self, found, limit):
-        values = [0.0 if self.screened and target.row.statistic else -self.margins[target.name]
-                  for target in found]
+        values = [-self.margins[target.name] if target.name in self.margins else 0.0 for target in found]
         return values + [self.area / limit - 1.0]
 
     def feasible(self, limit):
         return not self.screened and self.area <= limit and all(value >= 0 for value in self.margins.values())
 
 
+# benches in the order that the judge takes their rows, the cheapest first; the retention row
+# comes last, as its test at the limit less the guard can't tell a miss by more than the guard
+JUDGE_ORDER = ("read_current", "hold_leakage", "write_trip", "read_snm", "retention")
+
+
+def judge_order(found):
+    """The rows other than mean/sigma in the order that the judge takes them; rows of a bench keep theirs."""
+    cheap = [target for target in found if not target.row.statistic]
+    return sorted(cheap, key=lambda target: JUDGE_ORDER.index(BENCH_OF[target.row.figure]))
+
+
 class Judge:
-    """Scores of sizings from the cell equations, the mean/sigma rows only where every other row is met."""
+    """Scores of sizings from the cell equations, taking the rows from the cheapest.
+
+    A sizing over the area limit is judged on no row, and one whose figure of a
+    row misses the row's limit itself, by more than its guard, or has no figure,
+    on no later row. The mean/sigma rows come last, only where every other row
+    is met after its guard. The same sizing is always judged on the same rows,
+    and a row it was not judged on reads 0 in its constraints, which the row or
+    area that it failed keeps infeasible."""
 
     def __init__(self, found, limit, cache, mismatch, area=None):
         self.found = found
@@ -312,42 +336,55 @@ class Judge:
         self.cache = cache
         self.mismatch = mismatch
         self.area = area or Area()
-        self.cheap = [target for target in found if not target.row.statistic]
+        self.cheap = judge_order(found)
         self.costly = [target for target in found if target.row.statistic]
-        self.statistic = {target.name for target in self.costly}
         self.stages = {}
 
     def __call__(self, sizes):
         sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+        count = len(sizes)
         areas = self.area(sizes)
-        first = evaluate(self.cheap, sizes, self.cache, self.mismatch, self.stages)
-        first_margins = margins(self.cheap, first)
-        passed = (areas <= self.limit) & np.all(np.vstack([first_margins[t.name] >= 0 for t in self.cheap]), axis=0)
+        figures = {target.name: np.full(count, np.nan) for target in self.found}
+        worst = {target.name: [target.row.conditions[0]] * count for target in self.found}
+        judged = {target.name: np.zeros(count, dtype=bool) for target in self.found}
+        cells = {}
 
-        figures = {name: values.copy() for name, values in first.figures.items()}
-        worst = {name: list(values) for name, values in first.worst.items()}
-        for target in self.costly:
-            figures[target.name] = np.full(len(sizes), np.nan)
-            worst[target.name] = [target.row.conditions[0]] * len(sizes)
-        chosen = np.flatnonzero(passed)
-        if chosen.size:
-            second = evaluate(self.costly, sizes[chosen], self.cache, self.mismatch, self.stages)
-            for target in self.costly:
-                figures[target.name][chosen] = second.figures[target.name]
+        def judge(target, rows):
+            if not rows.size:
+                return
+            found = evaluate([target], sizes, self.cache, self.mismatch, self.stages, cells, rows)
+            figures[target.name][rows] = found.figures[target.name]
+            for place, row in enumerate(rows):
+                worst[target.name][row] = found.worst[target.name][place]
+            judged[target.name][rows] = True
 
-        merged = Evaluation(sizes, figures, worst)
-        row_margins = margins(self.found, merged)
+        open_rows = areas <= self.limit
+        for target in self.cheap:
+            judge(target, np.flatnonzero(open_rows))
+            if target.row.figure != RETENTION:
+                values = figures[target.name]
+                open_rows &= np.array([target.row.meets(value) for value in values])
+        cheap_margins = margins(self.cheap, Evaluation(sizes, figures))
+        passed = open_rows & np.all(np.vstack([cheap_margins[t.name] >= 0 for t in self.cheap]), axis=0)
+        if self.costly:
+            chosen = np.flatnonzero(passed)
+            if chosen.size:
+                found = evaluate(self.costly, sizes[chosen], self.cache, self.mismatch, self.stages)
+                for target in self.costly:
+                    figures[target.name][chosen] = found.figures[target.name]
+                    judged[target.name][chosen] = True
+
+        row_margins = margins(self.found, Evaluation(sizes, figures))
         scores = []
-        for index in range(len(sizes)):
-            kept = [t.name for t in self.found if t.row.figure != RETENTION and (passed[index] or not t.row.statistic)]
-            values = {name: float(row_margins[name][index]) for name in row_margins}
-            least_row = min(kept, key=lambda name: values[name])
+        for index in range(count):
+            kept = {t.name: float(row_margins[t.name][index]) for t in self.found if judged[t.name][index]}
+            ranked = [t.name for t in self.found if t.name in kept and t.row.figure != RETENTION]
+            least_row = min(ranked, key=lambda name: kept[name]) if ranked else NO_ROW
+            screened = not all(judged[t.name][index] for t in self.found)
             scores.append(Score(tuple(np.round(sizes[index], 3)), float(areas[index]),
-                                {name: float(figures[name][index]) for name in figures},
-                                {name: worst[name][index] for name in worst},
-                                {name: values[name] for name in values
-                                 if passed[index] or name not in self.statistic},
-                                values[least_row], least_row, not bool(passed[index])))
+                                {name: float(values[index]) for name, values in figures.items()},
+                                {name: values[index] for name, values in worst.items()},
+                                kept, kept[least_row] if ranked else UNSETTLED, least_row, screened))
         return scores
 
 
