@@ -20,6 +20,7 @@ from redportsizer.surrogate import cell, guard, lattice, mismatch, search, size_
 
 ROOT     = Path(__file__).resolve().parent.parent
 OUT      = "build/size"
+LATTICES = "lattices"   # the search's lattices on disk, under the output folder, for the next search
 WORKERS  = 2
 OTHERS   = 11
 SAMPLES  = near.MC_SAMPLES
@@ -411,7 +412,7 @@ def hypervolume_plot(generations, reference, path):
     area, leakage, margin = reference
     axes.set_xlabel("generation")
     axes.set_ylabel(f"hypervolume ({search.HYPERVOLUME_UNIT})")
-    axes.set_title(f"Feasible points, reference {area:g} um2, {leakage:g} pA, margin {0.0 - margin:g}")
+    axes.set_title(f"Feasible points judged, reference {area:g} um2, {leakage:g} pA, margin {0.0 - margin:g}")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
@@ -456,7 +457,8 @@ def size(args, report):
 
     # search
     begin = time.perf_counter()
-    pool = search.Pool(targets, limit, args.models, args.mismatch, str(args.bounds), args.workers, search.CACHE_MOST)
+    pool = search.Pool(targets, limit, args.models, args.mismatch, str(args.bounds), args.workers, search.CACHE_MOST,
+                       out / LATTICES)
     try:
         result = search.run(given.grid, pool, targets, limit, "hold_leakage", args.population, args.generations,
                             args.seed)
@@ -465,7 +467,7 @@ def size(args, report):
         report.say("size: CPU time of the search by stage, over both workers and the parent")
         for line in search.profile_lines(result.generations):
             report.say(line)
-        report.say("size: hypervolume of the population's feasible points after each generation")
+        report.say("size: hypervolume of the feasible points of every sizing judged, after each generation")
         for line in search.hypervolume_lines(result.generations, result.reference):
             report.say(line)
         if args.search_only:

@@ -81,6 +81,48 @@ def test_long_step_out_of_a_rail_tail_is_not_settled():
     assert found.converged[0] or np.isnan(found.voltage[0])
 
 
+def test_twin_access_devices_carry_one_current_twice():
+    """Both wordlines on: the transfer that takes the two access devices as one equals the one with the
+    B device shifted by 1e-12 V, which takes them apart."""
+    on = {port: np.full(5, VDD) for port in cell.PORTS}
+    members, vin = np.zeros(5, dtype=int), np.linspace(0.0, VDD, 5)
+    model, apart = stand_in(), stand_in(shifts={"axb_q": 1e-12})
+    assert model.twin_access("q", members, on, on) and not apart.twin_access("q", members, on, on)
+    off = {"a": np.full(5, VDD), "b": np.zeros(5)}
+    assert not model.twin_access("q", members, off, on)
+    together = model.transfer("q", members, vin, VDD, on, on).voltage
+    assert np.allclose(together, apart.transfer("q", members, vin, VDD, on, on).voltage, rtol=0, atol=1e-8)
+
+
+def test_copies_carry_shifts_of_their_own():
+    """Two copies of two sizings, the second copy with the pull-down shifted: the first copy reads as
+    the cell, the second as the cell built with the shift."""
+    base = stand_in(count=2)
+    copies = base.copies(2).shifted({"pd_q": np.array([0.0, 0.0, 0.05, 0.05])})
+    assert copies.count == 4
+    found = cell.read_snm(copies, VDD)
+    assert found[:2] == pytest.approx(cell.read_snm(base, VDD), rel=1e-12)
+    assert found[2:] == pytest.approx(cell.read_snm(stand_in(count=2, shifts={"pd_q": 0.05}), VDD), rel=1e-12)
+    assert found[2] != pytest.approx(found[0], rel=1e-3)
+
+
+def test_cell_over_conditions_gives_each_condition_s_figures():
+    """The committed sizing and the pick of a short run at tt 27 C and ss -40 C in one cell: point
+    c * 2 + k reads as sizing k in the cell of condition c alone, and hold leakage is refused."""
+    cache = lattice.Cache(MODELS)
+    sizes = np.vstack([cell.population([sizing.load()]), [[0.725, 0.155, 0.910, 0.290, 0.650, 0.290]]])
+    conditions = [("tt", 27), ("ss", -40)]
+    both = cell.Cell.over_conditions(cache, sizes, conditions)
+    assert both.count == 4 and both.corner is None
+    for figure in (lambda model: cell.read_snm(model, VDD), lambda model: cell.write_trip(model, VDD).trip_mv):
+        found = figure(both)
+        for place, (corner, temp) in enumerate(conditions):
+            alone = figure(cell.Cell.build(cache, sizes, corner, temp))
+            assert np.array_equal(found[2 * place:2 * place + 2], alone)
+    with pytest.raises(cell.CellError, match="one corner and temperature"):
+        cell.hold_leakage(both, VDD)
+
+
 # ------------------------------------------------------------------------------
 # Picks over ports, sides and stored values
 # ------------------------------------------------------------------------------

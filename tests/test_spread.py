@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from redportsizer import bounds, near, reference, sizing_table
+from redportsizer import bounds, near, reference, sizing_table, snm
 from redportsizer.surrogate import cell, lattice, mismatch, spread
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -79,6 +79,24 @@ def test_one_device_share_by_hand(landed):
 
     # the access device on the written side weakens the write as its VT rises
     assert shares["axa_q"] < 0 and abs(shares["axa_q"]) > 1.0
+
+
+def test_read_sigma_by_hand(landed):
+    """The read SNM's sigma of the lobe of a low Q, from cells built one shift at a time: each Q-half
+    device moves the Q curve against the nominal QB curve, and by the cell's symmetry its QB-half twin
+    moves this lobe as it moves the other."""
+    cache, model, sizes = landed
+    found = spread.spread(cache, model, sizes, "read_snm", 1.4)
+    steps = spread.sigmas_vt(model, sizes)
+    base = cell.Cell.build(cache, sizes, "tt", 27)
+    nominal = cell.half_curves(base, 1.4, 1.4, "q")
+    squares = 0.0
+    for device in spread.Q_HALF:
+        moved = [cell.half_curves(cell.Cell.build(cache, sizes, "tt", 27, {device: sign * steps[device]}),
+                                  1.4, 1.4, "q") for sign in (1.0, -1.0)]
+        up, down = (snm.lobes(*cell.pair_curves(nominal, curves)[0]) for curves in moved)
+        squares += sum((1e3 * (getattr(up, lobe) - getattr(down, lobe)) / 2.0) ** 2 for lobe in ("q_low", "q_high"))
+    assert found.sigma["q_low"][0] == pytest.approx(math.sqrt(squares), rel=1e-9)
 
 
 def test_against_the_ngspice_samples(landed):

@@ -155,6 +155,22 @@ def test_stack_pairs_each_bias_with_its_own_size():
         stack.parameters(np.zeros(3), 0.1, 0.0)
 
 
+@pytest.mark.parametrize("temps", [(-40, 125), (125, -40)])
+def test_stack_over_temperatures_takes_each_member_at_its_own(temps):
+    """A stack of two lattices at two temperatures: each member's current is its own lattice's, whose
+    thermal voltage differs by a factor 398/233."""
+    single = [lattice.build(Curved("nfet", temp), 0.6, 0.2) for temp in temps]
+    stack = lattice.Lattice.stack(single)
+    assert stack.temp_c is None and list(stack.temps) == list(temps)
+    vd, vg = np.array([0.9, 0.9, 0.05, 0.05]), np.array([0.5, 0.5, 1.2, 1.2])
+    members = np.array([0, 1, 0, 1])
+    found = transistor.drain_current(stack, vd, vg, 0.0, 0.0, members)
+    for k, member in enumerate(members):
+        alone = transistor.drain_current(single[member], vd[k], vg[k], 0.0, 0.0)
+        assert found.id[k] == pytest.approx(alone.id[0], rel=1e-12)
+    assert found.id[0] != pytest.approx(found.id[1], rel=1e-2)
+
+
 def test_stack_refuses_other_devices():
     with pytest.raises(lattice.LatticeError, match="can't stack a pfet at 27 C with a nfet at 27 C"):
         lattice.Lattice.stack([flat("nfet"), flat("pfet")])

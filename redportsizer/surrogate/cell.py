@@ -157,10 +157,12 @@ def _per_point(members, node, vdd, wordlines, bitlines):
 
 @dataclass
 class Cell:
-    """Device lattices of a population at one corner and temperature.
+    """Device lattices of a population at one corner and temperature, or at several (over_conditions,
+    with `corner`, `temp_c` and `gidl` None).
 
     `shifts` holds a VT shift (V, positive weakens) for any of DEVICES, one per
-    sizing; a shift moves the gate voltage that the device's lattice sees."""
+    point of the cell (its sizings, or its rows where it is a subset); a shift
+    moves the gate voltage that the device's lattice sees."""
     sizes:  np.ndarray
     corner: str
     temp_c: int
@@ -169,18 +171,37 @@ class Cell:
     shifts: dict = field(default_factory=dict)
     rows:   np.ndarray | None = None
 
-    @classmethod
-    def build(cls, cache, sizes, corner, temp_c, shifts=None):
-        sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    @staticmethod
+    def _stacks(cache, sizes, conditions):
         stacks = {}
         for index, role in enumerate(sizing.DEVICES):
             widths, lengths = sizes[:, 2 * index], sizes[:, 2 * index + 1]
             try:
                 lattices = [cache.lattice(ROLE_DEVICE[role], w, l, corner, temp_c)
-                            for w, l in zip(widths, lengths)]
+                            for corner, temp_c in conditions for w, l in zip(widths, lengths)]
             except lattice_module.LatticeError as error:
                 raise CellError(f"{role}: {error}") from None
             stacks[role] = lattice_module.Lattice.stack(lattices)
+        return stacks
+
+    @classmethod
+    def over_conditions(cls, cache, sizes, conditions):
+        """The cell of every sizing at every (corner, temperature) of `conditions`, one condition after
+        another: point c * len(sizes) + k is sizing k at condition c, so one solve serves them all.
+
+        It has no single corner, temperature or GIDL model, which hold leakage needs."""
+        sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+        conditions = [(corner, int(temp_c)) for corner, temp_c in conditions]
+        if not conditions:
+            raise CellError("a cell over conditions needs at least one")
+        if len(conditions) == 1:
+            return cls.build(cache, sizes, *conditions[0])
+        return cls(np.tile(sizes, (len(conditions), 1)), None, None, cls._stacks(cache, sizes, conditions), None)
+
+    @classmethod
+    def build(cls, cache, sizes, corner, temp_c, shifts=None):
+        sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+        stacks = cls._stacks(cache, sizes, [(corner, temp_c)])
         try:
             pull_up_gidl = cache.gidl(ROLE_DEVICE["pu"], corner, temp_c)
         except (lattice_module.LatticeError, gidl_module.GidlError) as error:
@@ -193,7 +214,7 @@ class Cell:
         for name, values in shifts.items():
             if name not in DEVICES:
                 raise CellError(f"shift of '{name}', which is not one of {', '.join(DEVICES)}")
-            shifts[name] = np.broadcast_to(np.asarray(values, dtype=float), (len(self.sizes),))
+            shifts[name] = np.broadcast_to(np.asarray(values, dtype=float), (self.count,))
         return replace(self, shifts=shifts)
 
     @property
@@ -201,9 +222,14 @@ class Cell:
         return len(self.sizes) if self.rows is None else len(self.rows)
 
     def subset(self, rows):
-        """The cell for some of its sizings, sharing the lattice stacks."""
+        """The cell for some of its points, each as often as `rows` names it, sharing the lattice stacks."""
         rows = np.asarray(rows, dtype=int)
-        return replace(self, rows=rows if self.rows is None else self.rows[rows])
+        return replace(self, rows=rows if self.rows is None else self.rows[rows],
+                       shifts={name: values[rows] for name, values in self.shifts.items()})
+
+    def copies(self, times):
+        """The cell's points `times` over, copy by copy, for one solve over several sets of shifts."""
+        return self.subset(np.tile(np.arange(self.count), times))
 
     @property
     def symmetric(self):
@@ -213,12 +239,21 @@ class Cell:
     def current(self, device, members, vd, vg, vs, vb):
         """Current into the drain of one of DEVICES for the sizings `members`."""
         role = device.split("_")[0][:2]
-        if self.rows is not None:
-            members = self.rows[np.asarray(members)]
+        members = np.asarray(members)
         gate = np.asarray(vg, dtype=float)
         if device in self.shifts:
             gate = gate - SIGN[ROLE_DEVICE[role]] * self.shifts[device][members]
+        if self.rows is not None:
+            members = self.rows[members]
         return transistor.drain_current(self.stacks[role], vd, gate, vs, vb, members)
+
+    def twin_access(self, half, members, word, bit):
+        """Whether both access devices of `half` see the same wordline, bitline and VT shift at every
+        point; they are of one size, so they then carry one current."""
+        shifts = [self.shifts[device][members] if device in self.shifts else np.zeros(len(members))
+                  for device in (f"ax{port}_{half}" for port in PORTS)]
+        return (np.array_equal(shifts[0], shifts[1]) and np.array_equal(word["a"], word["b"])
+                and np.array_equal(bit["a"], bit["b"]))
 
     # --------------------------------------------------------------------------
     # Transfer curve of one half
@@ -231,13 +266,18 @@ class Cell:
         pairs with the points). Every bitline must be at or above the output."""
         members = np.asarray(members)
         vin, supply, word, bit = _per_point(members, vin, vdd, wordlines, bitlines)
+        twins = self.twin_access(half, members, word, bit)
 
         def balance(v, index):
             who = members[index]
             down = self.current(f"pd_{half}", who, v, vin[index], 0.0, 0.0)
             up = [self.current(f"pu_{half}", who, v, vin[index], supply[index], supply[index])]
-            up += [self.current(f"ax{port}_{half}", who, v, word[port][index], bit[port][index], 0.0)
-                   for port in PORTS]
+            if twins:
+                # both access devices carry the one current, added as the sum below would add it
+                up += 2 * [self.current(f"axa_{half}", who, v, word["a"][index], bit["a"][index], 0.0)]
+            else:
+                up += [self.current(f"ax{port}_{half}", who, v, word[port][index], bit[port][index], 0.0)
+                       for port in PORTS]
             into = -sum(current.id for current in up)
             d_into = -sum(current.d_vd for current in up)
             return log_balance(into, down.id, d_into, down.d_vd)
@@ -538,6 +578,8 @@ def hold_leakage(cell, vdd):
     and both off access devices of the low node, and the off pull-down of the
     high node. The larger stored value is reported, with the cases by the low
     node."""
+    if cell.gidl is None:
+        raise CellError("hold leakage needs a cell of one corner and temperature, for its GIDL model")
     members = np.arange(cell.count)
     rows = members if cell.rows is None else cell.rows
     pull_up_gidl = cell.gidl.current(cell.sizes[rows, 2], cell.sizes[rows, 3], vdd)

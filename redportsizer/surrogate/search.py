@@ -187,34 +187,43 @@ def evaluate(found, sizes, cache, mismatch, stages=None, cells=None, rows=None):
     The retention row is a test, not a voltage: 1 where the hold curves still
     cross three times at the limit less its guard, 0 where they cross once, NaN
     where unsettled. Where `stages` is given, the CPU seconds of each target are
-    added to it under its stage, lattice builds apart. `cells` keeps the cells
-    of all the sizes by condition from one call to the next."""
+    added to it under its stage, lattice builds apart. The conditions of a row
+    at one supply are solved together, in one cell over them all; `cells`
+    keeps these cells of all the sizes from one call to the next."""
     all_sizes = np.atleast_2d(np.asarray(sizes, dtype=float))
+    rows = None if rows is None else np.asarray(rows, dtype=int)
     sizes = all_sizes if rows is None else all_sizes[rows]
     result = Evaluation(sizes)
     cells = {} if cells is None else cells
 
-    def model_cell(corner, temp_c):
-        key = (corner, temp_c)
+    def model_cell(conditions):
+        key = tuple((condition.corner, int(condition.temp_c)) for condition in conditions)
         if key not in cells:
-            cells[key] = cell.Cell.build(cache, all_sizes, corner, temp_c)
-        return cells[key] if rows is None else cells[key].subset(rows)
+            cells[key] = cell.Cell.over_conditions(cache, all_sizes, key)
+        if rows is None:
+            return cells[key]
+        return cells[key].subset((np.arange(len(key))[:, None] * len(all_sizes) + rows[None, :]).ravel())
 
     for target in found:
         bench = BENCH_OF[target.row.figure]
         begin, built = time.process_time(), cache.seconds
-        per_condition = []
-        for condition in target.row.conditions:
-            if target.row.statistic:
-                figure = "read_snm" if bench == "read_snm" else "write_trip"
-                values = spread.spread(cache, mismatch, sizes, figure, condition.vdd, condition.corner,
-                                       condition.temp_c).ratio()
-            else:
-                test_v = 1e-3 * target.guarded if bench == "retention" else None
-                values = _condition_figure(model_cell(condition.corner, condition.temp_c), bench, condition.vdd,
-                                           test_v)
-            per_condition.append(np.asarray(values, dtype=float))
-        table = np.vstack(per_condition)
+        conditions = target.row.conditions
+        table = np.empty((len(conditions), len(sizes)))
+        if target.row.statistic:
+            figure = "read_snm" if bench == "read_snm" else "write_trip"
+            for place, condition in enumerate(conditions):
+                table[place] = spread.spread(cache, mismatch, sizes, figure, condition.vdd, condition.corner,
+                                             condition.temp_c).ratio()
+        else:
+            # the conditions of one supply in one solve
+            test_v = 1e-3 * target.guarded if bench == "retention" else None
+            supplies = {}
+            for place, condition in enumerate(conditions):
+                supplies.setdefault(round(condition.vdd, 6), []).append(place)
+            for places in supplies.values():
+                chosen = [conditions[place] for place in places]
+                values = _condition_figure(model_cell(chosen), bench, chosen[0].vdd, test_v)
+                table[places] = np.asarray(values, dtype=float).reshape(len(places), len(sizes))
         worse_is_low = target.low or bench == "retention"
         ordered = np.where(np.isnan(table), -np.inf if worse_is_low else np.inf, table)
         pick = np.argmin(ordered, axis=0) if worse_is_low else np.argmax(ordered, axis=0)
@@ -395,21 +404,27 @@ class Judge:
 _worker = {}
 
 
-def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most):
+def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most, store):
     from redportsizer import bounds
     from redportsizer.surrogate import mismatch as mismatch_module
     begin = time.process_time()
     limits = bounds.load(bounds_path)
-    cache = lattice.Cache(model_dir, limits, most=most)
+    cache = lattice.Cache(model_dir, limits, most=most, store=store)
     _worker["judge"] = Judge(found, limit, cache, mismatch_module.load(mismatch_path, limits))
     _worker["start"] = time.process_time() - begin
 
 
 def _judge_chunk(sizes):
-    """Scores of a chunk, and the CPU seconds of each stage that it took (the worker's start on its first)."""
+    """Scores of a chunk, and the CPU seconds of each stage that it took (the worker's start on its first).
+
+    The lattices that the chunk built go to the store, where there is one."""
     judge = _worker["judge"]
     judge.stages = {}
     scores = judge(sizes)
+    if judge.cache.store is not None:
+        begin = time.process_time()
+        judge.cache.store.save()
+        judge.stages[LATTICE_STAGE] = judge.stages.get(LATTICE_STAGE, 0.0) + time.process_time() - begin
     stages = dict(judge.stages)
     start = _worker.pop("start", None)
     if start is not None:
@@ -418,9 +433,11 @@ def _judge_chunk(sizes):
 
 
 class Pool:
-    """Judges spread over worker processes, with every score kept by its sizing so none is judged twice."""
+    """Judges spread over worker processes, with every score kept by its sizing so none is judged twice.
 
-    def __init__(self, found, limit, model_dir, mismatch_path, bounds_path, workers, most):
+    `store`, a folder, keeps the workers' lattices on disk for a later search (lattice.Store)."""
+
+    def __init__(self, found, limit, model_dir, mismatch_path, bounds_path, workers, most, store=None):
         import multiprocessing
         from concurrent.futures import ProcessPoolExecutor
         if workers < 1:
@@ -430,7 +447,8 @@ class Pool:
         self.stages = {}
         self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
                                             initializer=_start_worker,
-                                            initargs=(found, limit, model_dir, mismatch_path, bounds_path, most))
+                                            initargs=(found, limit, model_dir, mismatch_path, bounds_path, most,
+                                                      store))
 
     def scores(self, sizes):
         sizes = np.round(np.atleast_2d(np.asarray(sizes, dtype=float)), 3)
@@ -454,7 +472,7 @@ class Pool:
 # ------------------------------------------------------------------------------
 
 POPULATION  = 64
-GENERATIONS = 24
+GENERATIONS = 80
 SEED        = 1
 CACHE_MOST  = 2048
 ETA         = 15
@@ -486,8 +504,9 @@ def _problem(grid, pool, found, limit, leakage_row, history, parent_clock):
 class Generation:
     """One batch of the search: its sizings, those judged anew, the wall seconds of their judgement
     and the CPU seconds of each stage. The parent's stage is its CPU time between two batches, which
-    is pymoo's own work on the generation. `hypervolume` is that of the population's feasible points
-    once the generation has joined it (HYPERVOLUME_UNIT, see reference_point)."""
+    is pymoo's own work on the generation. `hypervolume` is that of the feasible points of every
+    sizing judged up to and with this generation, which never falls (HYPERVOLUME_UNIT, see
+    reference_point)."""
     number:      int
     sizings:     int
     judged:      int
@@ -523,8 +542,8 @@ def run(grid, pool, found, limit, leakage_row, population=POPULATION, generation
     class Volume(Callback):
         def notify(self, algorithm):
             begin = time.process_time()
-            objectives, violation = algorithm.pop.get("F", "CV")
-            history[-1].hypervolume = hypervolume(objectives[np.ravel(violation) <= 0.0], reference)
+            feasible = [score.objectives(leakage_row) for score in pool.known.values() if score.feasible(limit)]
+            history[-1].hypervolume = hypervolume(np.array(feasible).reshape(-1, 3), reference)
             parent_clock[0] += time.process_time() - begin
 
     algorithm = NSGA2(pop_size=population, sampling=IntegerRandomSampling(),

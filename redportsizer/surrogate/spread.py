@@ -80,20 +80,34 @@ FIGURES = ("read_snm", "write_trip")
 # the other, and every write case sees the eight devices as case a_q sees
 # their images. Both lobes therefore share one sigma from the Q-half shifts
 # alone, and every write case has the sigma of case a_q.
-Q_HALF = tuple(device for device in cell.DEVICES if device.endswith("_q"))
+Q_HALF  = tuple(device for device in cell.DEVICES if device.endswith("_q"))
+QB_HALF = tuple(device for device in cell.DEVICES if device not in Q_HALF)
+
+
+def _shifted_copies(base, steps, devices):
+    """The base cell once per device and sign (device by device, plus before minus), each copy
+    with that device alone shifted by its sigma VT."""
+    count = base.count
+    shifts = {}
+    for place, device in enumerate(devices):
+        values = np.zeros((len(devices), 2, count))
+        values[place, 0], values[place, 1] = steps[device], -steps[device]
+        shifts[device] = values.ravel()
+    return base.copies(2 * len(devices)).shifted(shifts)
 
 
 def _read_spread(base, steps, vdd):
+    count = base.count
     q_curves = cell.half_curves(base, vdd, vdd, "q")
     nominal = _lobes(cell.pair_curves(q_curves, q_curves))
-    squares = np.zeros(base.count)
-    for device in Q_HALF:
-        moved = []
-        for sign in (1.0, -1.0):
-            shifted = cell.half_curves(base.shifted({device: sign * steps[device]}), vdd, vdd, "q")
-            moved.append(_lobes(cell.pair_curves(q_curves, shifted)))
+    moved = cell.half_curves(_shifted_copies(base, steps, Q_HALF), vdd, vdd, "q")
+    squares = np.zeros(count)
+    for place in range(len(Q_HALF)):
+        up, down = (_lobes(cell.pair_curves(q_curves, moved[(2 * place + sign) * count:
+                                                         (2 * place + sign + 1) * count]))
+                    for sign in (0, 1))
         for lobe in nominal:
-            squares += ((moved[0][lobe] - moved[1][lobe]) / 2.0) ** 2
+            squares += ((up[lobe] - down[lobe]) / 2.0) ** 2
     sigma = np.sqrt(squares)
     return Spread(nominal, {lobe: sigma for lobe in nominal})
 
@@ -107,13 +121,17 @@ def _write_case(model, vdd, low=None):
 
 def _write_spread(base, steps, vdd):
     # a shift in the written (Q) half leaves the other node of the walk as it is
+    count = base.count
     nominal, low = _write_case(base, vdd)
-    squares = np.zeros(base.count)
-    for device in cell.DEVICES:
-        kept = low if device in Q_HALF else None
-        up, _ = _write_case(base.shifted({device: steps[device]}), vdd, kept)
-        down, _ = _write_case(base.shifted({device: -steps[device]}), vdd, kept)
-        squares += ((up - down) / 2.0) ** 2
+    kept = np.tile(np.ravel(low), 2 * len(Q_HALF))
+    written, _ = _write_case(_shifted_copies(base, steps, Q_HALF), vdd, kept)
+    other, _ = _write_case(_shifted_copies(base, steps, QB_HALF), vdd)
+    squares = np.zeros(count)
+    for moved, devices in ((written, Q_HALF), (other, QB_HALF)):
+        for place in range(len(devices)):
+            up = moved[2 * place * count:(2 * place + 1) * count]
+            down = moved[(2 * place + 1) * count:(2 * place + 2) * count]
+            squares += ((up - down) / 2.0) ** 2
     sigma = np.sqrt(squares)
     cases = [f"{port}_{side}" for port in cell.PORTS for side in cell.HALVES]
     return Spread({case: nominal for case in cases}, {case: sigma for case in cases})

@@ -32,7 +32,12 @@ def channel(lattice, vgs, vds, vsb, members=None):
     shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb)).shape
     vgs, vds, vsb = (np.ravel(np.broadcast_to(np.asarray(v, dtype=float), shape)) for v in (vgs, vds, vsb))
     (vt, n, log_is), slopes = lattice.parameters(vgs, vds, vsb, members)
-    phi = acm.thermal_voltage(lattice.temp_c)
+    if lattice.temps is None:
+        phi = acm.thermal_voltage(lattice.temp_c)
+    else:
+        # a stack over temperatures: each point at its member's
+        rows = np.arange(len(vgs)) if members is None else np.ravel(np.broadcast_to(np.asarray(members), shape))
+        phi = acm.thermal_voltage(lattice.temps[rows])
     specific = np.exp(log_is)
 
     # forward and reverse charges
