@@ -471,8 +471,12 @@ def size(args, report):
         for line in search.hypervolume_lines(result.generations, result.reference):
             report.say(line)
         if args.search_only:
-            report.say(f"size: {len(result.front)} feasible front points; --search-only, so nothing is picked "
-                       f"or written")
+            if result.front:
+                chosen = result.front[search.pick([s.area for s in result.front], [s.least for s in result.front])]
+                report.say(f"size: pick {format_sizes(chosen.sizes)}, area {chosen.area:.4f} um2, least margin "
+                           f"{chosen.least:.4f} ({chosen.least_row}), of {len(result.front)} feasible front points")
+            report.say(f"size: {len(result.front)} feasible front points; --search-only, so nothing is "
+                       f"re-simulated or written")
             return
         if not result.front:
             raise SizeError(f"no point is feasible after {args.generations} generations of {args.population} "
