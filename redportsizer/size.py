@@ -20,7 +20,6 @@ from redportsizer.surrogate import cell, guard, lattice, mismatch, search, size_
 
 ROOT     = Path(__file__).resolve().parent.parent
 OUT      = "build/size"
-LATTICES = "lattices"   # the search's lattices on disk, under the output folder, for the next search
 WORKERS  = 2
 OTHERS   = 11
 SAMPLES  = near.MC_SAMPLES
@@ -457,8 +456,7 @@ def size(args, report):
 
     # search
     begin = time.perf_counter()
-    pool = search.Pool(targets, limit, args.models, args.mismatch, str(args.bounds), args.workers, search.CACHE_MOST,
-                       out / LATTICES)
+    pool = search.Pool(targets, limit, args.models, args.mismatch, str(args.bounds), args.workers, search.CACHE_MOST)
     try:
         result = search.run(given.grid, pool, targets, limit, "hold_leakage", args.population, args.generations,
                             args.seed)

@@ -156,53 +156,6 @@ def test_cache_bound_of_none_is_refused():
         lattice.Cache(ROOT / study.MODELS, bounds.load(), most=0)
 
 
-def test_stored_lattice_reads_back_as_built(tmp_path):
-    limits = bounds.load()
-    first = lattice.Cache(ROOT / study.MODELS, limits, store=tmp_path / "store")
-    built = first.lattice("nfet", 0.5, 0.15, "tt", 27)
-    shard = first.store.save()
-    assert shard is not None and shard.parent == tmp_path / "store" and first.store.save() is None
-    second = lattice.Cache(ROOT / study.MODELS, limits, store=tmp_path / "store")
-    read = second.lattice("nfet", 0.5, 0.15, "tt", 27)
-    assert second.built == 0 and second.store.read == 1
-    assert np.array_equal(read.flat, built.flat) and (read.device, read.temp_c) == ("nfet", 27)
-    second.lattice("nfet", 0.6, 0.15, "tt", 27)
-    assert second.built == 1
-
-
-def test_changed_model_reads_no_stored_lattice(tmp_path):
-    """A size model file with one byte more has another key, so its lattices are built afresh."""
-    import shutil
-    limits = bounds.load()
-    models = tmp_path / "models"
-    shutil.copytree(ROOT / study.MODELS, models)
-    cache = lattice.Cache(models, limits, store=tmp_path / "store")
-    cache.lattice("nfet", 0.5, 0.15, "tt", 27)
-    cache.store.save()
-    path = lattice.size_gp.model_path(models, "nfet", "tt", 27)
-    Path(path).write_bytes(Path(path).read_bytes() + b"\0")
-    again = lattice.Cache(models, limits, store=tmp_path / "store")
-    assert lattice.model_key(path) not in {key for key, _, _ in cache.store.known}
-    again.lattice("nfet", 0.5, 0.15, "tt", 27)
-    assert again.built == 1 and again.store.read == 0
-
-
-def test_garbled_store_shard_is_refused(tmp_path):
-    (tmp_path / "store").mkdir()
-    (tmp_path / "store" / "1_0.npz").write_bytes(b"not an archive")
-    cache = lattice.Cache(ROOT / study.MODELS, bounds.load(), store=tmp_path / "store")
-    with pytest.raises(lattice.LatticeError, match="1_0.npz: not a readable npz"):
-        cache.lattice("nfet", 0.5, 0.15, "tt", 27)
-
-
-def test_store_shard_of_the_wrong_shape_is_refused(tmp_path):
-    (tmp_path / "store").mkdir()
-    np.savez(tmp_path / "store" / "1_0.npz", keys=np.array(["k"]), sizes=np.zeros((1, 2)), values=np.zeros((1, 3)))
-    cache = lattice.Cache(ROOT / study.MODELS, bounds.load(), store=tmp_path / "store")
-    with pytest.raises(lattice.LatticeError, match="don't make 1 lattices"):
-        cache.lattice("nfet", 0.5, 0.15, "tt", 27)
-
-
 # ------------------------------------------------------------------------------
 # Judge and search
 # ------------------------------------------------------------------------------

@@ -3,8 +3,6 @@
 # Bias lattices of the device models, cached by size
 # ==============================================================================
 
-import hashlib
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from redportsizer import bounds as bounds_file
-from redportsizer import characterise, npz
+from redportsizer import characterise
 from redportsizer.surrogate import devices, gidl, size_gp
 
 # ------------------------------------------------------------------------------
@@ -232,104 +230,10 @@ class Lattice:
         return stacked
 
 
-# the precision to which a lattice's knot values are kept, and in which the store holds them
-KNOT_TYPE = np.float32
-
-
 def build(model, w_um, l_um):
-    """The lattice of one size from one prediction of the model on the lattice's axes.
-
-    The knot values are rounded to KNOT_TYPE, seven digits, far inside the size
-    model's own error, so that a lattice read from the store is the one built."""
+    """The lattice of one size from one prediction of the model on the lattice's axes."""
     found = model.grid(w_um, l_um, VGS_POINTS, VDS_POINTS, VSB_POINTS)
-    values = np.stack([found[name] for name in OUTPUTS]).astype(KNOT_TYPE).astype(float)
-    return Lattice(model.device, model.temp_c, values)
-
-
-# ------------------------------------------------------------------------------
-# Lattices on disk
-# ------------------------------------------------------------------------------
-
-HERE       = Path(__file__).resolve().parent
-STORE_CODE = ("lattice.py", "size_gp.py", "gp.py", "acm.py", "devices.py")
-STORE_KEYS = ("keys", "sizes", "values")
-
-
-def model_key(path):
-    """Hash of a size model file and of the code that makes lattices of it, which names its lattices
-    on disk: a changed model, or changed code, never reads a lattice of the old one."""
-    try:
-        digest = hashlib.sha256(Path(path).read_bytes())
-    except OSError as error:
-        raise LatticeError(f"{path}: the size model can't be read ({error.strerror})") from None
-    for name in STORE_CODE:
-        digest.update((HERE / name).read_bytes())
-    return digest.hexdigest()[:24]
-
-
-class Store:
-    """Lattice values by model key and size in npz shards of a folder, for a later search of the
-    same models.
-
-    Every shard in the folder is read at the first look-up; one that can't be
-    read, or whose arrays don't agree, is refused with its name. New lattices
-    go to a shard of their own at each save, written under a temporary name
-    and then renamed, so that a run cut off leaves no half-written shard."""
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.known = None
-        self.fresh = {}
-        self.read = 0
-        self.saved = 0
-
-    def _load(self):
-        self.known = {}
-        for path in sorted(self.folder.glob("*.npz")):
-            raw = npz.open_npz(path, STORE_KEYS, LatticeError)
-            keys, sizes, values = raw["keys"], raw["sizes"], raw["values"]
-            if keys.ndim != 1 or sizes.shape != (len(keys), 2) or values.shape != (len(keys), 3, *size_gp.GRID_SIZE):
-                raise LatticeError(f"{path}: arrays of shapes {keys.shape}, {sizes.shape}, {values.shape} "
-                                   f"don't make {len(keys)} lattices of shape (3, {', '.join(map(str, size_gp.GRID_SIZE))})")
-            if values.dtype != KNOT_TYPE:
-                raise LatticeError(f"{path}: knot values of type {values.dtype}, not {np.dtype(KNOT_TYPE)}")
-            for key, (w_um, l_um), found in zip(keys, sizes, values.astype(float)):
-                self.known[(str(key), round(float(w_um), SIZE_DIGITS), round(float(l_um), SIZE_DIGITS))] = found
-
-    def get(self, key, w_um, l_um):
-        if self.known is None:
-            self._load()
-        found = self.known.get((key, w_um, l_um))
-        if found is None:
-            found = self.fresh.get((key, w_um, l_um))
-        else:
-            self.read += 1
-        return found
-
-    def put(self, key, w_um, l_um, values):
-        self.fresh[(key, w_um, l_um)] = values
-
-    def save(self):
-        """Write the lattices made since the last save to a new shard; the shard's path, or None."""
-        if not self.fresh:
-            return None
-        self.folder.mkdir(parents=True, exist_ok=True)
-        number = 0
-        while (self.folder / f"{os.getpid()}_{number}.npz").exists():
-            number += 1
-        path = self.folder / f"{os.getpid()}_{number}.npz"
-        entries = list(self.fresh.items())
-        temporary = path.with_suffix(".part")
-        with open(temporary, "wb") as handle:
-            np.savez(handle, keys=np.array([key for (key, _, _), _ in entries]),
-                     sizes=np.array([(w_um, l_um) for (_, w_um, l_um), _ in entries], dtype=float),
-                     values=np.stack([values for _, values in entries]).astype(KNOT_TYPE))
-        os.replace(temporary, path)
-        if self.known is not None:
-            self.known.update(self.fresh)
-        self.saved += len(entries)
-        self.fresh = {}
-        return path
+    return Lattice(model.device, model.temp_c, np.stack([found[name] for name in OUTPUTS]))
 
 
 # ------------------------------------------------------------------------------
@@ -366,17 +270,12 @@ def keep_freed_memory():
 class Cache:
     """Lattices by (device, W, L, corner, temperature), with each size model loaded once.
 
-    With a `store` folder, a lattice on disk under its model's key is read in
-    place of being built, and the ones built go to the store at its save.
-    `seconds` counts the CPU time spent loading models, building lattices and
-    reading them from the store."""
+    `seconds` counts the CPU time spent loading models and building lattices."""
 
-    def __init__(self, model_dir, limits=None, most=None, store=None):
+    def __init__(self, model_dir, limits=None, most=None):
         if most is not None and most < 1:
             raise LatticeError(f"a cache bound of {most} lattices holds none")
         self.model_dir = Path(model_dir)
-        self.store = None if store is None else Store(store)
-        self.keys = {}
         self.limits = limits if limits is not None else bounds_file.load()
         self.most = most
         self.models = {}
@@ -428,20 +327,9 @@ class Cache:
             return self.lattices[key]
         self.check_size(device, w_um, l_um)
         begin = time.process_time()
-        stored = None
-        if self.store is not None:
-            model_file = (device, corner, int(temp_c))
-            if model_file not in self.keys:
-                self.keys[model_file] = model_key(size_gp.model_path(self.model_dir, *model_file))
-            stored = self.store.get(self.keys[model_file], w_um, l_um)
-        if stored is not None:
-            found = Lattice(device, int(temp_c), stored)
-        else:
-            found = build(self.model(device, corner, temp_c), w_um, l_um)
-            self.built += 1
-            if self.store is not None:
-                self.store.put(self.keys[model_file], w_um, l_um, found.values)
+        found = build(self.model(device, corner, temp_c), w_um, l_um)
         self.seconds += time.process_time() - begin
+        self.built += 1
 
         # least recently used first out, so the cache never holds more than its bound
         if self.most is not None:

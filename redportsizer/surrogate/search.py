@@ -404,27 +404,21 @@ class Judge:
 _worker = {}
 
 
-def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most, store):
+def _start_worker(found, limit, model_dir, mismatch_path, bounds_path, most):
     from redportsizer import bounds
     from redportsizer.surrogate import mismatch as mismatch_module
     begin = time.process_time()
     limits = bounds.load(bounds_path)
-    cache = lattice.Cache(model_dir, limits, most=most, store=store)
+    cache = lattice.Cache(model_dir, limits, most=most)
     _worker["judge"] = Judge(found, limit, cache, mismatch_module.load(mismatch_path, limits))
     _worker["start"] = time.process_time() - begin
 
 
 def _judge_chunk(sizes):
-    """Scores of a chunk, and the CPU seconds of each stage that it took (the worker's start on its first).
-
-    The lattices that the chunk built go to the store, where there is one."""
+    """Scores of a chunk, and the CPU seconds of each stage that it took (the worker's start on its first)."""
     judge = _worker["judge"]
     judge.stages = {}
     scores = judge(sizes)
-    if judge.cache.store is not None:
-        begin = time.process_time()
-        judge.cache.store.save()
-        judge.stages[LATTICE_STAGE] = judge.stages.get(LATTICE_STAGE, 0.0) + time.process_time() - begin
     stages = dict(judge.stages)
     start = _worker.pop("start", None)
     if start is not None:
@@ -433,11 +427,9 @@ def _judge_chunk(sizes):
 
 
 class Pool:
-    """Judges spread over worker processes, with every score kept by its sizing so none is judged twice.
+    """Judges spread over worker processes, with every score kept by its sizing so none is judged twice."""
 
-    `store`, a folder, keeps the workers' lattices on disk for a later search (lattice.Store)."""
-
-    def __init__(self, found, limit, model_dir, mismatch_path, bounds_path, workers, most, store=None):
+    def __init__(self, found, limit, model_dir, mismatch_path, bounds_path, workers, most):
         import multiprocessing
         from concurrent.futures import ProcessPoolExecutor
         if workers < 1:
@@ -447,8 +439,7 @@ class Pool:
         self.stages = {}
         self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
                                             initializer=_start_worker,
-                                            initargs=(found, limit, model_dir, mismatch_path, bounds_path, most,
-                                                      store))
+                                            initargs=(found, limit, model_dir, mismatch_path, bounds_path, most))
 
     def scores(self, sizes):
         sizes = np.round(np.atleast_2d(np.asarray(sizes, dtype=float)), 3)
