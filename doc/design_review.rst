@@ -47,9 +47,9 @@ changes, and of budgets. Its nine findings are given in the table below.
        (30 to 40 ms) and one ngspice operating point of the same device
        (Section 6.6 there). The cell equations are timed against ngspice on
        the 30 sizings of the accuracy study in one run of ``make
-       accuracy-reference`` (``doc/accuracy.rst`` Section 4). One generation
-       of 64 takes about 11 s on 2 cores, and 24 generations 296 s
-       (``doc/search.rst`` Sections 2 and 4).
+       accuracy-reference`` (``doc/accuracy.rst`` Section 4). A late
+       generation of 64 takes about 2.4 s on 2 cores, and the 80 generations
+       186 to 226 s (``doc/search.rst`` Sections 2.1 and 4).
    * - 2
      - The CI budget had no line for the tile, its Liberty or its sign-off,
        and ``make`` ran sign-off a second time.
@@ -78,7 +78,7 @@ changes, and of budgets. Its nine findings are given in the table below.
        figure.
      - The faults check of ``signoff run signoff/dp8t.toml`` (built). The size
        report prints the pick's read SNM with PD at 0.42/0.15 um and with AX
-       twice as wide (``doc/search.rst`` Section 4: 38.4 and 32.1 mV at sf,
+       twice as wide (``doc/search.rst`` Section 4: 32.78 and 32.73 mV at sf,
        125 C, both failing).
    * - 5
      - A bare operating point puts every cell at Q = QB = 0.78 V, so tile
@@ -351,7 +351,7 @@ the guard table, and findings 13 and 14 by the search and its re-simulation
        the committed table alone (``test_size_has_no_prerequisite_on_the_study_or_the_guards``
        in ``tests/test_size.py``), and the fault surrogate_one_pair is a
        ``[[fault]]`` whose patched pick misses read SNM on the schematic
-       (16.82 mV, ``doc/search.rst`` Section 6).
+       (0.2355 mV, ``doc/search.rst`` Section 6).
    * - 13
      - The search overruns its budget: 33 lattices per new candidate, an
        unbounded lattice cache and a 10 mV retention scan at ten conditions.
@@ -365,9 +365,9 @@ the guard table, and findings 13 and 14 by the search and its re-simulation
        condition). In the search the retention row is the three-crossing test
        at the limit less its guard, the cache is bounded at 2,048 lattices
        (``test_cache_never_holds_more_than_its_bound`` in
-       ``tests/test_search.py``), and the counts were fixed from a timed
-       generation, 24 generations of 64 within the 5-minute budget
-       (``doc/search.rst`` Section 2).
+       ``tests/test_search.py``), and the counts are the plan's 80
+       generations of 64, the search 186 s on 2 cores against its 3-minute
+       budget (``doc/search.rst`` Section 2.1).
    * - 14
      - Re-simulating 12 points at 52 conditions with mismatch takes 15 to 16
        minutes on 2 cores, and the CI table summed past 60 minutes.
@@ -379,5 +379,5 @@ the guard table, and findings 13 and 14 by the search and its re-simulation
        alone gets every condition with 40 samples, the other points the
        nominal conditions, each kind and corner is one stepped ngspice
        session, and ``make size`` stops at the pick's first miss; the
-       re-simulation of 12 points took 118 s on 2 cores (``doc/search.rst``
+       re-simulation of 12 points took 83.6 s on 2 cores (``doc/search.rst``
        Section 4).

@@ -11,8 +11,8 @@ This note is the record of the hand choice that ``cells/dp8t/sizing.toml`` held
 before the sizer's pick replaced it. The hand choice kept the planning sizing
 of the cell (PD 1.00/0.15, PU 0.42/0.15, AX 0.42/0.15 um), and the note checks
 by hand that it reads without upsetting the cell when both wordlines of a row
-are on. The sizing is now the pick of ``make size`` (PD 0.805/0.150, PU
-0.455/0.195, AX 0.705/0.290 um, ``doc/search.rst``), and its figures are in
+are on. The sizing is now the pick of ``make size`` (PD 0.785/0.150, PU
+0.420/0.180, AX 0.640/0.260 um, ``doc/search.rst``), and its figures are in
 ``doc/benches.rst`` Section 8.
 
 1 Ratios

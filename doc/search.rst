@@ -71,28 +71,162 @@ the limit less its guard (446 mV). It enters the constraints and not the least
 margin, because a test has no margin. A sizing whose figures the equations
 could not settle gets a margin of -1.
 
-The mean/sigma rows are computed only for a sizing that meets every other row
-and the area, because they cost three quarters of an evaluation. Their
-constraints read 0 for any other sizing, which is infeasible already. The
-sigma comes from first-order sensitivities to the eight devices' VT shifts
-(``doc/accuracy.rst`` Section 5.2, with the shortcut by the cell's symmetry
-that gives the same figures from a quarter of the solves).
+The rows are judged from the cheapest: read current, hold leakage, the write
+trips, the read SNMs, then the retention test (``search.JUDGE_ORDER``). A
+sizing over the area limit is judged on no row, and one whose figure of a row
+misses the row's limit itself (by more than its guard), or has no figure, is
+judged on no later row. The retention test comes last of these because a test
+at the limit less its guard can't tell a miss by more than the guard. The
+mean/sigma rows come last of all, only for a sizing that meets every other
+row and the area after their guards, because they cost about a third of an
+evaluation. A row that a sizing was not judged on reads 0 in its constraints;
+the row or area that stopped it keeps it infeasible, and the same sizing is
+always judged on the same rows. A test on a fixed population
+(``test_row_by_row_judge_keeps_the_full_evaluation_s_feasible_set_and_signs``)
+holds one sizing that misses its first missed row by less than its guard (write
+trip at 1.2 V, 259.9 mV against 277.7 mV after the guard), two that miss by
+more (hold leakage 126.5 pA, read SNM 97.9 mV) and one over the area, and
+checks that the feasible set and the margin of every row judged are those of
+the evaluation of every row. The sigma comes from first-order sensitivities to
+the eight devices' VT shifts (``doc/accuracy.rst`` Section 5.2, with the
+shortcut by the cell's symmetry that gives the same figures from a quarter of
+the solves).
+
+The equations of one row run on the whole population at once, and since this
+issue on more at once: the conditions of a row at one supply (the ten corners
+and temperatures of read SNM, say) are one cell whose points are sizing and
+condition together, each point with its own lattice and thermal voltage
+(``cell.Cell.over_conditions``), and the sixteen VT-shifted copies of the
+mean/sigma rows are one solve (``cell.Cell.copies``). Where both access
+devices of a half see the same wordline, bitline and VT shift, as in the read
+and hold curves, their one current is counted twice in place of being
+computed twice (``cell.Cell.twin_access``). Each of these gives the same
+figures to the bit as before it: ``search.evaluate`` over every row of 64
+sizings (32 drawn at random and 32 near the pick, seed 3) gave equal arrays at
+90f2307 and 4d0fc2f, by a script outside the repository that is not kept, and
+the tests of ``over_conditions`` and ``copies`` compare with cells built one
+condition and one shift at a time. The solver now settles a Newton step only where a second step of the
+same length would still move the node by less than the tolerance; before, a
+long step out of a rail's tail (from 1e-16 V to 7e-7 V) could settle 11 mV
+from the root, which folded one hold curve of the accuracy study at sf,
+-40 C, 0.39 V (``test_long_step_out_of_a_rail_tail_is_not_settled``).
 
 The sizings are judged in two worker processes, each with its own lattice
-cache bounded at 2,048 lattices (about 0.7 GB), dropping the least recently
-used. A sizing judged once is kept by its sizes and never judged again. The
+cache bounded at 2,048 lattices (about 0.6 GB), dropping the least recently
+used; a bound of 8,192 gave the same lattice time (20.4 against 20.1 s of
+CPU over 24 generations), because most lattices of a generation are of new
+sizes. A sizing judged once is kept by its sizes and never judged again. The
 judgement of a sizing does not depend on which other sizings share its batch,
-so the same seed gives the same search on any number of workers.
+so the same seed gives the same search on any number of workers, and
+``test_same_seed_gives_the_same_search_and_pick`` runs one twice.
 
-The counts were fixed from timed generations on two cores (``taskset -c 2,3``,
-on the working tree of this part before its commit, base 18c81d7). One fresh
-generation of 64, lattice builds and the start of the workers included, took
-9.7 s (``python -m redportsizer.size --generations 1 --search-only``) and two
-took 17.5 s (``--generations 2``). Later generations cost more, because more of
-their sizings are feasible and so get mean/sigma runs, and the 24 generations
-of Section 4 took 296 s, 12.3 s a generation. At the plan's 80 generations the
-search would take about 16 minutes against its 5-minute budget on two cores,
-so the counts are population 64, 24 generations and seed 1.
+2.1 Time
+~~~~~~~~
+
+The counts are population 64, 80 generations and seed 1, the plan's. The CPU
+time of each stage of the judgement is printed by ``make size`` for the first
+generation, the last and the whole search. The table below gives the shares
+before this issue (85e80ee, 24 generations, ``OPENBLAS_NUM_THREADS=1
+taskset -c 0,1 python -m redportsizer.size --search-only``, 314.2 s for 1,535
+sizings, 596.1 s of CPU, 0.39 s a sizing) and after it (AFTER_RUN).
+
+AFTER_TABLE
+
+The search went from 314 s for 24 generations to AFTER_SEARCH for 80, against
+its budget of 3 minutes on two cores. The steps, each timed over 24
+generations on cores 0 and 1 with the same pick and hypervolume at every step
+(other jobs on the other six cores), were: the lattice corners in one gather
+and freed memory kept in the process (glibc unmapped and faulted again every
+temporary over 128 kB, two thirds of a lattice evaluation on this machine),
+with the access currents of a forced output out of the Newton loop (9c40988);
+the rows judged from the cheapest (90f2307, 110.5 s, generation 1 from 24.3 s
+to 3.1 s of CPU); the twin access devices and the mean/sigma shifts in one
+solve (65.4 s); and the conditions of a row in one cell (56.0 s).
+
+Two levers were tried and dropped. Solving every fourth point of a curve first
+and starting the others from the points between cut the Newton steps by 40 %
+(506,000 to 306,000 point evaluations for 32 sizings near the pick) with no
+gain in time that repeated runs could show (5.5 s of CPU against 4.5 to
+5.4 s), and it turned one of the 32 from feasible to screened. Lattices kept
+on disk for the second search of the planted fault (Section 6), 2.0 GB in 159
+shards after 80 generations, made that search slower, 197.5 s against 185.9 s
+for the first (97646d7, both on cores 0 and 1): each worker spent 8.1 s
+reading the shards, the patched search goes to sizes of its own, and a lattice
+builds in 0.52 ms. Every sign-off fault copies the build, so the 2 GB would
+have cost all six. The store was taken out (4d0fc2f), and the fault's second
+search builds its own lattices.
+
+2.2 Convergence
+~~~~~~~~~~~~~~~
+
+After each generation the size report prints the hypervolume of the feasible
+points of every sizing judged so far, in the three objectives, and
+``build/size/hypervolume.png`` plots it. The reference point is the worst that
+a feasible sizing may have: 14 um2 of area, 50 pA of hold leakage (the row's
+limit) and a least margin of 0, so the hypervolume is in um2 pA. It never
+falls, since the points judged only grow; the hypervolume of the population's
+own feasible points rose and fell by up to 1 % from one generation to the next
+as the crowding distance dropped points. The search has settled after the
+first generation from which the hypervolume gains less than 0.5 % over every
+span of 10 generations to the end (``search.settled_after``).
+
+The runs below were made outside CI at 4d0fc2f (``OPENBLAS_NUM_THREADS=1
+taskset -c C,C+1 python -m redportsizer.size --search-only`` with
+``--generations 200`` or ``--seed 2`` or ``--seed 3``, each on two cores of
+its own while the other cores ran the others, ``make size`` and a clean-clone
+run of ``.ci/run``). The CI run is the ``make size`` of Section 4. The first
+80 generations of the 200-generation run are those of the CI run, hypervolume
+for hypervolume.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Search (s)
+     - Hypervolume at 80
+     - Settled after
+     - Pick (PD, PU, AX W/L in um)
+     - Area (um2)
+     - Least margin
+   * - CI: seed 1, 80 generations
+     - 226.0
+     - 41.199
+     - not within 80
+     - 0.785/0.150, 0.420/0.180, 0.640/0.260
+     - 10.6032
+     - 0.1028 (read SNM)
+   * - seed 1, 200 generations
+     - 467.5
+     - 41.199 (42.711 at 200)
+     - generation 129
+     - 0.775/0.150, 0.425/0.175, 0.630/0.250
+     - 10.5447
+     - 0.0697 (read SNM)
+   * - seed 2, 80 generations
+     - 230.5
+     - 40.100
+     - not within 80
+     - 0.785/0.150, 0.470/0.180, 0.640/0.245
+     - 10.6375
+     - 0.0834 (read SNM)
+   * - seed 3, 80 generations
+     - 232.4
+     - 40.771
+     - not within 80
+     - 0.785/0.155, 0.445/0.180, 0.645/0.260
+     - 10.6759
+     - 0.0960 (read SNM)
+
+None of the three runs of 80 generations has settled: the hypervolume of each
+still gains 0.5 % or more over some 10 generations near its end, and the
+200-generation run gains 3.7 % from generation 80 to 200 and settles only
+after generation 129. The CI pick is the best of the three runs of 80
+generations, with the smallest area and the largest least margin. It is not
+the best of all four: the 200-generation run picks a cell 0.55 % smaller
+(10.5447 against 10.6032 um2), with a least margin of 0.0697 against 0.1028.
+The CI counts stay at 80 generations because the search already takes its
+3 minutes there (Section 2.1); the longer run's pick was not re-simulated and
+is not adopted.
 
 3 Pick and re-simulation
 ------------------------
@@ -137,17 +271,18 @@ and ``build/size/pareto.png`` (area against least margin, leakage as colour).
 4 Results
 ---------
 
-The figures below are from one run of ``make size`` (``taskset -c 2,3
-python -m redportsizer.size --out build/size``, on the working tree of this part
-before its commit, base 18c81d7, while the planted fault of Section 6 ran on
-two other cores). It took 480 s, of which the search took 296 s for 1,535
-sizings, the re-simulation on the schematic 118 s and the RC check 62 s. The
-final population was feasible in all 64 points.
+The figures below are from one run of ``make size`` at 4d0fc2f (``taskset -c
+0,1 make size``, while other searches and a clean-clone run of ``.ci/run`` ran
+on the other six cores). The search took 226.0 s for 5,070 sizings, the
+re-simulation on the schematic 83.6 s and the RC check 54.6 s. The final
+population was feasible in all 64 points.
 
-The pick is PD 0.805/0.150, PU 0.455/0.195 and AX 0.705/0.290 um, with an area
-of 11.156 um2 (the hand cell has 11.914 um2) and a least margin of 0.1475 after
-guards, on write trip at 1.2 V. Its figures on both netlists are given in the
-table below, each the worst over the conditions of its row.
+The pick is PD 0.785/0.150, PU 0.420/0.180 and AX 0.640/0.260 um, with an area
+of 10.603 um2 and a least margin of 0.1028 after guards, on read SNM. The pick
+of 24 generations at 85e80ee, which it replaces, was PD 0.805/0.150, PU
+0.455/0.195 and AX 0.705/0.290 um, 11.156 um2, least margin 0.1475 on write
+trip at 1.2 V; the hand cell has 11.914 um2. Its figures on both netlists are
+given in the table below, each the worst over the conditions of its row.
 
 .. list-table::
    :header-rows: 1
@@ -161,69 +296,69 @@ table below, each the worst over the conditions of its row.
    * - read_snm
      - at least 120 mV
      - 14.6
-     - 154.5
-     - 160.0 (sf, 125 C)
-     - 151.0
+     - 146.9
+     - 151.2 (sf, 125 C)
+     - 142.3
    * - write_trip
      - at least 250 mV
      - 15.4
-     - 647.1
-     - 637.2 (fs, 125 C)
-     - 635.6
+     - 644.4
+     - 635.3 (fs, 125 C)
+     - 631.7
    * - read_current
      - at least 15 uA
      - 1.89
-     - 113.6
-     - 112.9 (ss, -40 C)
-     - 106.8
+     - 110.9
+     - 109.8 (ss, -40 C)
+     - 104.6
    * - read_snm_mc_1v4
      - at most 0.25
      - 0.0954
-     - 0.0660
-     - 0.0524
-     - 0.0491
+     - 0.0708
+     - 0.0558
+     - 0.0566
    * - write_trip_mc_1v4
      - at most 0.25
      - 0.0212
-     - 0.0290
-     - 0.0276
-     - 0.0229
+     - 0.0345
+     - 0.0335
+     - 0.0250
    * - hold_leakage
      - at most 50 pA
      - 4
-     - 3.82
-     - 3.99
+     - 4.40
+     - 5.11
      - not run
    * - retention_voltage
      - at most 600 mV
      - 154
      - holds at 446 mV
-     - 350 (fs, 125 C)
+     - 370 (fs, 125 C)
      - not run
    * - read_snm_mc_1v2
      - at most 0.25
      - 0.0782
-     - 0.0718
-     - 0.0564
+     - 0.0749
+     - 0.0596
      - not run
    * - write_trip_mc_1v2
      - at most 0.25
      - 0.0312
-     - 0.0387
-     - 0.0370
+     - 0.0458
+     - 0.0443
      - not run
    * - read_snm_1v2
      - at least 120 mV
      - 7.46
-     - 159.1
-     - 161.5 (sf, -40 C)
-     - 158.7
+     - 156.8
+     - 158.9 (sf, -40 C)
+     - 155.9
    * - write_trip_1v2
      - at least 250 mV
      - 27.7
-     - 314.6
-     - 307.2 (fs, -40 C)
-     - 306.9
+     - 304.0
+     - 295.3 (fs, -40 C)
+     - 295.1
 
 The RC column is benched at the schematic's worst condition of each binding
 row, and the stretch rows are not run on RC. Every one of the 12 re-simulated
@@ -242,26 +377,26 @@ spreads less.
      - Sobol draws, surrogate
      - 40 samples, ngspice
    * - read_snm_mc_1v4
-     - 0.0660
-     - 0.0461
-     - 0.0524
+     - 0.0708
+     - 0.0491
+     - 0.0558
    * - write_trip_mc_1v4
-     - 0.0290
-     - 0.0228
-     - 0.0276
+     - 0.0345
+     - 0.0271
+     - 0.0335
    * - read_snm_mc_1v2
-     - 0.0718
-     - 0.0495
-     - 0.0564
+     - 0.0749
+     - 0.0526
+     - 0.0596
    * - write_trip_mc_1v2
-     - 0.0387
-     - 0.0310
-     - 0.0370
+     - 0.0458
+     - 0.0367
+     - 0.0443
 
-At 1.0 V, which gates nothing, the pick reads 138.4 mV of read SNM at its
-worst (sf, -40 C) and writes at 197.1 mV at its worst (fs, 125 C). With PD cut
-to 0.42/0.15 um it reads 38.4 mV at sf, 125 C, and with AX twice as wide
-32.1 mV, so both planted faults of the specification still fail read SNM on
+At 1.0 V, which gates nothing, the pick reads 135.8 mV of read SNM at its
+worst (sf, -40 C) and writes at 187.4 mV at its worst (fs, -40 C). With PD cut
+to 0.42/0.15 um it reads 32.78 mV at sf, 125 C, and with AX twice as wide
+32.73 mV, so both planted faults of the specification still fail read SNM on
 this cell in the schematic.
 
 5 Cost
@@ -270,57 +405,69 @@ this cell in the schematic.
 ``python -m redportsizer.cost`` (``make cost``, outside CI) runs, in one run
 and side by side, the surrogate's figures of one candidate at every condition
 of the rows and the project's own ngspice benches for the same candidate at
-the same conditions, one ngspice run at a time. For the committed hand sizing
-(``OPENBLAS_NUM_THREADS=1 taskset -c 6,7 python -m redportsizer.cost --sizing
-cells/dp8t/sizing.toml``, on the working tree of this part before its commit,
-base 18c81d7, 306 s) the results are given in the table below.
+the same conditions, one ngspice run at a time. For the committed sizing, the
+pick of Section 4 (``taskset -c 4,5 make cost`` at 4d0fc2f, with the sizing
+adopted in the working tree, 272 s), the results are given in the table
+below, beside those of the hand sizing before this issue (base 18c81d7, 306 s).
 
 .. list-table::
    :header-rows: 1
 
    * - Side
      - Runs
-     - CPU time (s)
+     - CPU time, pick at 4d0fc2f (s)
+     - CPU time, hand sizing at 18c81d7 (s)
    * - surrogate, lattices built
      - 56 conditions of 11 rows
+     - 0.373
      - 3.23
    * - surrogate, lattices cached
      - the same
+     - 0.244
      - 3.21
    * - ngspice
      - 52 single-cell bench runs and 4 decks of 40 mismatch samples
+     - 270
      - 297.1
 
-The ratio is 92 with the lattices built and 93 with them cached, against the
-project's aim of at least 10,000. The reference dissertation reports 69 to 470
-(Trends in Analog IC Design, Chapter 5, Table 5.7). In the search, where the
-equations run on a population at once, 1,535 sizings took 296 s on two cores
-(Section 4), 0.39 s of CPU a sizing, so the ratio there is about 770. The aim is
-not met by either figure. Most of the surrogate's time goes to the transfer
-curves and write walks of 41 points each, at 20 conditions of read SNM and
-write trip and in the mean/sigma shifts, not to lattice builds. One generation
-of 64 takes about 12 s on two cores, the whole search 296 s, and the
-re-simulation of 12 points 118 s (Section 4).
+The ratio is 724 with the lattices built and 1,106 with them cached, where it
+was 92 and 93, against the project's aim of at least 10,000. The reference
+dissertation reports 69 to 470 (Trends in Analog IC Design, Chapter 5, Table
+5.7). In the search, where the equations run on a population at once, a sizing
+took 0.069 s of CPU in the 80 generations of 97646d7 (353.5 s for 5,088
+sizings, Section 2.1) and 0.084 s in those of Section 4 (423.9 s for 5,070,
+beside six busy cores), so the ratio there is about 3,200 to 3,900. The aim is
+not met by either figure.
 
 6 Planted fault surrogate_one_pair
 ----------------------------------
 
 ``tests/faults/surrogate_one_pair.patch`` makes the read equations count one
-access pair instead of two, and is a ``[[fault]]`` of ``signoff/dp8t.toml``
-whose command is ``make size`` and whose expected line is ``size: the pick
-misses``. On a patched copy (``taskset -c 4,5 python -m redportsizer.size``,
-beside the run of Section 4, 384 s), the search picked PD 0.785/0.195, PU
-0.425/0.205 and AX 0.775/0.170 um (10.179 um2), and its re-simulation stopped
-with ``size: the pick misses read_snm on the schematic: 16.82 mV at sf 125 C
-1.8 V (at least 120 mV), so no sizing is written``. The patched search is sized
-against the committed guards, and neither the design space nor the guards were
-changed to catch it.
+access pair instead of two (in the twin path, the other path and the forced
+output's access current, rewritten for the equations of this issue), and is a
+``[[fault]]`` of ``signoff/dp8t.toml`` whose command is ``make size`` and whose
+expected line is ``size: the pick misses``. On a patched copy of 4d0fc2f with
+the new sizing (``taskset -c 2,3 python -m redportsizer.size``, beside other
+runs, 293.1 s, of which the search took 220.1 s), the search picked PD
+0.705/0.155, PU 0.425/0.190 and AX 0.775/0.155 um (10.015 um2), and its
+re-simulation stopped with ``size: the pick misses read_snm on the schematic:
+0.2355 mV at sf 125 C 1.8 V (at least 120 mV), so no sizing is written``. The
+sign-off run of Section 4 caught it the same way, and its six faults took
+318 s. The patched search is sized against the committed guards, and neither
+the design space nor the guards were changed to catch it.
+
+The fault's budget of 3 minutes is not met: its second search alone takes
+about as long as the first, because the patch changes the equations that every
+row but the leakage uses, and lattices read from disk made it slower (Section
+2.1).
 
 7 Limits of this part
 ---------------------
 
-* The counts are 24 generations, not the plan's 80, and the front has not been
-  shown to have converged. A longer search is a run outside CI, not made here.
+* The counts are the plan's 80 generations, but the search has not settled by
+  then (Section 2.2): a 200-generation run settles after generation 129 and
+  picks a cell 0.55 % smaller with less margin. The CI counts are held at 80
+  by the search's 3-minute budget.
 * The re-simulation of the other front points is at nominal conditions only,
   so the success rate is over those conditions.
 * The retention scan of the pick starts at 650 mV. A cell whose hold curves

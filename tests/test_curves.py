@@ -44,8 +44,6 @@ def test_bad_sizing_file_fails_with_its_name(tmp_path, capsys):
     assert not (tmp_path / "plot.png").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the sized cell's surrogate read SNM at sf, 125 C is 154.5 mV "
-                                       "against ngspice's 160.0 mV, 5.5 mV apart (doc/benches.rst Section 8)")
 def test_read_snm_of_the_sized_cell_matches_the_bench_at_its_worst_corner(tmp_path):
     """The committed sizing at sf, 125 C: the surrogate's SNM within 5 mV of ngspice's, as for the hand choice."""
     sized = sizing.load()

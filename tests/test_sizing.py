@@ -40,7 +40,7 @@ def write(tmp_path, text):
 def test_project_sizing_loads():
     cell = sizing.load()
     assert cell.kit == "sky130A"
-    assert (cell.pd.w, cell.pd.l) == (0.805, 0.15)
+    assert (cell.pd.w, cell.pd.l) == (0.785, 0.15)
     assert cell.ax.w >= sizing.W_MIN_UM
 
 
