@@ -482,28 +482,27 @@ resolution that the 1 ns time step gives the write trip.
 8 Sized cell
 ------------
 
-The committed sizing is now the pick of ``make size`` (``doc/search.rst``):
-PD 0.805/0.150, PU 0.455/0.195 and AX 0.705/0.290 um, copied to
-``cells/dp8t/sizing.toml`` with its re-simulated front
-(``cells/dp8t/pareto.csv``) by ``make update-sizing``. The figures in this
-section come from the runs listed below, all on 2026-12-25 on the working tree
-of the adoption before its commit (base a663fcd), with the views and the layout
-rebuilt from the new sizing.
+The committed sizing is the pick of ``make size`` at 80 generations
+(``doc/search.rst`` Section 4): PD 0.785/0.150, PU 0.420/0.180 and AX
+0.640/0.260 um, copied to ``cells/dp8t/sizing.toml`` with its re-simulated
+front (``cells/dp8t/pareto.csv``) by ``make update-sizing``. It replaced the
+pick of 24 generations (PD 0.805/0.150, PU 0.455/0.195, AX 0.705/0.290 um),
+which had replaced the hand choice. The figures in this section come from the
+runs listed below, all on 2026-12-25 on the working tree of the adoption
+before its commit (base 4d0fc2f), with the views and the layout rebuilt from
+the new sizing.
 
-- Sign-off: ``signoff run signoff/dp8t.toml`` (``taskset -c 4-7``, 425 s). Its
-  only failed item was the pending row of ``write_trip_1v2``, which no longer
-  fails and has been removed, so the run ended in SIGNOFF FAIL on that item
-  alone. Lock, rebuilt (five files), lvs, pex, drc and all six planted faults
-  passed.
+- Sign-off: ``signoff run signoff/dp8t.toml`` (``taskset -c 0,1``). Rebuilt
+  (five files), lock, lvs, pex, drc and all six planted faults passed, and the
+  run ended in SIGNOFF OPEN on the tile's pending rows alone.
 - Schematic: ``make landed-reference`` (``tests/cases/sized_reference.csv``),
-  and ``make landed`` for the table of Section 8.1.
+  and ``make landed`` for the table of Section 8.1
+  (``doc/accuracy_landed.rst``).
 - Mismatch: ``make mc``, that is ``signoff sim signoff/dp8t.toml BENCH --corner
-  tt --samples 300 --at vdd=V`` for both benches at 1.4 V and 1.2 V (75 to
-  85 s each).
+  tt --samples 300 --at vdd=V`` for both benches at 1.4 V and 1.2 V.
 - Low supply: ``signoff sim signoff/dp8t.toml BENCH --at vdd=1.0 --at
   temp=-40,125`` for both benches, and ``signoff sim signoff/dp8t.toml
-  write_trip --corner fs --samples 300 --at vdd=1.0 --at temp=-40,125``
-  (149 s).
+  write_trip --corner fs --samples 300 --at vdd=1.0 --at temp=-40,125``.
 
 8.1 Three ways
 ~~~~~~~~~~~~~~
@@ -529,98 +528,105 @@ sign-off's 40 samples.
      - Covered
    * - read_snm (mV)
      - sf, 125 C, 1.8 V
-     - 154.5
-     - 160.0
-     - 151.0
+     - 146.9
+     - 151.2
+     - 142.4
      - 14.6
-     - yes (139.9)
+     - yes (132.3)
    * - write_trip (mV)
      - fs, 125 C, 1.8 V
-     - 647.1
-     - 637.2
-     - 635.6
+     - 644.4
+     - 635.3
+     - 631.7
      - 15.4
-     - yes (631.7)
+     - yes (629.0)
    * - read_current (uA)
      - ss, -40 C, 1.8 V
-     - 113.6
-     - 112.9
-     - 106.8
+     - 110.9
+     - 109.8
+     - 104.6
      - 1.89
-     - no (111.7)
+     - no (109.0)
    * - read_snm_mc_1v4
      - tt, 27 C, 1.4 V
-     - 0.0660
-     - 0.0524
-     - 0.0530
+     - 0.0708
+     - 0.0558
+     - 0.0534
      - 0.0954
-     - yes (0.161)
+     - yes (0.166)
    * - write_trip_mc_1v4
      - tt, 27 C, 1.4 V
-     - 0.0290
-     - 0.0276
-     - 0.0248
+     - 0.0345
+     - 0.0335
+     - 0.0264
      - 0.0212
-     - yes (0.050)
+     - yes (0.056)
    * - hold_leakage (pA)
      - tt, 27 C, 1.8 V
-     - 3.82
-     - 3.99
-     - 3.99
+     - 4.40
+     - 5.11
+     - 5.11
      - 4
-     - yes (7.82)
+     - yes (8.40)
    * - retention_voltage (mV)
      - fs, 125 C, 1.8 V
      - holds at 446
-     - 350
-     - 350
+     - 370
+     - 370
      - 154
      - yes
    * - read_snm_mc_1v2
      - tt, 27 C, 1.2 V
-     - 0.0718
-     - 0.0564
-     - 0.0558
+     - 0.0749
+     - 0.0596
+     - 0.0562
      - 0.0782
-     - yes (0.150)
+     - yes (0.153)
    * - write_trip_mc_1v2
      - tt, 27 C, 1.2 V
-     - 0.0387
-     - 0.0370
-     - 0.0326
+     - 0.0458
+     - 0.0443
+     - 0.0358
      - 0.0312
-     - yes (0.070)
+     - yes (0.077)
    * - read_snm_1v2 (mV)
      - sf, -40 C, 1.2 V
-     - 159.1
-     - 161.5
-     - 158.7
+     - 156.8
+     - 158.9
+     - 155.9
      - 7.46
-     - yes (151.6)
+     - yes (149.3)
    * - write_trip_1v2 (mV)
      - fs, -40 C, 1.2 V
-     - 314.6
-     - 307.2
-     - 306.9
+     - 304.0
+     - 295.3
+     - 295.1
      - 27.7
-     - yes (286.9)
+     - yes (276.3)
 
 Every row is met on the RC extraction, the project's rows at 1.2 V among
-them. The read current guard did not cover the difference. That row is refused
-by the guard table for want of near-limit sizings, so its guard is the layout
-term alone, 12.6 % of the 15 uA limit. The cell's RC loss of 5.4 % at
-106.8 uA is 6.1 uA, which the guard, taken at the limit, does not reach. At
-seven times the limit this does not change the verdict, but it is a gap of the
-guard derivation for a row whose figure lies far from its limit. The
-surrogate's read SNM at sf, 125 C lies 5.5 mV below the schematic's, which
-the listed miss ``test_read_snm_of_the_sized_cell_matches_the_bench_at_its_worst_corner``
-in ``tests/test_curves.py`` records against the 5 mV that the hand choice met.
+them. The read current guard did not cover the difference, as for the pick it
+replaced. That row is refused by the guard table for want of near-limit
+sizings, so its guard is the layout term alone, 12.6 % of the 15 uA limit.
+The cell's RC loss of 4.7 % at 104.6 uA is 5.2 uA, which the guard, taken at
+the limit, does not reach. At seven times the limit this does not change the
+verdict, but it is a gap of the guard derivation for a row whose figure lies
+far from its limit. The surrogate's read SNM at sf, 125 C lies 4.3 mV below
+the schematic's, inside the 5 mV of
+``test_read_snm_of_the_sized_cell_matches_the_bench_at_its_worst_corner`` in
+``tests/test_curves.py``, which was a listed miss at 5.5 mV for the pick of 24
+generations and now passes. The surrogate's hold leakage is 14 % under the
+schematic's (4.40 against 5.11 pA), past the 5 % of
+``test_hold_leakage_matches_the_bench`` in ``tests/test_cell.py``, which is now
+a listed miss; the row's guard of 4 pA covers it.
 
 8.2 Area
 ~~~~~~~~
 
-The sized cell measures 3.725 x 2.995 um (11.156 um2) against 4.08 x 2.92 um
-(11.914 um2) for the hand choice, 6.4 % smaller, and 14 um2 is the limit.
+The sized cell measures 3.650 x 2.905 um (10.603 um2) against 3.725 x 2.995 um
+(11.156 um2) for the pick of 24 generations and 4.08 x 2.92 um (11.914 um2)
+for the hand choice, 11.0 % smaller than the hand choice, and 14 um2 is the
+limit.
 
 8.3 Mismatch
 ~~~~~~~~~~~~
@@ -638,13 +644,13 @@ the README.
      - hand choice, 1.4 V
      - hand choice, 1.2 V
    * - read SNM
-     - 0.0514
-     - 0.0550
+     - 0.0498
+     - 0.0524
      - 0.057
      - 0.062
    * - write trip
-     - 0.0235
-     - 0.0309
+     - 0.0272
+     - 0.0362
      - 0.104
      - 0.146
 
@@ -663,37 +669,37 @@ nothing, are given in the table below on the RC extraction.
      - write_trip_mv, -40 C
      - write_trip_mv, 125 C
    * - tt
-     - 187.51
-     - 197.53
-     - 286.93
-     - 265.87
+     - 190.34
+     - 199.23
+     - 281.48
+     - 264.51
    * - ss
-     - 190.56
-     - 202.44
-     - 276.73
-     - 259.64
+     - 190.89
+     - 201.93
+     - 276.10
+     - 260.79
    * - ff
-     - 182.81
-     - 190.32
-     - 290.68
-     - 272.24
+     - 188.54
+     - 193.82
+     - 279.85
+     - 268.28
    * - sf
-     - 137.64
-     - 149.99
-     - 358.49
-     - 344.70
+     - 134.96
+     - 145.96
+     - 365.58
+     - 352.07
    * - fs
-     - 235.54
-     - 241.90
-     - 202.07
-     - 195.96
+     - 243.33
+     - 247.41
+     - 186.13
+     - 186.36
 
 The hand choice wrote at 45.2 mV at fs, -40 C and 56.1 mV at fs, 125 C at
 1.0 V, and 15 of 40 (-40 C) and 13 of 40 (125 C) of its mismatch samples did
-not write. The sized cell writes at 202.07 mV and 195.96 mV there. Of its 300
+not write. The sized cell writes at 186.13 mV and 186.36 mV there. Of its 300
 mismatch samples at fs, each temperature, every one printed a write trip (the
-run reports sigma/mean over 300 samples), the least 147.98 mV at -40 C and
-145.95 mV at 125 C, with sigma/mean 0.066 and 0.063.
+run reports sigma/mean over 300 samples), the least 132.13 mV at -40 C and
+136.30 mV at 125 C, with sigma/mean 0.082 and 0.076.
 
 8.5 Leakage, read current and coupling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -708,33 +714,34 @@ table below.
      - Value
      - Condition
    * - ``hold_leakage_q_low_pa``
-     - 3.99
+     - 5.11
      - tt, 27 C, 1.8 V
    * - ``hold_leakage_q_high_pa``
-     - 3.98
+     - 5.11
      - tt, 27 C, 1.8 V
    * - ``read_current_a_q_ua``
-     - 116.24
+     - 113.31
      - ss, -40 C, 1.8 V
    * - ``read_current_b_q_ua``
-     - 106.78
+     - 104.75
      - ss, -40 C, 1.8 V
    * - ``read_current_a_qb_ua``
-     - 106.78
+     - 104.65
      - ss, -40 C, 1.8 V
    * - ``read_current_b_qb_ua``
-     - 116.24
+     - 113.32
      - ss, -40 C, 1.8 V
    * - ``coupled_mv`` (worst of the four bitlines)
-     - 31.37
+     - 26.36
      - tt, 27 C, 1.8 V
 
-The hold leakage is about a quarter of the hand choice's 14.84 pA, with a
-longer pull-up (0.195 um) and longer access devices (0.290 um) than the hand
-choice's 0.15 um. As in the hand choice, the
+The hold leakage is about a third of the hand choice's 14.84 pA, with a
+longer pull-up (0.180 um) and longer access devices (0.260 um) than the hand
+choice's 0.15 um, and 28 % above the 3.99 pA of the pick of 24 generations,
+whose pull-up and access devices were longer still. As in the hand choice, the
 access device that shares its diffusion with the pull-down reads more than the
-one that reaches the storage node through contacts and li1, here by 8.9 %. The
-port coupling is 31.37 mV against 15.99 mV for the hand choice, within the
+one that reaches the storage node through contacts and li1, here by 8.2 %. The
+port coupling is 26.36 mV against 15.99 mV for the hand choice, within the
 project's 90 mV.
 
 8.6 Planted faults
@@ -743,7 +750,7 @@ project's 90 mV.
 The planted faults of the specification were caught on the sized cell by the
 same sign-off run, with the figures given in the table below. The two sizing
 faults were written again for the new sizing file (PD width cut to 0.42 um,
-AX width doubled to 1.41 um).
+AX width doubled to 1.28 um).
 
 .. list-table::
    :header-rows: 1
@@ -753,10 +760,10 @@ AX width doubled to 1.41 um).
      - Figure
    * - pulldown_min
      - spec:read_snm
-     - 33.86 mV at sf, 125 C
+     - 27.87 mV at sf, 125 C
    * - access_double
      - spec:read_snm
-     - 20.93 mV at sf, 125 C
+     - 22.29 mV at sf, 125 C
    * - storage_short
      - lvs
      - Q and QB merged into BLA
@@ -765,7 +772,7 @@ AX width doubled to 1.41 um).
      - two poly.2 errors
    * - shield_removed
      - spec:port_coupling
-     - 587.6 mV at tt, 27 C
+     - 602.0 mV at tt, 27 C
    * - surrogate_one_pair
      - ``make size``
      - the patched pick misses read SNM on the schematic
@@ -777,7 +784,9 @@ AX width doubled to 1.41 um).
 sizing with every device at its lower bounds, the one at its upper bounds, and
 the first, middle and last of the other front points of
 ``cells/dp8t/pareto.csv``, and runs ``signoff run --only drc,lvs`` on each
-through ``signoff/study_layouts.toml``. All five were clean in one run
-(``taskset -c 2,3 python -m redportsizer.layout_check --pareto
-build/size/pareto.csv``, 23 s, on the same working tree), so none is listed as
+through ``signoff/study_layouts.toml``. All five were clean in one run on
+the adopted front (``taskset -c 2,3 make layout-check``, 18 s, on the same
+working tree: front_01 PD 0.785/0.150, PU 0.425/0.165, AX 0.630/0.230;
+front_06 PD 0.805/0.150, PU 0.525/0.240, AX 0.635/0.280; front_11 PD
+0.990/0.155, PU 0.965/0.250, AX 0.795/0.250 um), so none is listed as
 failing.

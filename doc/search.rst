@@ -105,11 +105,12 @@ figures to the bit as before it: ``search.evaluate`` over every row of 64
 sizings (32 drawn at random and 32 near the pick, seed 3) gave equal arrays at
 90f2307 and 4d0fc2f, by a script outside the repository that is not kept, and
 the tests of ``over_conditions`` and ``copies`` compare with cells built one
-condition and one shift at a time. The solver now settles a Newton step only where a second step of the
-same length would still move the node by less than the tolerance; before, a
-long step out of a rail's tail (from 1e-16 V to 7e-7 V) could settle 11 mV
-from the root, which folded one hold curve of the accuracy study at sf,
--40 C, 0.39 V (``test_long_step_out_of_a_rail_tail_is_not_settled``).
+condition and one shift at a time. The solver now settles a Newton step only
+where a second step of the same length would still move the node by less than
+the tolerance; before, a long step out of a rail's tail (from 1e-16 V to
+7e-7 V) could settle 11 mV from the root, which folded one hold curve of the
+accuracy study at sf, -40 C, 0.39 V
+(``test_long_step_out_of_a_rail_tail_is_not_settled``).
 
 The sizings are judged in two worker processes, each with its own lattice
 cache bounded at 2,048 lattices (about 0.6 GB), dropping the least recently
@@ -126,22 +127,107 @@ so the same seed gives the same search on any number of workers, and
 The counts are population 64, 80 generations and seed 1, the plan's. The CPU
 time of each stage of the judgement is printed by ``make size`` for the first
 generation, the last and the whole search. The table below gives the shares
-before this issue (85e80ee, 24 generations, ``OPENBLAS_NUM_THREADS=1
-taskset -c 0,1 python -m redportsizer.size --search-only``, 314.2 s for 1,535
-sizings, 596.1 s of CPU, 0.39 s a sizing) and after it (AFTER_RUN).
+before this issue (85e80ee, 24 generations, ``OPENBLAS_NUM_THREADS=1 taskset
+-c 0,1 python -m redportsizer.size --search-only``, 314.2 s for 1,535 sizings,
+596.1 s of CPU, 0.39 s a sizing) and after it (4d0fc2f, the ``make size`` of
+Section 4 on cores 0 and 1 with six busy cores beside it, 226.0 s for 5,070
+sizings, 423.9 s of CPU, 0.084 s a sizing).
 
-AFTER_TABLE
+.. list-table::
+   :header-rows: 1
 
-The search went from 314 s for 24 generations to AFTER_SEARCH for 80, against
-its budget of 3 minutes on two cores. The steps, each timed over 24
-generations on cores 0 and 1 with the same pick and hypervolume at every step
-(other jobs on the other six cores), were: the lattice corners in one gather
-and freed memory kept in the process (glibc unmapped and faulted again every
-temporary over 128 kB, two thirds of a lattice evaluation on this machine),
-with the access currents of a forced output out of the Newton loop (9c40988);
-the rows judged from the cheapest (90f2307, 110.5 s, generation 1 from 24.3 s
-to 3.1 s of CPU); the twin access devices and the mean/sigma shifts in one
-solve (65.4 s); and the conditions of a row in one cell (56.0 s).
+   * - Stage
+     - before, generation 1 (%)
+     - before, generation 24 (%)
+     - before, all 24 (%)
+     - after, generation 1 (%)
+     - after, generation 80 (%)
+     - after, all 80 (%)
+   * - process start
+     - 1.6
+     - 0.0
+     - 0.1
+     - 4.9
+     - 0.0
+     - 0.1
+   * - lattice builds
+     - 27.3
+     - 9.0
+     - 11.0
+     - 47.1
+     - 16.4
+     - 15.4
+   * - transfer curves
+     - 33.0
+     - 23.3
+     - 24.8
+     - 2.4
+     - 19.3
+     - 19.8
+   * - write walks
+     - 19.6
+     - 17.2
+     - 18.2
+     - 31.9
+     - 25.0
+     - 27.1
+   * - read current
+     - 0.9
+     - 0.7
+     - 0.8
+     - 4.0
+     - 1.7
+     - 1.5
+   * - leakage
+     - 0.7
+     - 0.4
+     - 0.6
+     - 2.9
+     - 0.3
+     - 0.3
+   * - retention tests
+     - 11.6
+     - 9.0
+     - 9.9
+     - 0.7
+     - 6.6
+     - 7.3
+   * - mean/sigma sensitivities
+     - 5.2
+     - 40.3
+     - 34.7
+     - 6.1
+     - 30.7
+     - 28.3
+   * - pymoo and the parent
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.1
+     - 0.1
+     - 0.1
+   * - CPU in all (s)
+     - 24.29
+     - 25.65
+     - 596.05
+     - 2.02
+     - 5.40
+     - 423.89
+
+The search went from 314 s for 24 generations to 226.0 s for 80 in that run,
+and to 185.9 s in a run of 97646d7 beside fewer busy cores (353.5 s of CPU for
+5,088 sizings, 0.069 s a sizing; that commit also wrote lattices to disk,
+which took part of its lattice time), against its budget of 3 minutes on two
+cores. The steps were timed over 24 generations on cores 0 and 1
+(``--search-only``, other jobs on the other six cores). The lattice corners
+in one gather and freed memory kept in the process (glibc unmapped and
+faulted again every temporary over 128 kB, two thirds of a lattice evaluation
+on this machine), with the access currents of a forced output out of the
+Newton loop (9c40988), and the rows judged from the cheapest (90f2307) took
+it to 110.5 s, generation 1 from 24.3 s to 3.1 s of CPU. The twin access
+devices and the mean/sigma shifts in one solve took it to 65.4 s, and the
+conditions of a row in one cell to 56.0 s. From 90f2307 on, every step gave
+the same hypervolume at every generation.
 
 Two levers were tried and dropped. Solving every fourth point of a curve first
 and starting the others from the points between cut the Newton steps by 40 %
