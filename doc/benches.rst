@@ -784,9 +784,20 @@ AX width doubled to 1.28 um).
 sizing with every device at its lower bounds, the one at its upper bounds, and
 the first, middle and last of the other front points of
 ``cells/dp8t/pareto.csv``, and runs ``signoff run --only drc,lvs`` on each
-through ``signoff/study_layouts.toml``. All five were clean in one run on
+through ``signoff/study_layouts.toml``. It also counts the licons inside
+every diffusion and tap shape of each GDS that it draws and compares them with
+the layout script's own contact rule (``contact_counts`` of
+``layout/dp8t_cell.py``: the pull-down's source and drain rows take as many
+contacts as its width holds, every bitline end at least two, the pfet column
+three, each tap one). A GDS with one contact of a pull-down strip deleted,
+the random layout fault of seed 9120 that met every row, fails that count
+(``test_one_contact_deleted_fails_the_count`` in
+``tests/test_layout_check.py``), so the locked row
+``redportsizer:survivor:pd_contact`` is not on ``signoff/pending``. All five
+were clean in DRC and LVS in one run on
 the adopted front (``taskset -c 2,3 make layout-check``, 18 s, on the same
 working tree: front_01 PD 0.785/0.150, PU 0.425/0.165, AX 0.630/0.230;
 front_06 PD 0.805/0.150, PU 0.525/0.240, AX 0.635/0.280; front_11 PD
-0.990/0.155, PU 0.965/0.250, AX 0.795/0.250 um), so none is listed as
-failing.
+0.990/0.155, PU 0.965/0.250, AX 0.795/0.250 um), and all five held the
+contacts of the rule in a run after the count was added (``taskset -c 6,7 make
+layout-check``), so none is listed as failing.

@@ -213,6 +213,18 @@ def area_um2(cell):
     return plan.width * plan.height / PER_UM ** 2
 
 
+def contact_counts(cell):
+    """Diffusion contacts that the layout draws on each diffusion and tap, by its own contact rule,
+    as a sorted list. Each half's PD strip, with the access device above it, takes on its source
+    and on its drain as many contacts as the pull-down's width holds at the licon pitch, and on
+    the bitline end as many as that end holds, two at least; each half's AXB strip takes the
+    bitline end's count on each of its two ends; the pfet column one on each drain and the shared
+    VDD contact; each tap one."""
+    plan = Floorplan(cell)
+    half = [2 * len(plan.pd1_contacts) + len(plan.bla_contacts), 2 * len(plan.blb_contacts)]
+    return sorted(2 * half + [3, 1, 1])
+
+
 # ------------------------------------------------------------------------------
 # Q half (PD1, PU1, AXA1, AXB1 and the QB cross-coupling)
 # ------------------------------------------------------------------------------

@@ -1,16 +1,17 @@
 # ==============================================================================
 # layout_check.py
-# DRC and LVS of sizings across the bounds
+# DRC, LVS and drawn contacts of sizings across the bounds
 # ==============================================================================
 
 import argparse
 import csv
+import importlib.util
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from redportsizer import bounds, layout_study, sizing, sizing_table
+from redportsizer import bounds, layout_study, sizing, sizing_table, views
 
 ROOT    = Path(__file__).resolve().parent.parent
 PARETO  = "cells/dp8t/pareto.csv"
@@ -69,6 +70,56 @@ def front_points(path, count=FRONT):
 
 
 # ------------------------------------------------------------------------------
+# Drawn contacts
+# ------------------------------------------------------------------------------
+
+DIFFUSIONS = ((65, 20), (65, 44))   # diff and tap, drawing purpose
+LICON      = (66, 44)
+
+
+def layout_module():
+    """The layout script, for its own contact rule."""
+    found = importlib.util.spec_from_file_location("dp8t_cell_layout", layout_study.LAYOUT_SCRIPT)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def drawn_contacts(gds):
+    """Licons that lie inside each diffusion and tap shape of a GDS's one top cell, as a sorted list."""
+    import klayout.db as kdb
+    path = Path(gds)
+    if not path.is_file():
+        raise LayoutCheckError(f"{path}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutCheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutCheckError(f"{path}: {len(tops)} top cells, not one")
+
+    def merged(layer):
+        return kdb.Region(tops[0].begin_shapes_rec(layout.layer(*layer))).merged()
+
+    licons = merged(LICON)
+    counts = [licons.inside(kdb.Region(polygon)).count() for layer in DIFFUSIONS for polygon in merged(layer).each()]
+    if not counts:
+        raise LayoutCheckError(f"{path}: no diffusion or tap shape")
+    return sorted(counts)
+
+
+def contact_outcome(name, gds, expected):
+    """Whether every diffusion of a drawn GDS holds the contacts that the layout's rule gives it."""
+    found = drawn_contacts(gds)
+    if found == sorted(expected):
+        return Outcome(name, True, ())
+    return Outcome(name, False, (f"contacts per diffusion and tap {found}, the layout's rule gives "
+                                 f"{sorted(expected)}",))
+
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -114,15 +165,19 @@ def check(entry, config=CONFIG):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="DRC and LVS of sizings across the bounds")
+    parser = argparse.ArgumentParser(description="DRC, LVS and drawn contacts of sizings across the bounds")
     parser.add_argument("--bounds", default=str(bounds.DEFAULT_PATH))
     parser.add_argument("--pareto", default=PARETO)
     args = parser.parse_args(argv)
     try:
         entries = extremes(bounds.load(args.bounds)) + front_points(args.pareto)
+        rule = layout_module().contact_counts
         outcomes = []
         for entry in entries:
-            outcome = check(entry)
+            checked = check(entry)
+            gds = layout_study.folder_of(entry.name) / "gds" / f"{views.CELL}.gds"
+            counted = contact_outcome(entry.name, gds, rule(entry.sizing))
+            outcome = Outcome(entry.name, checked.passed and counted.passed, checked.lines + counted.lines)
             outcomes.append(outcome)
             cell = entry.sizing
             sizes = "  ".join(f"{role.upper()} {cell.device(role).w:.3f}/{cell.device(role).l:.3f}"
@@ -134,8 +189,8 @@ def main(argv=None):
         print(f"layout_check: {error}", file=sys.stderr)
         return 1
     failed = [outcome.name for outcome in outcomes if not outcome.passed]
-    print(f"layout_check: {len(outcomes) - len(failed)} of {len(outcomes)} sizings clean in DRC and LVS"
-          + (f"; failed: {', '.join(failed)}" if failed else ""))
+    print(f"layout_check: {len(outcomes) - len(failed)} of {len(outcomes)} sizings clean in DRC, LVS and "
+          f"the count of contacts on every diffusion" + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 
 

@@ -82,3 +82,50 @@ def test_missing_table_is_refused(tmp_path):
 def test_table_with_no_front_point_is_refused(tmp_path):
     with pytest.raises(layout_check.LayoutCheckError, match="holds no front point"):
         layout_check.front_points(table(tmp_path, [row("pick", "10.0")]))
+
+
+# ------------------------------------------------------------------------------
+# Drawn contacts
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def layout():
+    return layout_check.layout_module()
+
+
+def drawn(layout, values, path):
+    from redportsizer import sizing
+    cell = sizing.from_values(values, "test")
+    layout.write(cell, path)
+    return cell
+
+
+@pytest.mark.parametrize("values", [(0.785, 0.15, 0.42, 0.18, 0.64, 0.26), (2.0, 0.5, 1.0, 0.5, 2.0, 0.5)])
+def test_drawn_contacts_follow_the_layout_s_rule(layout, tmp_path, values):
+    """The committed sizing (6 contacts on each PD strip) and the bounds' greatest (18 on each)."""
+    cell = drawn(layout, values, tmp_path / "cell.gds")
+    assert layout_check.contact_outcome("x", tmp_path / "cell.gds", layout.contact_counts(cell)).passed
+
+
+def test_one_contact_deleted_fails_the_count(layout, tmp_path):
+    """The random layout fault of seed 9120: one contact of a pull-down strip deleted."""
+    import klayout.db as kdb
+    cell = drawn(layout, (0.785, 0.15, 0.42, 0.18, 0.64, 0.26), tmp_path / "cell.gds")
+    gds = kdb.Layout()
+    gds.read(str(tmp_path / "cell.gds"))
+    top = gds.top_cell()
+    strip = max(kdb.Region(top.shapes(gds.layer(65, 20))).merged().each(), key=lambda polygon: polygon.area())
+    licons = top.shapes(gds.layer(66, 44))
+    victim = next(shape for shape in licons.each() if strip.inside(shape.polygon.bbox().center()))
+    licons.erase(victim)
+    gds.write(str(tmp_path / "cut.gds"))
+    outcome = layout_check.contact_outcome("x", tmp_path / "cut.gds", layout.contact_counts(cell))
+    assert not outcome.passed and "the layout's rule gives [1, 1, 3, 4, 4, 6, 6]" in outcome.lines[0]
+
+
+def test_garbled_or_missing_gds_is_refused(tmp_path):
+    with pytest.raises(layout_check.LayoutCheckError, match="no such file"):
+        layout_check.drawn_contacts(tmp_path / "none.gds")
+    (tmp_path / "bad.gds").write_bytes(b"not a layout")
+    with pytest.raises(layout_check.LayoutCheckError, match="not a readable GDS"):
+        layout_check.drawn_contacts(tmp_path / "bad.gds")
