@@ -19,6 +19,8 @@ CELL_SCH    := build/xschem/dp8t_cell.sch
 CELL_SYM    := build/xschem/dp8t_cell.sym
 CELL_SPICE  := build/xschem/dp8t_cell.spice
 CELL_GDS    := build/gds/dp8t_cell.gds
+CELL_LEF    := build/lef/dp8t_cell.lef
+CELL_PORTS  := BLA BLBA BLB BLBB WLA WLB VDD VSS
 ARRAY_GDS   := build/array/dp8t_array.gds
 BOUNDS      := spec/dp8t_bounds.toml
 CHAR_DONE   := build/char/.done
@@ -30,7 +32,7 @@ MODELS_DONE := build/models/.done
 WORKERS     ?= 2
 FIT_THREADS ?= 1
 
-.PHONY: all venv views layout array characterise fit spot transistor mismatch accuracy landed curves \
+.PHONY: all venv views layout update-lef array characterise fit spot transistor mismatch accuracy landed curves \
         accuracy-reference landed-reference near-reference cost layout-reference layout-mismatch guards \
         update-guards update-accuracy update-views size update-sizing layout-check test signoff mc clean
 
@@ -69,10 +71,19 @@ update-views: $(CELL_SCH) $(CELL_SYM)
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(CELL_GDS)
+layout: $(CELL_GDS) $(CELL_LEF)
 
 $(CELL_GDS): $(SIZING) layout/dp8t_cell.py layout/primitives.py layout/rules.py redportsizer/sizing.py | venv
 	$(PYTHON) layout/dp8t_cell.py --sizing $(SIZING) --out $@
+
+# the cell's abstract from its GDS; sign-off compares the committed copy with it
+$(CELL_LEF): $(CELL_GDS) redportsizer/lef.py | venv
+	$(PYTHON) -m redportsizer.lef --gds $(CELL_GDS) --cell dp8t_cell --ports "$(CELL_PORTS)" \
+	    --power VDD --ground VSS --inputs "WLA WLB" --out $@
+
+update-lef: $(CELL_LEF)
+	mkdir -p lef
+	cp $(CELL_LEF) lef/
 
 # 8x8 array in the tile's placement, for studies of the cell in an array
 array: $(ARRAY_GDS)
