@@ -801,3 +801,138 @@ front_06 PD 0.805/0.150, PU 0.525/0.240, AX 0.635/0.280; front_11 PD
 0.990/0.155, PU 0.965/0.250, AX 0.795/0.250 um), and all five held the
 contacts of the rule in a run after the count was added (``taskset -c 6,7 make
 layout-check``), so none is listed as failing.
+
+8.8 N-curve
+~~~~~~~~~~~
+
+``benches/ncurve.sp`` holds the cell in its read condition (both wordlines on,
+all four bitlines at the supply), forces Q through 1 mOhm from 0 V to the
+supply in 1 mV steps, and writes the current that the source injects into Q;
+``benches/ncurve_post.py`` (``redportsizer/ncurve.py``) finds its zero
+crossings and prints the static voltage and current noise margins (SVNM from
+the stable point A to the metastable point M, SINM the greatest current
+between them) and the write-trip voltage and current (WTV from M to the
+stable point B, WTI the magnitude of the least current between them), after
+Grossar et al., Read stability and write-ability analysis of SRAM cells for
+nanometer technologies. With both wordlines on, the two halves' curves nearly
+meet about M, and at tt, 27 C the N-curve crosses there three times; the
+margins then run from A to the first downward crossing and from the last one
+to B. A curve
+with one crossing, a cell with one stable state, prints no figure. The bench
+is a ``[[bench]]`` of ``signoff/dp8t.toml`` with no row, since the
+specification sets no N-curve limit.
+
+On the schematic at tt, 27 C, 1.8 V the N-curve of the committed sizing
+crosses zero at 0.3587, 0.8074, 0.8610, 0.9207 and 1.7999 V, and the two read
+curves of the butterfly bench cross at 0.3587, 0.8076, 0.8612, 0.9203 and
+1.7999 V, 0.4 mV apart at most
+(``test_crossings_fall_on_the_butterfly_s_points`` in ``tests/test_ncurve.py``
+holds them within 2 mV). Its margins there are SVNM 448.73 mV, SINM
+200.84 uA, WTV 879.27 mV and WTI 14.51 uA. The figures on the RC extraction at
+every corner and temperature of the rows, at 1.8 V, are given in the table
+below (``taskset -c 6,7 signoff sim signoff/dp8t.toml ncurve --at
+temp=-40,27,125``, on the working tree of this bench's commit, base 9ae1aec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - SVNM (mV)
+     - SINM (uA)
+     - WTV (mV)
+     - WTI (uA)
+   * - tt
+     - -40
+     - 403.65
+     - 226.13
+     - 824.10
+     - 11.332
+   * - tt
+     - 27
+     - 426.87
+     - 187.05
+     - 862.90
+     - 14.188
+   * - tt
+     - 125
+     - 487.64
+     - 143.13
+     - 922.95
+     - 17.557
+   * - ff
+     - -40
+     - 390.12
+     - 233.17
+     - 826.29
+     - 14.364
+   * - ff
+     - 27
+     - 421.17
+     - 194.38
+     - 868.09
+     - 17.700
+   * - ff
+     - 125
+     - 486.08
+     - 150.63
+     - 921.55
+     - 21.143
+   * - ss
+     - -40
+     - 412.67
+     - 213.46
+     - 819.14
+     - 8.991
+   * - ss
+     - 27
+     - 431.77
+     - 176.24
+     - 858.18
+     - 11.325
+   * - ss
+     - 125
+     - 489.83
+     - 134.18
+     - 924.28
+     - 14.294
+   * - sf
+     - -40
+     - 276.19
+     - 177.80
+     - 653.86
+     - 6.494
+   * - sf
+     - 27
+     - 278.66
+     - 146.44
+     - 678.16
+     - 9.296
+   * - sf
+     - 125
+     - 291.79
+     - 108.55
+     - 720.27
+     - 12.378
+   * - fs
+     - -40
+     - 530.90
+     - 252.06
+     - 926.55
+     - 16.474
+   * - fs
+     - 27
+     - 529.16
+     - 210.83
+     - 915.86
+     - 19.011
+   * - fs
+     - 125
+     - 526.87
+     - 165.08
+     - 898.53
+     - 21.979
+
+The least SVNM is 276.19 mV and the least SINM 108.55 uA, both at sf (at
+-40 C and 125 C), the corner of the least read SNM. The least WTV (653.86 mV)
+and WTI (6.49 uA) are at sf, -40 C as well.
