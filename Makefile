@@ -34,7 +34,7 @@ FIT_THREADS ?= 1
 
 .PHONY: all venv views layout update-lef array characterise fit spot transistor mismatch accuracy landed curves \
         accuracy-reference landed-reference near-reference cost layout-reference layout-mismatch guards \
-        update-guards update-accuracy update-views size update-sizing layout-check test signoff mc clean
+        update-guards update-accuracy update-views size update-sizing layout-check test signoff mc datasheet clean
 
 all: views layout characterise fit spot transistor mismatch accuracy guards size
 
@@ -262,10 +262,19 @@ signoff: all
 MC_SAMPLES ?= 300
 
 mc: all
-	signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.4
-	signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.4
-	signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.2
-	signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.2
+	mkdir -p build/mc
+	( signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.4 && \
+	  signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.4 && \
+	  signoff sim signoff/dp8t.toml butterfly  --corner tt --samples $(MC_SAMPLES) --at vdd=1.2 && \
+	  signoff sim signoff/dp8t.toml write_trip --corner tt --samples $(MC_SAMPLES) --at vdd=1.2 ) \
+	    > build/mc/run.log 2>&1 || { cat build/mc/run.log; exit 1; }
+	cat build/mc/run.log
+
+# the datasheet from the last whole sign-off run, make size, make mc and a signoff sim of the
+# N-curve at every corner; outside CI, after all four
+datasheet: | venv
+	signoff sim signoff/dp8t.toml ncurve --at temp=-40,27,125
+	$(PYTHON) -m redportsizer.datasheet --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build
