@@ -936,3 +936,355 @@ temp=-40,27,125``, on the working tree of this bench's commit, base 9ae1aec).
 The least SVNM is 276.19 mV and the least SINM 108.55 uA, both at sf (at
 -40 C and 125 C), the corner of the least read SNM. The least WTV (653.86 mV)
 and WTI (6.49 uA) are at sf, -40 C as well.
+
+8.9 Corner crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The cell's benches (butterfly, write trip, read current and leakage) were run
+once, outside CI, on the RC extraction at every combination of the five
+corners, -40, 27 and 125 C, and 1.2, 1.4 and 1.8 V: 45 points, the slow and
+cold one at low supply (ss, -40 C, 1.2 V) and the fast and hot ones (ff,
+125 C, 1.2 V and 1.8 V) among them. The commands were ``taskset -c 4-7 signoff
+sim signoff/dp8t.toml BENCH --at temp=-40,27,125 --at vdd=1.2,1.4,1.8`` for
+the butterfly and write trip, and the same with ``--corner C`` for each corner
+for read current and leakage, whose rows name one corner, on the working tree
+of 5545f02. The figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Supply (V)
+     - Read SNM (mV)
+     - Write trip (mV)
+     - Read current (uA)
+     - Hold leakage (pA)
+   * - tt
+     - -40
+     - 1.2
+     - 217.13
+     - 379.14
+     - 31.93
+     - 0.02302
+   * - tt
+     - -40
+     - 1.4
+     - 238.31
+     - 493.36
+     - 57.95
+     - 0.1269
+   * - tt
+     - -40
+     - 1.8
+     - 243.61
+     - 738.21
+     - 118.98
+     - 2.857
+   * - tt
+     - 27
+     - 1.2
+     - 220.81
+     - 378.79
+     - 29.98
+     - 1.298
+   * - tt
+     - 27
+     - 1.4
+     - 239.66
+     - 492.09
+     - 52.09
+     - 1.664
+   * - tt
+     - 27
+     - 1.8
+     - 228.28
+     - 730.95
+     - 104.22
+     - 5.113
+   * - tt
+     - 125
+     - 1.2
+     - 221.07
+     - 373.69
+     - 28.09
+     - 654.1
+   * - tt
+     - 125
+     - 1.4
+     - 229.53
+     - 484.70
+     - 46.28
+     - 739.2
+   * - tt
+     - 125
+     - 1.8
+     - 206.57
+     - 709.68
+     - 88.64
+     - 941.8
+   * - ff
+     - -40
+     - 1.2
+     - 215.15
+     - 380.25
+     - 38.61
+     - 0.03415
+   * - ff
+     - -40
+     - 1.4
+     - 235.57
+     - 496.25
+     - 67.58
+     - 0.1026
+   * - ff
+     - -40
+     - 1.8
+     - 225.61
+     - 743.57
+     - 134.40
+     - 2.098
+   * - ff
+     - 27
+     - 1.2
+     - 218.78
+     - 380.72
+     - 36.11
+     - 8.576
+   * - ff
+     - 27
+     - 1.4
+     - 233.47
+     - 494.99
+     - 61.00
+     - 10.96
+   * - ff
+     - 27
+     - 1.8
+     - 210.97
+     - 732.45
+     - 118.83
+     - 19.38
+   * - ff
+     - 125
+     - 1.2
+     - 213.59
+     - 377.04
+     - 33.65
+     - 2132
+   * - ff
+     - 125
+     - 1.4
+     - 219.65
+     - 487.54
+     - 54.35
+     - 2473
+   * - ff
+     - 125
+     - 1.8
+     - 191.53
+     - 711.51
+     - 101.96
+     - 3295
+   * - ss
+     - -40
+     - 1.2
+     - 218.30
+     - 376.21
+     - 26.08
+     - 0.02633
+   * - ss
+     - -40
+     - 1.4
+     - 240.29
+     - 487.12
+     - 49.27
+     - 0.1515
+   * - ss
+     - -40
+     - 1.8
+     - 257.10
+     - 731.83
+     - 104.65
+     - 3.83
+   * - ss
+     - 27
+     - 1.2
+     - 221.96
+     - 376.26
+     - 24.64
+     - 0.2682
+   * - ss
+     - 27
+     - 1.4
+     - 243.21
+     - 489.17
+     - 44.16
+     - 0.4329
+   * - ss
+     - 27
+     - 1.8
+     - 242.77
+     - 724.77
+     - 90.90
+     - 4.215
+   * - ss
+     - 125
+     - 1.2
+     - 225.88
+     - 369.93
+     - 23.25
+     - 219.1
+   * - ss
+     - 125
+     - 1.4
+     - 237.23
+     - 481.69
+     - 39.18
+     - 237.8
+   * - ss
+     - 125
+     - 1.8
+     - 220.13
+     - 709.39
+     - 76.73
+     - 284
+   * - sf
+     - -40
+     - 1.2
+     - 155.93
+     - 483.48
+     - 40.24
+     - 0.02981
+   * - sf
+     - -40
+     - 1.4
+     - 169.25
+     - 586.06
+     - 67.84
+     - 0.1272
+   * - sf
+     - -40
+     - 1.8
+     - 174.65
+     - 829.13
+     - 131.10
+     - 2.862
+   * - sf
+     - 27
+     - 1.2
+     - 159.98
+     - 473.01
+     - 37.13
+     - 1.615
+   * - sf
+     - 27
+     - 1.4
+     - 174.09
+     - 581.78
+     - 60.67
+     - 1.985
+   * - sf
+     - 27
+     - 1.8
+     - 162.10
+     - 819.38
+     - 115.04
+     - 5.366
+   * - sf
+     - 125
+     - 1.2
+     - 164.92
+     - 457.64
+     - 34.12
+     - 287.9
+   * - sf
+     - 125
+     - 1.4
+     - 170.26
+     - 567.83
+     - 53.49
+     - 320.1
+   * - sf
+     - 125
+     - 1.8
+     - 142.35
+     - 797.61
+     - 97.78
+     - 396.8
+   * - fs
+     - -40
+     - 1.2
+     - 272.38
+     - 295.06
+     - 24.16
+     - 0.08301
+   * - fs
+     - -40
+     - 1.4
+     - 298.69
+     - 413.02
+     - 48.46
+     - 0.1904
+   * - fs
+     - -40
+     - 1.8
+     - 304.45
+     - 656.60
+     - 107.09
+     - 2.981
+   * - fs
+     - 27
+     - 1.2
+     - 274.64
+     - 300.27
+     - 23.31
+     - 30.57
+   * - fs
+     - 27
+     - 1.4
+     - 294.56
+     - 414.51
+     - 43.89
+     - 36.45
+   * - fs
+     - 27
+     - 1.8
+     - 286.69
+     - 648.20
+     - 93.67
+     - 53.64
+   * - fs
+     - 125
+     - 1.2
+     - 268.74
+     - 300.09
+     - 22.44
+     - 4074
+   * - fs
+     - 125
+     - 1.4
+     - 278.83
+     - 410.55
+     - 39.41
+     - 4541
+   * - fs
+     - 125
+     - 1.8
+     - 263.26
+     - 631.70
+     - 79.71
+     - 5603
+
+Every read SNM meets 120 mV (least 142.35 mV at sf, 125 C, 1.8 V), every
+write trip 250 mV (least 295.06 mV at fs, -40 C, 1.2 V) and every read current
+15 uA (least 22.44 uA at fs, 125 C, 1.2 V), at points that their rows do not
+all name. Hold leakage misses its 50 pA at every corner at 125 C, from
+219.1 pA (ss, 1.2 V) to 5,603 pA (fs, 1.8 V), and at fs, 27 C, 1.8 V
+(53.64 pA); the row, a stretch row of the specification, is set at tt and
+27 C, where the cell reads 5.11 pA; at tt, 1.8 V it rises 184 times from 27 C
+to 125 C (941.8 pA). These points are listed with their
+figures in the row ``redportsizer:study:corner_crossings`` of
+``signoff/pending``, which is narrowed to the tile's runs and these misses. A
+project row of the sign-off for them would also enter the sizer's search as a
+constraint at points past the specification's own, so none was added.

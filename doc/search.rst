@@ -218,7 +218,12 @@ The search went from 314 s for 24 generations to 226.0 s for 80 in that run,
 and to 185.9 s in a run of 97646d7 beside fewer busy cores (353.5 s of CPU for
 5,088 sizings, 0.069 s a sizing; that commit also wrote lattices to disk,
 which took part of its lattice time), against its budget of 3 minutes on two
-cores. The steps were timed over 24 generations on cores 0 and 1
+cores. In the clean-clone run of ``.ci/run`` at f008ea4, bound to cores 0 and
+1 with the corner runs of ``doc/benches.rst`` Section 8.9 on four others, the
+search took 170.5 s (326.6 s of CPU for 5,070 sizings, 0.064 s a sizing, the
+same pick), the re-simulation 74.5 s, the RC check 50.1 s and the whole ``make
+size`` step 297 s, inside its budgets of 3 minutes for the search and 6 for
+``make size``. The steps were timed over 24 generations on cores 0 and 1
 (``--search-only``, other jobs on the other six cores). The lattice corners
 in one gather and freed memory kept in the process (glibc unmapped and
 faulted again every temporary over 128 kB, two thirds of a lattice evaluation
@@ -550,7 +555,8 @@ row but the leakage uses, and lattices read from disk made it slower (Section
 7 Limits of this part
 ---------------------
 
-* The counts are the plan's 80 generations, but the search has not settled by
+* The counts are the plan's 80 generations, within the search's 3 minutes on
+  the clean-clone run (170.5 s), but the search has not settled by
   then (Section 2.2): a 200-generation run settles after generation 129 and
   picks a cell 0.55 % smaller with less margin. The CI counts are held at 80
   by the search's 3-minute budget.
