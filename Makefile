@@ -274,7 +274,7 @@ mc: all
 # N-curve at every corner; outside CI, after all four
 datasheet: | venv
 	signoff sim signoff/dp8t.toml ncurve --at temp=-40,27,125
-	$(PYTHON) -m redportsizer.datasheet --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m redportsizer.datasheet --commit $$(git rev-parse --short HEAD) $(DATASHEET_ARGS)
 
 clean:
 	rm -rf build

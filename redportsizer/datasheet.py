@@ -23,7 +23,8 @@ OUT    = ROOT / "doc" / "datasheet.rst"
 # what each input is, and the command that makes it
 COMMANDS = {"report": "signoff run signoff/dp8t.toml",
             "size":   "make size",
-            "mc":     "make mc",
+            "mc":     "signoff sim signoff/dp8t.toml butterfly and write_trip --corner tt --samples 300 --at vdd=1.4 and "
+                      "1.2, the four runs of make mc",
             "ncurve": "signoff sim signoff/dp8t.toml ncurve --at temp=-40,27,125"}
 
 PORTS = {"BLA": "bitline of port A, true side", "BLBA": "bitline of port A, complement side",
@@ -150,7 +151,8 @@ def mc_figures(path):
 
 
 def ncurve_figures(folder):
-    """N-curve figures of every run of a signoff sim of the bench, by (corner, temperature)."""
+    """N-curve figures of every run of a signoff sim of the bench, by (corner, temperature), from each
+    run's log and its post script's."""
     folder = Path(folder)
     runs = sorted(folder.glob("*/run.log")) if folder.is_dir() else []
     if not runs:
@@ -160,7 +162,8 @@ def ncurve_figures(folder):
         match = re.match(r"(\w+)_temp_(-?[0-9.]+)$", log.parent.name)
         if not match:
             raise DatasheetError(f"{log}: a run folder not named corner_temp_T")
-        values = dict(re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log.read_text(), re.M))
+        printed = log.read_text() + "".join(path.read_text() for path in (log.parent / "post.log",) if path.is_file())
+        values = dict(re.findall(r"^(\w+) = ([0-9.eE+-]+)$", printed, re.M))
         if any(name not in values for name in NCURVE_FIGURES):
             raise DatasheetError(f"{log}: the run lacks one of {', '.join(NCURVE_FIGURES)}")
         found[(match.group(1), float(match.group(2)))] = {name: float(values[name]) for name in NCURVE_FIGURES}
