@@ -28,8 +28,11 @@ class Margins:
     zero upwards at the stable point A near 0 V and, last, upwards at the
     stable point B near the supply, and downwards at the metastable point M
     between them. Where the two halves' curves nearly meet about M, as with
-    both wordlines on, it crosses there three times or more; the margins then
-    run from A to the first downward crossing and from the last one to B.
+    both wordlines on, it crosses there three times or more (a third stable
+    point between two metastable ones, as at sf, -40 C); the margins then run
+    from A to the first downward crossing and from the last one to B, each
+    stable state's margin ending at the metastable point nearest to it, as the
+    read SNM's lobes do (snm.lobes).
     SVNM is M - A and SINM the greatest current between them, the noise that
     upsets a read; WTV is B - M and WTI the magnitude of the least current
     between them, what a write must overcome (Grossar et al., Read stability
