@@ -223,7 +223,10 @@ cores. In the clean-clone run of ``.ci/run`` at f008ea4, bound to cores 0 and
 search took 170.5 s (326.6 s of CPU for 5,070 sizings, 0.064 s a sizing, the
 same pick), the re-simulation 74.5 s, the RC check 50.1 s and the whole ``make
 size`` step 297 s, inside its budgets of 3 minutes for the search and 6 for
-``make size``. The steps were timed over 24 generations on cores 0 and 1
+``make size``. In the clean-clone run of 66e1f27, with no other job of this
+project's during its size step, the search took 205.4 s for the same sizings
+and pick, past its 3 minutes, and ``make size`` 341 s; what slowed it was not
+found. The steps were timed over 24 generations on cores 0 and 1
 (``--search-only``, other jobs on the other six cores). The lattice corners
 in one gather and freed memory kept in the process (glibc unmapped and
 faulted again every temporary over 128 kB, two thirds of a lattice evaluation
@@ -555,8 +558,9 @@ row but the leakage uses, and lattices read from disk made it slower (Section
 7 Limits of this part
 ---------------------
 
-* The counts are the plan's 80 generations, within the search's 3 minutes on
-  the clean-clone run (170.5 s), but the search has not settled by
+* The counts are the plan's 80 generations. The search met its 3 minutes in
+  one clean-clone run (170.5 s) and not in another (205.4 s), and it has not
+  settled by
   then (Section 2.2): a 200-generation run settles after generation 129 and
   picks a cell 0.55 % smaller with less margin. The CI counts are held at 80
   by the search's 3-minute budget.
