@@ -5,13 +5,12 @@
 
 import argparse
 import csv
-import importlib.util
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from redportsizer import bounds, layout_study, sizing, sizing_table, views
+from redportsizer import bounds, gds, layout_study, sizing, sizing_table, views
 
 ROOT    = Path(__file__).resolve().parent.parent
 PARETO  = "cells/dp8t/pareto.csv"
@@ -73,29 +72,12 @@ def front_points(path, count=FRONT):
 # Drawn contacts
 # ------------------------------------------------------------------------------
 
-DIFFUSIONS = ((65, 20), (65, 44))   # diff and tap, drawing purpose
-LICON      = (66, 44)
-
-
-def layout_module():
-    """The layout script, for its own contact rule."""
-    found = importlib.util.spec_from_file_location("dp8t_cell_layout", layout_study.LAYOUT_SCRIPT)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-def drawn_contacts(gds):
+def drawn_contacts(gds_path):
     """Licons that lie inside each diffusion and tap shape of a GDS's one top cell, as a sorted list."""
     import klayout.db as kdb
-    path = Path(gds)
-    if not path.is_file():
-        raise LayoutCheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutCheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    rules = gds.cell_script().rules
+    path = Path(gds_path)
+    layout = gds.open_layout(path, LayoutCheckError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LayoutCheckError(f"{path}: {len(tops)} top cells, not one")
@@ -103,16 +85,17 @@ def drawn_contacts(gds):
     def merged(layer):
         return kdb.Region(tops[0].begin_shapes_rec(layout.layer(*layer))).merged()
 
-    licons = merged(LICON)
-    counts = [licons.inside(kdb.Region(polygon)).count() for layer in DIFFUSIONS for polygon in merged(layer).each()]
+    licons = merged(rules.LICON)
+    counts = [licons.inside(kdb.Region(polygon)).count() for layer in (rules.DIFF, rules.TAP)
+              for polygon in merged(layer).each()]
     if not counts:
         raise LayoutCheckError(f"{path}: no diffusion or tap shape")
     return sorted(counts)
 
 
-def contact_outcome(name, gds, expected):
+def contact_outcome(name, gds_path, expected):
     """Whether every diffusion of a drawn GDS holds the contacts that the layout's rule gives it."""
-    found = drawn_contacts(gds)
+    found = drawn_contacts(gds_path)
     if found == sorted(expected):
         return Outcome(name, True, ())
     return Outcome(name, False, (f"contacts per diffusion and tap {found}, the layout's rule gives "
@@ -171,12 +154,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         entries = extremes(bounds.load(args.bounds)) + front_points(args.pareto)
-        rule = layout_module().contact_counts
+        rule = gds.cell_script().contact_counts
         outcomes = []
         for entry in entries:
             checked = check(entry)
-            gds = layout_study.folder_of(entry.name) / "gds" / f"{views.CELL}.gds"
-            counted = contact_outcome(entry.name, gds, rule(entry.sizing))
+            drawn = layout_study.folder_of(entry.name) / "gds" / f"{views.CELL}.gds"
+            counted = contact_outcome(entry.name, drawn, rule(entry.sizing))
             outcome = Outcome(entry.name, checked.passed and counted.passed, checked.lines + counted.lines)
             outcomes.append(outcome)
             cell = entry.sizing

@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from redportsizer import gds
+
 # metal layers of sky130 in the GDS: LEF name, drawing and label (layer, datatype)
 METALS = (("li1", (67, 20), (67, 5)),
           ("met1", (68, 20), (68, 5)),
@@ -54,7 +56,7 @@ def _rectangles(region, origin, dbu):
     return sorted(boxes, key=lambda box: (box[1], box[0], box[3], box[2]))
 
 
-def read(gds, cell_name, ports):
+def read(gds_path, cell_name, ports):
     """The abstract of `cell_name` in a GDS: each port, by its label on a metal's label layer, is a
     pin on the merged shape of that metal under the label; all other metal is obstruction.
 
@@ -62,14 +64,8 @@ def read(gds, cell_name, ports):
     missing cell or boundary, or an unreadable file is refused. Labels of
     other names (probes such as Q) are not ports and are left out."""
     import klayout.db as kdb
-    path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    path = Path(gds_path)
+    layout = gds.open_layout(path, LefError)
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{path}: no cell {cell_name}")

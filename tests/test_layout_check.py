@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from redportsizer import bounds, layout_check
+from redportsizer import bounds, gds, layout_check
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -90,7 +90,7 @@ def test_table_with_no_front_point_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def layout():
-    return layout_check.layout_module()
+    return gds.cell_script()
 
 
 def drawn(layout, values, path):

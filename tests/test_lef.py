@@ -3,13 +3,12 @@
 # Tests of the LEF writer
 # ==============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from redportsizer import lef, sizing
+from redportsizer import gds, lef, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF  = ROOT / "lef" / "dp8t_cell.lef"
@@ -71,9 +70,7 @@ def test_missing_garbled_or_unnamed_gds_is_refused(tmp_path):
 
 
 def test_committed_lef_size_is_the_layout_generator_s():
-    found = importlib.util.spec_from_file_location("dp8t_cell_layout", ROOT / "layout" / "dp8t_cell.py")
-    layout = importlib.util.module_from_spec(found)
-    found.loader.exec_module(layout)
+    layout = gds.cell_script()
     cell = sizing.load()
     size = next(line for line in LEF.read_text().splitlines() if line.strip().startswith("SIZE"))
     assert size.strip() == f"SIZE {layout.width_um(cell):.3f} BY {layout.height_um(cell):.3f} ;"

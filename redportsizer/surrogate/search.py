@@ -3,18 +3,15 @@
 # Rows, guards and figures of the cell search
 # ==============================================================================
 
-import importlib.util
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from redportsizer import sizing, spec
+from redportsizer import gds, sizing, spec
 from redportsizer.surrogate import cell, guard, lattice, size_gp, spread
 
-ROOT      = Path(__file__).resolve().parents[2]
-LAYOUT    = ROOT / "layout" / "dp8t_cell.py"
 AREA_ROW  = "dp8t_cell.area_um2"
 RETENTION = "retention.drv_mv"
 
@@ -130,18 +127,11 @@ def check_models(found, model_dir):
 # Layout area
 # ------------------------------------------------------------------------------
 
-def _layout_module():
-    spec_file = importlib.util.spec_from_file_location("dp8t_cell_layout", LAYOUT)
-    module = importlib.util.module_from_spec(spec_file)
-    spec_file.loader.exec_module(module)
-    return module
-
-
 class Area:
     """The layout generator's own bounding-box area of each sizing, computed once per sizing."""
 
     def __init__(self):
-        self.layout = _layout_module()
+        self.layout = gds.cell_script()
         self.known = {}
 
     def __call__(self, sizes):
