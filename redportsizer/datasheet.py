@@ -9,7 +9,6 @@ import json
 import re
 import shutil
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,16 +55,11 @@ class Limit:
 
 def limits(config=CONFIG):
     """Every [[spec]] row of the configuration and of the limits file it includes, by name."""
-    path = Path(config)
-    try:
-        own = tomllib.loads(path.read_text())
-        included = tomllib.loads((ROOT / own["include"]).read_text()) if "include" in own else {}
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise DatasheetError(f"{path}: can't be read ({error})") from None
     found = {}
-    for entry in included.get("spec", []) + own.get("spec", []):
-        found[entry["name"]] = Limit(entry["name"], entry.get("about", entry["name"]), entry.get("min"),
-                                     entry.get("max"), entry.get("unit", ""))
+    for _, _, data in spec.config_files(config):
+        for entry in data.get("spec", []):
+            found[entry["name"]] = Limit(entry["name"], entry.get("about", entry["name"]), entry.get("min"),
+                                         entry.get("max"), entry.get("unit", ""))
     return found
 
 

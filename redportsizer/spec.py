@@ -109,15 +109,22 @@ def _read(path):
     return text, data
 
 
-def load(path=DEFAULT_CONFIG):
-    """Cell rows of a configuration and the files it includes, in file order."""
+def config_files(path=DEFAULT_CONFIG):
+    """(path, text, data) of the file that a configuration includes, if any, and of the configuration."""
     path = Path(path)
     text, data = _read(path)
-    files = [(path, text, data)]
+    found = [(path, text, data)]
     include = data.get("include")
     if include is not None:
         included = ROOT / include if not Path(include).is_absolute() else Path(include)
-        files.insert(0, (included, *_read(included)))
+        found.insert(0, (included, *_read(included)))
+    return found
+
+
+def load(path=DEFAULT_CONFIG):
+    """Cell rows of a configuration and the files it includes, in file order."""
+    path = Path(path)
+    files = config_files(path)
 
     for file_path, file_text, file_data in files:
         kit = file_data.get("kit")

@@ -373,7 +373,7 @@ class Judge:
                     figures[target.name][chosen] = found.figures[target.name]
                     judged[target.name][chosen] = True
 
-        row_margins = margins(self.found, Evaluation(sizes, figures))
+        row_margins = {**cheap_margins, **margins(self.costly, Evaluation(sizes, figures))}
         scores = []
         for index in range(count):
             kept = {t.name: float(row_margins[t.name][index]) for t in self.found if judged[t.name][index]}
