@@ -22,12 +22,16 @@ MCON        = (67, 44)
 MET1        = (68, 20)
 MET1_LABEL  = (68, 5)
 MET1_PIN    = (68, 16)
+VIA         = (68, 44)
+MET2        = (69, 20)
+MET2_LABEL  = (69, 5)
+MET2_PIN    = (69, 16)
 NSDM        = (93, 44)
 PSDM        = (94, 20)
 NPC         = (95, 20)
 BOUNDARY    = (235, 4)
 
-DRAWN = (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, NSDM, PSDM, NPC)
+DRAWN = (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC)
 
 # ------------------------------------------------------------------------------
 # Grid
@@ -41,6 +45,7 @@ DATABASE = 0.001
 # ------------------------------------------------------------------------------
 
 NWELL_WIDTH          = 0.84     # nwell.1
+NWELL_SPACE          = 1.27     # nwell.2a
 NWELL_ENCLOSE_PDIFF  = 0.18     # difftap.8
 NWELL_SPACE_NDIFF    = 0.34     # difftap.9
 NWELL_ENCLOSE_NTAP   = 0.18     # difftap.10
@@ -59,6 +64,8 @@ TAP_AREA             = 0.07011  # nsd.10b, psd.10b
 # ------------------------------------------------------------------------------
 
 IMPLANT_ENCLOSE_DIFF = 0.125    # nsd.5a, psd.5a
+IMPLANT_WIDTH        = 0.38     # nsd.1, psd.1
+IMPLANT_SPACE        = 0.38     # nsd.2, psd.2
 
 # ------------------------------------------------------------------------------
 # Poly
@@ -86,6 +93,8 @@ POLY_LICON_SPACE_PDIFF = 0.235  # licon.9
 LICON_SPACE_GATE       = 0.055  # licon.11
 POLY_LICON_SPACE_DIFF  = 0.19   # licon.14
 NPC_ENCLOSE_POLY_LICON = 0.10   # licon.15
+NPC_WIDTH              = 0.27   # npc.1
+NPC_SPACE              = 0.27   # npc.2
 
 # ------------------------------------------------------------------------------
 # Local interconnect (li1)
@@ -106,3 +115,17 @@ MET1_SPACE             = 0.14   # m1.2
 MET1_ENCLOSE_MCON      = 0.03   # m1.4
 MET1_ENCLOSE_MCON_END  = 0.06   # m1.5
 MET1_AREA              = 0.083  # m1.6
+
+# ------------------------------------------------------------------------------
+# Via and metal 2
+# ------------------------------------------------------------------------------
+
+VIA_SIZE               = 0.15   # via.1a
+VIA_SPACE              = 0.17   # via.2
+MET1_ENCLOSE_VIA       = 0.055  # via.4a
+MET1_ENCLOSE_VIA_END   = 0.085  # via.5a
+MET2_WIDTH             = 0.14   # m2.1
+MET2_SPACE             = 0.14   # m2.2
+MET2_ENCLOSE_VIA       = 0.055  # m2.4
+MET2_ENCLOSE_VIA_END   = 0.085  # m2.5
+MET2_AREA              = 0.0676 # m2.6

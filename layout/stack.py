@@ -1,0 +1,467 @@
+# ==============================================================================
+# stack.py
+# Devices stacked at a fixed pitch, routed on met2 tracks
+# ==============================================================================
+
+# A slice of the periphery is drawn as one column of diffusion islands, each a
+# run of source, drain and gate rows across the slice. Every row sits in its
+# own slot of height SLOT with its own met1 stub, which runs across the slice
+# to the net's vertical met2 track. Supplies are met1 rails across the whole
+# slice, labelled in pieces that the tile joins; buses run across the whole
+# slice on met1 as well. The slice is drawn upright; a caller may turn it.
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+import primitives as draw
+import rules
+from primitives import CONTACT, LayoutError, nm
+
+# ------------------------------------------------------------------------------
+# Rule values in nanometres
+# ------------------------------------------------------------------------------
+
+HALF_CONTACT   = CONTACT // 2
+DIFF_ENCLOSE   = nm(rules.DIFF_ENCLOSE_LICON)
+DIFF_END       = nm(rules.DIFF_ENCLOSE_LICON_END)
+LICON_SPACE    = nm(rules.LICON_SPACE)
+GATE_CAP       = nm(rules.POLY_EXTEND_GATE)
+POLY_SPACE     = nm(rules.POLY_SPACE)
+CUT_TO_PDIFF   = nm(rules.POLY_LICON_SPACE_PDIFF)
+NPC_CUT        = nm(rules.NPC_ENCLOSE_POLY_LICON)
+NPC_SPACE      = nm(rules.NPC_SPACE)
+IMPLANT        = nm(rules.IMPLANT_ENCLOSE_DIFF)
+WELL_PDIFF     = nm(rules.NWELL_ENCLOSE_PDIFF)
+WELL_SPACE     = nm(rules.NWELL_SPACE)
+LI_END         = nm(rules.LI_ENCLOSE_LICON_END)
+MCON           = nm(rules.MCON_SIZE)
+MET1_END       = nm(rules.MET1_ENCLOSE_MCON_END)
+MET1_SPACE     = nm(rules.MET1_SPACE)
+VIA            = nm(rules.VIA_SIZE)
+VIA_SIDE       = nm(rules.MET1_ENCLOSE_VIA)
+VIA_END        = nm(rules.MET1_ENCLOSE_VIA_END)
+MET2_WIDTH     = nm(rules.MET2_WIDTH)
+MET2_SPACE     = nm(rules.MET2_SPACE)
+MET2_SIDE      = nm(rules.MET2_ENCLOSE_VIA)
+MET2_END       = nm(rules.MET2_ENCLOSE_VIA_END)
+
+# ------------------------------------------------------------------------------
+# Pitches
+# ------------------------------------------------------------------------------
+
+# met1 stub: as tall as a via's pad across it; met2 pad of a via: long along the track
+STUB          = VIA + 2 * VIA_SIDE
+STUB_REACH    = VIA // 2 + VIA_END
+PAD_ACROSS    = VIA // 2 + MET2_SIDE
+PAD_ALONG     = VIA // 2 + MET2_END
+
+# A slot holds a stub and the met1 spacing, and a via's met2 pad and the met2
+# spacing beside the pad in the next slot on the neighbouring track; a track
+# keeps the met2 spacing from a via's pad on its neighbour. No two vias share
+# a slot, so pads never sit side by side.
+TRACK         = draw.ceil_grid(PAD_ACROSS + MET2_SPACE + MET2_WIDTH / 2)
+SLOT          = draw.ceil_grid(max(STUB + MET1_SPACE, 2 * PAD_ALONG + MET2_SPACE))
+
+# left edge of every island's diffusion: its gates' poly ends half the poly
+# spacing from the slice's edge, so that a mirrored slice may abut
+DIFF_LEFT     = draw.ceil_grid(POLY_SPACE / 2) + GATE_CAP
+
+# from an island's right edge to the far edge of its gate contacts' nitride cut
+GATE_REACH    = CUT_TO_PDIFF + CONTACT + NPC_CUT
+EDGE_NPC      = draw.ceil_grid(NPC_SPACE / 2)
+
+# nearest centre of a track to either edge: its via's met1 pad keeps half the
+# met1 spacing from the edge
+TRACK_MARGIN  = STUB_REACH + draw.ceil_grid(MET1_SPACE / 2)
+
+
+def widest_island(pitch):
+    """The widest diffusion that a slice of this pitch holds with its gate contacts."""
+    return pitch - DIFF_LEFT - GATE_REACH - EDGE_NPC
+
+
+def track_count(pitch):
+    return (pitch - 2 * TRACK_MARGIN) // TRACK + 1
+
+
+def track_centre(pitch, index):
+    return TRACK_MARGIN + index * TRACK
+
+
+# ------------------------------------------------------------------------------
+# Items of a stack
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    kind:   str          # "contact", "node" (no contact) or "gate"
+    net:    str
+    length: int = 0      # gate length in nm
+
+
+def contact(net):
+    return Row("contact", net)
+
+
+def node(net):
+    return Row("node", net)
+
+
+def gate(net, length):
+    return Row("gate", net, length)
+
+
+@dataclass(frozen=True)
+class Island:
+    """One diffusion of one width, its rows upwards; it starts and ends on a contact row."""
+    kind:  str           # "n" or "p"
+    width: int           # nm
+    rows:  tuple
+    name:  str = ""
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p"):
+            raise LayoutError(f"island {self.name}: kind must be n or p, not {self.kind!r}")
+        if len(self.rows) < 3 or len(self.rows) % 2 == 0:
+            raise LayoutError(f"island {self.name}: needs source, gate and drain rows by turns, "
+                              f"not {len(self.rows)} rows")
+        for index, row in enumerate(self.rows):
+            if (row.kind == "gate") != (index % 2 == 1):
+                raise LayoutError(f"island {self.name}: row {index} ({row.kind} {row.net}) breaks the turns "
+                                  f"of source or drain and gate rows")
+        if "node" in (self.rows[0].kind, self.rows[-1].kind):
+            raise LayoutError(f"island {self.name}: an end row must be contacted")
+
+
+@dataclass(frozen=True)
+class Tap:
+    """A one-contact tap on the supply rail: n+ in the n-well (VDD) or p+ in the substrate (VSS)."""
+    kind: str            # "n" (well tap) or "p" (substrate tap)
+    net:  str
+
+
+@dataclass(frozen=True)
+class Free:
+    """Slots left empty, for a caller's own shapes."""
+    count: int = 1
+
+
+@dataclass
+class Terminal:
+    slot:  int
+    net:   str
+    left:  int           # met1 already drawn at the terminal, in x
+    right: int
+    rail:  bool = False  # a supply row: met1 across the slice
+
+
+@dataclass
+class Drawn:
+    """A drawn stack: its layout and cell, height, slot centres and pins."""
+    layout:    kdb.Layout
+    cell:      kdb.Cell
+    canvas:    draw.Canvas
+    width:     int
+    height:    int
+    slots:     list
+    tracks:    dict = field(default_factory=dict)   # net: track index
+    pins:      dict = field(default_factory=dict)   # net: [(layer, kdb.Box)]
+
+
+# ------------------------------------------------------------------------------
+# Stack
+# ------------------------------------------------------------------------------
+
+class Stack:
+    """Items upwards from the bottom edge, one free slot between neighbours.
+
+    rails:  nets drawn as met1 rails across the slice at every use
+    buses:  nets whose lowest row runs across the slice on met1, as its pin
+    bottom: nets whose track reaches the bottom edge, as their met2 pin
+    top:    nets whose track reaches the top edge
+    fixed:  {net: track index} chosen by the caller
+    """
+
+    def __init__(self, name, pitch, items, rails=("VDD", "VSS"), buses=(), bottom=(), top=(),
+                 fixed=None, free_top=0):
+        self.name = name
+        self.pitch = pitch
+        self.items = list(items)
+        self.rails = set(rails)
+        self.buses = list(buses)
+        self.bottom = list(bottom)
+        self.top = list(top)
+        self.fixed = dict(fixed or {})
+        self.free_top = free_top
+        widest = widest_island(pitch)
+        for item in self.items:
+            if isinstance(item, Island) and item.width > widest:
+                raise LayoutError(f"{name}: island {item.name} is {item.width / 1000:.3f} um wide, over the "
+                                  f"{widest / 1000:.3f} um that a pitch of {pitch / 1000:.3f} um holds")
+        if track_count(pitch) < 1:
+            raise LayoutError(f"{name}: a pitch of {pitch / 1000:.3f} um holds no met2 track")
+
+    # ---- placement
+
+    def place(self):
+        """[(item, first slot)] with one free slot between neighbours and at both edges."""
+        placed, slot = [], 1
+        for index, item in enumerate(self.items):
+            placed.append((item, slot))
+            size = len(item.rows) if isinstance(item, Island) else item.count if isinstance(item, Free) else 1
+            slot += size + (0 if isinstance(item, Free) else 1)
+        return placed, slot + self.free_top
+
+    @staticmethod
+    def centre(slot):
+        return slot * SLOT + SLOT // 2
+
+    # ---- drawing
+
+    def draw(self, extra=()):
+        """The drawn stack; `extra` holds the caller's own terminals, whose met1 it has drawn."""
+        layout = kdb.Layout()
+        layout.dbu = rules.DATABASE
+        cell = layout.create_cell(self.name)
+        canvas = draw.Canvas(layout, cell)
+        placed, slots = self.place()
+        height = slots * SLOT
+        terminals = []
+        for item, slot in placed:
+            if isinstance(item, Island):
+                terminals += self._island(canvas, item, slot)
+            elif isinstance(item, Tap):
+                terminals.append(self._tap(canvas, item, slot))
+        terminals += list(extra)
+        self._wells(canvas, placed)
+        tracks = self._route(canvas, terminals, slots, height)
+        self._finish(canvas, height)
+        drawn = Drawn(layout, cell, canvas, self.pitch, height, [self.centre(slot) for slot in range(slots)], tracks)
+        self._pins(canvas, drawn, terminals)
+        return drawn
+
+    def _island(self, canvas, island, first):
+        width = island.width
+        right = DIFF_LEFT + width
+        rows = island.rows
+        low = self.centre(first) - HALF_CONTACT - DIFF_ENCLOSE
+        high = self.centre(first + len(rows) - 1) + HALF_CONTACT + DIFF_ENCLOSE
+        canvas.box(rules.DIFF, DIFF_LEFT, low, right, high)
+        implant = rules.NSDM if island.kind == "n" else rules.PSDM
+        canvas.box(implant, DIFF_LEFT - IMPLANT, low - IMPLANT, right + IMPLANT, high + IMPLANT)
+
+        contacts = spread(DIFF_LEFT, width)
+        gate_contact = right + CUT_TO_PDIFF
+        terminals = []
+        for offset, row in enumerate(rows):
+            slot = first + offset
+            y = self.centre(slot)
+            bottom = y - HALF_CONTACT
+            if row.kind == "contact":
+                for x in contacts:
+                    draw.diff_contact(canvas, x, bottom, li_along="x")
+                canvas.box(rules.LI, contacts[0] - LI_END, bottom, contacts[-1] + CONTACT + LI_END, bottom + CONTACT)
+                terminals.append(self._metal(canvas, slot, row.net, contacts[-1], bottom))
+            elif row.kind == "gate":
+                half = row.length // 2
+                if row.length % (2 * draw.GRID):
+                    raise LayoutError(f"{self.name}: gate {row.net} of island {island.name} is {row.length} nm "
+                                      f"long, not an even count of grid steps")
+                canvas.box(rules.POLY, DIFF_LEFT - GATE_CAP, y - half, gate_contact, y + half)
+                draw.poly_contact(canvas, gate_contact, bottom, poly_along="x", li_along="x")
+                terminals.append(self._metal(canvas, slot, row.net, gate_contact, bottom))
+        return terminals
+
+    def _metal(self, canvas, slot, net, left, bottom):
+        draw.metal_contact(canvas, left, bottom, metal_along="x")
+        rail = net in self.rails
+        return Terminal(slot, net, left - MET1_END, left + CONTACT + MET1_END, rail)
+
+    def _tap(self, canvas, tap, slot):
+        bottom = self.centre(slot) - HALF_CONTACT
+        left = DIFF_LEFT + draw.tap_width() // 2
+        if tap.kind == "n":
+            draw.ntap(canvas, left, bottom, li_along="x")
+        elif tap.kind == "p":
+            draw.ptap(canvas, left, bottom, li_along="x")
+        else:
+            raise LayoutError(f"{self.name}: tap kind must be n or p, not {tap.kind!r}")
+        return self._metal(canvas, slot, tap.net, left, bottom)
+
+    def _wells(self, canvas, placed):
+        """One n-well across the slice over each run of pfet islands and well taps."""
+        runs, current = [], None
+        for item, slot in placed:
+            inside = isinstance(item, Island) and item.kind == "p" or isinstance(item, Tap) and item.kind == "n"
+            if inside:
+                last = slot + (len(item.rows) if isinstance(item, Island) else 1) - 1
+                current = (current[0] if current else slot, last)
+                continue
+            if current:
+                runs.append(current)
+            current = None
+        if current:
+            runs.append(current)
+        reach = HALF_CONTACT + DIFF_ENCLOSE + WELL_PDIFF
+        least = nm(rules.NWELL_WIDTH)
+        previous = None
+        for first, last in runs:
+            bottom, top = self.centre(first) - reach, self.centre(last) + reach
+            short = max(0, least - (top - bottom))
+            bottom, top = bottom - draw.ceil_grid(short / 2), top + draw.ceil_grid(short / 2)
+            if previous is not None and bottom - previous < WELL_SPACE:
+                raise LayoutError(f"{self.name}: two n-wells lie {(bottom - previous) / 1000:.3f} um apart, "
+                                  f"under the {WELL_SPACE / 1000:.2f} um spacing (nwell.2a)")
+            canvas.box(rules.NWELL, 0, bottom, self.pitch, top)
+            previous = top
+
+    # ---- routing
+
+    def _route(self, canvas, terminals, slots, height):
+        """Rails and buses across the slice; every other net on its own met2 track."""
+        by_net = {}
+        for terminal in terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        for net in self.buses:
+            if net not in by_net:
+                raise LayoutError(f"{self.name}: bus {net} has no row in the slice")
+            by_net[net][0].rail = True
+
+        spans = {}
+        for net, group in by_net.items():
+            if net in self.rails:
+                continue
+            tapped = [terminal.slot for terminal in group if not (terminal.rail and len(group) == 1)]
+            if net in self.bottom:
+                tapped.append(-1)
+            if net in self.top:
+                tapped.append(slots)
+            if not tapped:
+                continue
+            if len(tapped) < 2:
+                raise LayoutError(f"{self.name}: net {net} has one row and no pin, so it leads nowhere")
+            spans[net] = (min(tapped), max(tapped))
+        for net in (*self.bottom, *self.top):
+            if net not in by_net:
+                raise LayoutError(f"{self.name}: pin {net} has no row in the slice")
+
+        tracks = assign_tracks(self.name, spans, track_count(self.pitch), self.fixed)
+        for net, (first, last) in spans.items():
+            x = track_centre(self.pitch, tracks[net])
+            low = 0 if first < 0 else self.centre(first) - PAD_ALONG
+            high = height if last >= slots else self.centre(last) + PAD_ALONG
+            canvas.box(rules.MET2, x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
+
+        for terminal in terminals:
+            y = self.centre(terminal.slot)
+            if terminal.rail:
+                canvas.box(rules.MET1, 0, y - STUB // 2, self.pitch, y + STUB // 2)
+            if terminal.net in tracks and not (terminal.rail and terminal.net not in spans):
+                x = track_centre(self.pitch, tracks[terminal.net])
+                left, right = min(terminal.left, x - STUB_REACH), max(terminal.right, x + STUB_REACH)
+                canvas.box(rules.MET1, left, y - STUB // 2, right, y + STUB // 2)
+                via(canvas, x, y)
+        return tracks
+
+    def _finish(self, canvas, height):
+        # nitride cuts closer than their spacing are merged
+        close = draw.ceil_grid(NPC_SPACE / 2)
+        npc = kdb.Region(canvas.shapes(rules.NPC)).merged().sized(close).sized(-close)
+        canvas.shapes(rules.NPC).clear()
+        canvas.shapes(rules.NPC).insert(npc)
+        for layer in rules.DRAWN:
+            shapes = canvas.shapes(layer)
+            merged = kdb.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(merged)
+        canvas.box(rules.BOUNDARY, 0, 0, self.pitch, height)
+
+    def _pins(self, canvas, drawn, terminals):
+        """Rails and buses labelled on met1 at their middle, edge pins on met2 at their edge."""
+        for terminal in terminals:
+            if terminal.rail:
+                y = self.centre(terminal.slot)
+                box = kdb.Box(0, y - STUB // 2, self.pitch, y + STUB // 2)
+                draw.pin(canvas, terminal.net, box.left, box.bottom, box.right, box.top)
+                drawn.pins.setdefault(terminal.net, []).append((rules.MET1, box))
+        for net, edge in [(net, "bottom") for net in self.bottom] + [(net, "top") for net in self.top]:
+            x = track_centre(self.pitch, drawn.tracks[net])
+            low, high = (0, SLOT) if edge == "bottom" else (drawn.height - SLOT, drawn.height)
+            box = kdb.Box(x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
+            canvas.box(rules.MET2_PIN, box.left, box.bottom, box.right, box.top)
+            canvas.text(rules.MET2_LABEL, net, box.center().x, box.center().y)
+            drawn.pins.setdefault(net, []).append((rules.MET2, box))
+
+
+# ------------------------------------------------------------------------------
+# Shared drawing helpers
+# ------------------------------------------------------------------------------
+
+def turn(drawn, trans):
+    """The drawn stack moved by `trans`, its pins with it, so that its lower left corner stays at the origin."""
+    for index in drawn.layout.layer_indexes():
+        drawn.cell.shapes(index).transform(trans)
+    for net, boxes in drawn.pins.items():
+        drawn.pins[net] = [(layer, box.transformed(trans)) for layer, box in boxes]
+    return drawn
+
+
+def save(drawn, path):
+    """Write a drawn slice as GDS with no timestamps."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawn.layout.write(str(path), options)
+    return path
+
+
+def spread(left, width):
+    """Left edges of the licons that a row of diffusion holds, evenly spaced."""
+    first = left + DIFF_END
+    last = left + width - DIFF_END - CONTACT
+    if last < first:
+        raise LayoutError(f"diffusion {width} nm wide holds no contact (licon.5c)")
+    count = (last - first) // (CONTACT + LICON_SPACE) + 1
+    if count == 1:
+        return [first + draw.floor_grid((last - first) / 2)]
+    step = draw.floor_grid((last - first) / (count - 1))
+    return [first + index * step for index in range(count - 1)] + [last]
+
+
+def via(canvas, x, y):
+    """Via from met1 to met2 centred at (x, y), the met2 pad long in y and the met1 pad long in x."""
+    half = VIA // 2
+    canvas.box(rules.VIA, x - half, y - half, x + half, y + half)
+    canvas.box(rules.MET1, x - STUB_REACH, y - STUB // 2, x + STUB_REACH, y + STUB // 2)
+    canvas.box(rules.MET2, x - PAD_ACROSS, y - PAD_ALONG, x + PAD_ACROSS, y + PAD_ALONG)
+
+
+def assign_tracks(name, spans, count, fixed):
+    """Track index of every net: the caller's choice, then the lowest free track by the left-edge rule.
+
+    Two nets share a track only where their spans of slots don't meet.
+    """
+    taken = {index: [] for index in range(count)}
+    tracks = {}
+    for net, index in fixed.items():
+        if net not in spans:
+            continue
+        if not 0 <= index < count:
+            raise LayoutError(f"{name}: net {net} is given track {index} of only {count}")
+        taken[index].append(spans[net])
+        tracks[net] = index
+    for net, (first, last) in sorted(spans.items(), key=lambda entry: (entry[1], entry[0])):
+        if net in tracks:
+            continue
+        for index in range(count):
+            if all(last < low or first > high for low, high in taken[index]):
+                taken[index].append((first, last))
+                tracks[net] = index
+                break
+        else:
+            raise LayoutError(f"{name}: net {net} (slots {first} to {last}) finds no free track of {count}; "
+                              f"the pitch is too small for the slice")
+    return tracks
