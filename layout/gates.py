@@ -43,20 +43,15 @@ def inverter(name, out, into, n, p, widest):
             [folded(f"{name}P", "p", p, "VDD", out, into, widest)])
 
 
-def series(name, kind, pair, top, inputs, bottom, widest=None):
-    """A series stack from `top` through the inputs in order to `bottom`; a stack wider than
-    `widest` is drawn as equal stacks in parallel, turned by turns so that they share their ends."""
+def series(name, kind, pair, top, inputs, bottom):
+    """A series stack from `top` through the inputs in order to `bottom`. It is never folded, since
+    stacks in parallel would not match the schematic's one stack."""
     width, length = size(pair)
-    count, finger = fingers(width, widest, name) if widest else (1, width)
     rows = [contact(top)]
-    for stage in range(count):
-        order = list(enumerate(inputs)) if stage % 2 == 0 else list(reversed(list(enumerate(inputs))))
-        far = bottom if stage % 2 == 0 else top
-        for step, (index, into) in enumerate(order):
-            last = step == len(order) - 1
-            between = index if stage % 2 == 0 else index - 1
-            rows += [gate(into, length), contact(far) if last else node(f"{name}_{stage}_{between}")]
-    return Island(kind, finger, tuple(rows), name)
+    for index, into in enumerate(inputs):
+        last = index == len(inputs) - 1
+        rows += [gate(into, length), contact(bottom) if last else node(f"{name}_{index}")]
+    return Island(kind, width, tuple(rows), name)
 
 
 def parallel(name, kind, pair, out, inputs, supply, widest=None):
@@ -73,14 +68,14 @@ def parallel(name, kind, pair, out, inputs, supply, widest=None):
 
 def nand(name, out, inputs, n, p, widest=None):
     """The nfet and pfet islands of a NAND; the first input's nfet lies next to the output."""
-    return ([series(f"{name}N", "n", n, out, inputs, "VSS", widest)],
+    return ([series(f"{name}N", "n", n, out, inputs, "VSS")],
             [parallel(f"{name}P", "p", p, out, inputs, "VDD", widest)])
 
 
 def nor(name, out, inputs, n, p, widest=None):
     """The nfet and pfet islands of a NOR; the first input's pfet lies next to the output."""
     return ([parallel(f"{name}N", "n", n, out, inputs, "VSS", widest)],
-            [series(f"{name}P", "p", p, out, inputs, "VDD", widest)])
+            [series(f"{name}P", "p", p, out, inputs, "VDD")])
 
 
 def latch(name, d, q, qn, ckn, ckp, sizes):

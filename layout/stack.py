@@ -148,6 +148,14 @@ class Free:
     count: int = 1
 
 
+class NoTrack(LayoutError):
+    """A net that finds no free track at the slice's pitch."""
+
+
+class TooWide(LayoutError):
+    """An island wider than the slice's pitch holds."""
+
+
 @dataclass
 class Terminal:
     slot:  int
@@ -198,7 +206,7 @@ class Stack:
         widest = widest_island(pitch)
         for item in self.items:
             if isinstance(item, Island) and item.width > widest:
-                raise LayoutError(f"{name}: island {item.name} is {item.width / 1000:.3f} um wide, over the "
+                raise TooWide(f"{name}: island {item.name} is {item.width / 1000:.3f} um wide, over the "
                                   f"{widest / 1000:.3f} um that a pitch of {pitch / 1000:.3f} um holds")
         if track_count(pitch) < 1:
             raise LayoutError(f"{name}: a pitch of {pitch / 1000:.3f} um holds no met2 track")
@@ -462,6 +470,6 @@ def assign_tracks(name, spans, count, fixed):
                 tracks[net] = index
                 break
         else:
-            raise LayoutError(f"{name}: net {net} (slots {first} to {last}) finds no free track of {count}; "
+            raise NoTrack(f"{name}: net {net} (slots {first} to {last}) finds no free track of {count}; "
                               f"the pitch is too small for the slice")
     return tracks
