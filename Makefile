@@ -26,6 +26,12 @@ ARRAY_STUDY := build/array/dp8t_array8x8
 PERIPHERY   := cells/dp8t_tile8x8/periphery.toml
 TILE_SPICE  := build/tile/dp8t_tile8x8.spice
 PATTERN     := build/pattern/pattern.sp
+SLICES      := build/slices
+SLICE_NAMES := rf_column_a rf_column_b rf_row_a rf_row_b rf_control
+SLICE_GDS   := $(SLICE_NAMES:%=$(SLICES)/%.gds)
+SLICE_SPICE := $(SLICE_NAMES:%=$(SLICES)/%.spice)
+SLICE_DRAW  := layout/stack.py layout/gates.py layout/primitives.py layout/rules.py layout/dp8t_cell.py \
+               redportsizer/tile.py $(PERIPHERY)
 BOUNDS      := spec/dp8t_bounds.toml
 CHAR_DONE   := build/char/.done
 SPOT_DONE   := build/char/spot/.done
@@ -36,11 +42,11 @@ MODELS_DONE := build/models/.done
 WORKERS     ?= 2
 FIT_THREADS ?= 1
 
-.PHONY: all venv views layout update-lef array array-study tile update-tile tile-study characterise fit spot transistor mismatch accuracy landed curves \
+.PHONY: all venv views layout update-lef array array-study tile slices update-tile tile-study characterise fit spot transistor mismatch accuracy landed curves \
         accuracy-reference landed-reference near-reference cost layout-reference layout-mismatch guards \
         update-guards update-accuracy update-views size update-sizing layout-check test signoff mc datasheet clean
 
-all: views layout tile characterise fit spot transistor mismatch accuracy guards size
+all: views layout tile slices characterise fit spot transistor mismatch accuracy guards size
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -119,6 +125,21 @@ $(TILE_SPICE): $(CELL_SPICE) $(PERIPHERY) redportsizer/tile.py | venv
 $(PATTERN): $(PERIPHERY) redportsizer/pattern.py redportsizer/tile.py | venv
 	$(PYTHON) -m redportsizer.pattern --periphery $(PERIPHERY) --deck $@ \
 	    --expected build/pattern/pattern_expected.csv
+
+# the periphery's slices drawn at the committed sizing's pitch, with their schematics
+slices: $(SLICE_GDS) $(SLICE_SPICE)
+
+$(SLICES)/rf_column_%.gds: $(SIZING) layout/rf_column.py $(SLICE_DRAW) | venv
+	$(PYTHON) layout/rf_column.py --sizing $(SIZING) --periphery $(PERIPHERY) --port $* --out $@
+
+$(SLICES)/rf_row_%.gds: $(SIZING) layout/rf_row.py $(SLICE_DRAW) | venv
+	$(PYTHON) layout/rf_row.py --sizing $(SIZING) --periphery $(PERIPHERY) --port $* --out $@
+
+$(SLICES)/rf_control.gds: layout/rf_control.py $(SLICE_DRAW) | venv
+	$(PYTHON) layout/rf_control.py --periphery $(PERIPHERY) --out $@
+
+$(SLICE_SPICE) &: $(PERIPHERY) redportsizer/tile.py | venv
+	$(PYTHON) -m redportsizer.tile --periphery $(PERIPHERY) --slices $(SLICES)
 
 update-tile: tile
 	cp $(TILE_SPICE) cells/dp8t_tile8x8/

@@ -138,29 +138,30 @@ def vss_pad(name, span, passing):
 # Slice
 # ------------------------------------------------------------------------------
 
-def build(sizes, plan, port):
-    """The column slice of `port` for the cell of floorplan `plan`, as a stack.Drawn."""
+def build(sizes, pitch, edge, port):
+    """The column slice of `port` at `pitch` in nm, as a stack.Drawn; `edge` holds the array's met1
+    tracks at its edge as [(name, left, right)] in nm."""
     if port not in PORT_BITLINES:
         raise LayoutError(f"rf_column: port must be A or B, not {port!r}")
     name = f"rf_column_{port.lower()}"
-    pitch = plan.width
     true, false = PORT_BITLINES[port]
-    tracks = array_tracks(plan)
-    pieces = {"BL": next(span[1:] for span in tracks if span[0] == true),
-              "BLN": next(span[1:] for span in tracks if span[0] == false)}
-    vdd = next(span[1:] for span in tracks if span[0] == "VDD")
-    vss = [span[1:] for span in tracks if span[0] == "VSS"]
+    named = {}
+    for track, left, right in edge:
+        named.setdefault(track, []).append((left, right))
+    for track in (true, false, "VDD", "VSS"):
+        if track not in named:
+            raise LayoutError(f"{name}: the array's edge has no met1 track {track}")
+    pieces = {"BL": named[true][0], "BLN": named[false][0]}
+    vdd, vss = named["VDD"][0], named["VSS"]
 
     body = items(sizes, stack.widest_island(pitch))
-    fixed = bitline_tracks(name, pitch, pieces, [vdd])
-    column = stack.Stack(name, pitch, body + [stack.Free(2)], buses=BUSES, bottom=("D", "Q"), fixed=fixed,
-                         free_top=1)
-    placed, slots = column.place()
-    well_slot = placed[-2][1]
-    bitline_slot, vss_slot = placed[-1][1], placed[-1][1] + 1
-    top = slots * stack.SLOT
-    extra = [stack.Terminal(bitline_slot, net, *span) for net, span in pieces.items()]
-    drawn = column.draw(extra)
+    edge_slot = stack.Edge(tuple((net, *span) for net, span in pieces.items()))
+    fixed = bitline_tracks(name, pitch, pieces, [vdd]) if stack.track_count(pitch) > 0 else {}
+    column = stack.Stack(name, body + [edge_slot, stack.Free(1)], pitch=pitch, buses=BUSES, bottom=("D", "Q"),
+                         fixed=fixed, free_top=1)
+    well_slot, bitline_slot, vss_slot = (slot for _, slot in column.placed[-3:])
+    top = column.slots * stack.SLOT
+    drawn = column.draw()
     canvas = drawn.canvas
 
     # bitlines and VDD run from the edge to their via slot and the well tap's rail
@@ -188,16 +189,21 @@ def build(sizes, plan, port):
     return drawn
 
 
+def for_cell(sizes, plan, port):
+    """The column slice of `port` at the width of the cell of floorplan `plan`."""
+    return build(sizes, plan.width, array_tracks(plan), port)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the column slice of one port")
     parser.add_argument("--sizing", required=True, help="the cell's sizing TOML file")
     parser.add_argument("--periphery", default=str(tile.PERIPHERY), help="the periphery's sizing file")
-    parser.add_argument("--port", choices=sorted(PORT_BITLINES), required=True)
+    parser.add_argument("--port", type=str.upper, choices=sorted(PORT_BITLINES), required=True)
     parser.add_argument("--out", required=True, help="GDS file to write")
     arguments = parser.parse_args(argv)
     try:
         plan = Floorplan(sizing_file.load(arguments.sizing))
-        path = stack.save(build(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
+        path = stack.save(for_cell(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
     except (sizing_file.SizingError, tile.TileError, LayoutError) as error:
         print(f"rf_column: {error}", file=sys.stderr)
         return 1

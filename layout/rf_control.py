@@ -5,7 +5,7 @@
 # ==============================================================================
 
 # The block holds no pitch of the array, so its width is the least that holds
-# its widest series stack and routes it, found one track at a time. Its
+# its widest series stack and routes it. Its
 # inputs leave at the bottom edge and its outputs at the top, on met2; the
 # tile turns the block into its corner.
 
@@ -24,7 +24,7 @@ INPUTS  = ("CLK", "A0", "A1", "A2", "WE")
 OUTPUTS = ("A0T", "A0C", "A1T", "A1C", "A2T", "A2C", "CKN", "CKP", "WLCK", "PCHB", "SEB", "WCK")
 PORTS   = tile.CONTROL_PORTS
 FINGER  = 2.0     # um, the widest finger the block is first tried with
-WIDEST  = 40      # tracks added before the block is given up
+ROUNDS  = 5       # widenings before the block's width must have settled
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -58,16 +58,16 @@ def items(sizes, widest):
 # ------------------------------------------------------------------------------
 
 def build(sizes):
-    """The control block at the least width that routes it, as a stack.Drawn."""
-    pitch = nm(FINGER) + stack.DIFF_LEFT + stack.GATE_REACH + stack.EDGE_NPC
-    for _ in range(WIDEST):
-        try:
-            block = stack.Stack("rf_control", pitch, items(sizes, stack.widest_island(pitch)),
-                                bottom=INPUTS, top=OUTPUTS)
+    """The control block at the least width that holds its widest series stack and routes it, as a
+    stack.Drawn. Parallel devices are folded to the widest island that this width holds."""
+    widest = nm(FINGER)
+    for _ in range(ROUNDS):
+        block = stack.Stack("rf_control", items(sizes, widest), bottom=INPUTS, top=OUTPUTS)
+        holds = stack.widest_island(block.pitch)
+        if holds <= widest:
             return block.draw()
-        except (stack.NoTrack, stack.TooWide):
-            pitch += stack.TRACK
-    raise LayoutError(f"rf_control: no width up to {pitch / 1000:.3f} um routes the block")
+        widest = holds
+    raise LayoutError(f"rf_control: the block's width did not settle in {ROUNDS} rounds")
 
 
 def main(argv=None):

@@ -60,22 +60,24 @@ def wordline(plan, port):
 # Slice
 # ------------------------------------------------------------------------------
 
-def build(sizes, plan, port):
-    """The row slice of `port` for the cell of floorplan `plan`, turned into place, as a stack.Drawn."""
-    low, high = wordline(plan, port)
+def build(sizes, pitch, word, port):
+    """The row slice of `port` at `pitch` in nm, turned into place, as a stack.Drawn; `word` is the
+    cell's wordline poly of the port as (bottom, top) in nm from the cell's lower edge."""
+    if port not in ("A", "B"):
+        raise LayoutError(f"rf_row: port must be A or B, not {port!r}")
     name = f"rf_row_{port.lower()}"
-    pitch = plan.height
+    low, high = word
+    if not 0 <= low < high <= pitch:
+        raise LayoutError(f"{name}: the wordline at {low}..{high} nm lies outside a pitch of {pitch} nm")
 
     # the upright stack's x runs down the cell for port A and up it for port B
     span = (pitch - high, pitch - low) if port == "A" else (low, high)
-    row = stack.Stack(name, pitch, items(sizes, stack.widest_island(pitch)) + [stack.Free(1)],
-                      bottom=INPUTS, free_top=1)
-    placed, slots = row.place()
-    slot = placed[-1][1]
-    y = row.centre(slot)
     contact_left = draw.centred(*span, CONTACT)
-    drawn = row.draw([stack.Terminal(slot, "WL", contact_left - stack.MET1_END,
-                                     contact_left + CONTACT + stack.MET1_END)])
+    edge = stack.Edge((("WL", contact_left - stack.MET1_END, contact_left + CONTACT + stack.MET1_END),))
+    row = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge], pitch=pitch, bottom=INPUTS,
+                      free_top=1)
+    y = row.centre(row.placed[-1][1])
+    drawn = row.draw()
     canvas = drawn.canvas
 
     # wordline: met1 to poly in the last slot, poly on to the edge
@@ -95,16 +97,21 @@ def build(sizes, plan, port):
     return stack.turn(drawn, trans)
 
 
+def for_cell(sizes, plan, port):
+    """The row slice of `port` at the height of the cell of floorplan `plan`."""
+    return build(sizes, plan.height, wordline(plan, port), port)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the row slice of one port")
     parser.add_argument("--sizing", required=True, help="the cell's sizing TOML file")
     parser.add_argument("--periphery", default=str(tile.PERIPHERY), help="the periphery's sizing file")
-    parser.add_argument("--port", choices=("A", "B"), required=True)
+    parser.add_argument("--port", type=str.upper, choices=("A", "B"), required=True)
     parser.add_argument("--out", required=True, help="GDS file to write")
     arguments = parser.parse_args(argv)
     try:
         plan = Floorplan(sizing_file.load(arguments.sizing))
-        path = stack.save(build(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
+        path = stack.save(for_cell(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
     except (sizing_file.SizingError, tile.TileError, LayoutError) as error:
         print(f"rf_row: {error}", file=sys.stderr)
         return 1

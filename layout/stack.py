@@ -65,7 +65,8 @@ TRACK         = draw.ceil_grid(PAD_ACROSS + MET2_SPACE + MET2_WIDTH / 2)
 SLOT          = draw.ceil_grid(max(STUB + MET1_SPACE, 2 * PAD_ALONG + MET2_SPACE))
 
 # left edge of every island's diffusion: its gates' poly ends half the poly
-# spacing from the slice's edge, so that a mirrored slice may abut
+# spacing from the slice's edge, so that a mirrored slice may abut; implants
+# reach the edge and merge with the mirrored slice's
 DIFF_LEFT     = draw.ceil_grid(POLY_SPACE / 2) + GATE_CAP
 
 # from an island's right edge to the far edge of its gate contacts' nitride cut
@@ -148,21 +149,27 @@ class Free:
     count: int = 1
 
 
+@dataclass(frozen=True)
+class Edge:
+    """One slot of terminals whose met1 the caller draws: (net, left, right) each, in nm."""
+    terminals: tuple
+
+
+class PitchTooSmall(LayoutError):
+    """A pitch under the least that a slice needs."""
+
+
 class NoTrack(LayoutError):
     """A net that finds no free track at the slice's pitch."""
-
-
-class TooWide(LayoutError):
-    """An island wider than the slice's pitch holds."""
 
 
 @dataclass
 class Terminal:
     slot:  int
     net:   str
-    left:  int           # met1 already drawn at the terminal, in x
+    left:  int           # met1 drawn at the terminal, in x
     right: int
-    rail:  bool = False  # a supply row: met1 across the slice
+    rail:  bool = False  # a supply row or bus: met1 across the slice
 
 
 @dataclass
@@ -183,19 +190,20 @@ class Drawn:
 # ------------------------------------------------------------------------------
 
 class Stack:
-    """Items upwards from the bottom edge, one free slot between neighbours.
+    """Items upwards from the bottom edge, one free slot after each island or tap and at the bottom.
 
-    rails:  nets drawn as met1 rails across the slice at every use
-    buses:  nets whose lowest row runs across the slice on met1, as its pin
-    bottom: nets whose track reaches the bottom edge, as their met2 pin
-    top:    nets whose track reaches the top edge
-    fixed:  {net: track index} chosen by the caller
+    rails:    nets drawn as met1 rails across the slice at every use
+    buses:    nets whose lowest row runs across the slice on met1, as its pin
+    bottom:   nets whose track reaches the bottom edge, as their met2 pin
+    top:      nets whose track reaches the top edge
+    fixed:    {net: track index} chosen by the caller
+    free_top: empty slots above the last item
+    pitch:    the slice's width in nm; None takes the least
     """
 
-    def __init__(self, name, pitch, items, rails=("VDD", "VSS"), buses=(), bottom=(), top=(),
+    def __init__(self, name, items, pitch=None, rails=("VDD", "VSS"), buses=(), bottom=(), top=(),
                  fixed=None, free_top=0):
         self.name = name
-        self.pitch = pitch
         self.items = list(items)
         self.rails = set(rails)
         self.buses = list(buses)
@@ -203,50 +211,114 @@ class Stack:
         self.top = list(top)
         self.fixed = dict(fixed or {})
         self.free_top = free_top
-        widest = widest_island(pitch)
-        for item in self.items:
-            if isinstance(item, Island) and item.width > widest:
-                raise TooWide(f"{name}: island {item.name} is {item.width / 1000:.3f} um wide, over the "
-                                  f"{widest / 1000:.3f} um that a pitch of {pitch / 1000:.3f} um holds")
-        if track_count(pitch) < 1:
-            raise LayoutError(f"{name}: a pitch of {pitch / 1000:.3f} um holds no met2 track")
+        self.placed, self.slots = self.place()
+        least, reason = self.least_pitch()
+        if pitch is not None and pitch < least:
+            raise PitchTooSmall(f"{name}: a pitch of {pitch / 1000:.3f} um is under the least "
+                                f"{least / 1000:.3f} um that the slice needs ({reason})")
+        self.pitch = least if pitch is None else pitch
 
-    # ---- placement
+    # ---- placement and terminals
 
     def place(self):
-        """[(item, first slot)] with one free slot between neighbours and at both edges."""
+        """[(item, first slot)] and the count of slots."""
         placed, slot = [], 1
-        for index, item in enumerate(self.items):
+        for item in self.items:
             placed.append((item, slot))
-            size = len(item.rows) if isinstance(item, Island) else item.count if isinstance(item, Free) else 1
-            slot += size + (0 if isinstance(item, Free) else 1)
+            if isinstance(item, Island):
+                slot += len(item.rows) + 1
+            elif isinstance(item, Free):
+                slot += item.count
+            else:
+                slot += 1 if isinstance(item, Edge) else 2
         return placed, slot + self.free_top
 
     @staticmethod
     def centre(slot):
         return slot * SLOT + SLOT // 2
 
+    def terminals(self):
+        """Every terminal of the stack: each contacted row, gate row, tap and edge terminal."""
+        found = []
+        for item, first in self.placed:
+            if isinstance(item, Island):
+                contact_x = spread(DIFF_LEFT, item.width)[-1]
+                gate_x = DIFF_LEFT + item.width + CUT_TO_PDIFF
+                for offset, row in enumerate(item.rows):
+                    if row.kind != "node":
+                        found.append(self._terminal(first + offset, row.net, gate_x if row.kind == "gate" else contact_x))
+            elif isinstance(item, Tap):
+                found.append(self._terminal(first, item.net, tap_contact()))
+            elif isinstance(item, Edge):
+                found += [Terminal(first, net, left, right) for net, left, right in item.terminals]
+        for net in self.buses:
+            ours = [terminal for terminal in found if terminal.net == net]
+            if not ours:
+                raise LayoutError(f"{self.name}: bus {net} has no row in the slice")
+            ours[0].rail = True
+        return found
+
+    def _terminal(self, slot, net, left):
+        return Terminal(slot, net, left - MET1_END, left + CONTACT + MET1_END, net in self.rails)
+
+    def spans(self, terminals):
+        """{net: (first slot, last slot)} of every net that needs a track; -1 and the slot count
+        stand for the bottom and top edges."""
+        by_net = {}
+        for terminal in terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        for net in (*self.bottom, *self.top):
+            if net not in by_net:
+                raise LayoutError(f"{self.name}: pin {net} has no row in the slice")
+        spans = {}
+        for net, group in by_net.items():
+            if net in self.rails:
+                continue
+            tapped = [terminal.slot for terminal in group if not (terminal.rail and len(group) == 1)]
+            tapped += [-1] if net in self.bottom else []
+            tapped += [self.slots] if net in self.top else []
+            if not tapped:
+                continue
+            if len(tapped) < 2:
+                raise LayoutError(f"{self.name}: net {net} has one row and no pin, so it leads nowhere")
+            spans[net] = (min(tapped), max(tapped))
+        return spans
+
+    def least_pitch(self):
+        """The least pitch in nm that holds the widest island and the tracks, with the reason."""
+        islands = [item for item, _ in self.placed if isinstance(item, Island)]
+        widest = max(islands, key=lambda island: island.width)
+        by_width = DIFF_LEFT + widest.width + GATE_REACH + EDGE_NPC
+        spans = self.spans(self.terminals())
+        needed = len(set(assign_tracks(self.name, spans, len(spans), {}).values()))
+        by_tracks = 2 * TRACK_MARGIN + (needed - 1) * TRACK
+        if by_width >= by_tracks:
+            return by_width, f"island {widest.name} is {widest.width / 1000:.3f} um wide"
+        return by_tracks, f"{needed} met2 tracks"
+
     # ---- drawing
 
-    def draw(self, extra=()):
-        """The drawn stack; `extra` holds the caller's own terminals, whose met1 it has drawn."""
+    def draw(self):
         layout = kdb.Layout()
         layout.dbu = rules.DATABASE
         cell = layout.create_cell(self.name)
         canvas = draw.Canvas(layout, cell)
-        placed, slots = self.place()
-        height = slots * SLOT
-        terminals = []
-        for item, slot in placed:
+        height = self.slots * SLOT
+        for item, slot in self.placed:
             if isinstance(item, Island):
-                terminals += self._island(canvas, item, slot)
+                self._island(canvas, item, slot)
             elif isinstance(item, Tap):
-                terminals.append(self._tap(canvas, item, slot))
-        terminals += list(extra)
-        self._wells(canvas, placed)
-        tracks = self._route(canvas, terminals, slots, height)
+                self._tap(canvas, item, slot)
+        terminals = self.terminals()
+        for terminal in terminals:
+            if terminal.right > self.pitch - TRACK_MARGIN + STUB_REACH:
+                raise PitchTooSmall(f"{self.name}: terminal {terminal.net} reaches x {terminal.right} nm, past "
+                                    f"a pitch of {self.pitch / 1000:.3f} um")
+        self._wells(canvas)
+        tracks = self._route(canvas, terminals, height)
         self._finish(canvas, height)
-        drawn = Drawn(layout, cell, canvas, self.pitch, height, [self.centre(slot) for slot in range(slots)], tracks)
+        drawn = Drawn(layout, cell, canvas, self.pitch, height, [self.centre(slot) for slot in range(self.slots)],
+                      tracks)
         self._pins(canvas, drawn, terminals)
         return drawn
 
@@ -258,20 +330,18 @@ class Stack:
         high = self.centre(first + len(rows) - 1) + HALF_CONTACT + DIFF_ENCLOSE
         canvas.box(rules.DIFF, DIFF_LEFT, low, right, high)
         implant = rules.NSDM if island.kind == "n" else rules.PSDM
-        canvas.box(implant, DIFF_LEFT - IMPLANT, low - IMPLANT, right + IMPLANT, high + IMPLANT)
+        canvas.box(implant, 0, low - IMPLANT, right + IMPLANT, high + IMPLANT)
 
         contacts = spread(DIFF_LEFT, width)
         gate_contact = right + CUT_TO_PDIFF
-        terminals = []
         for offset, row in enumerate(rows):
-            slot = first + offset
-            y = self.centre(slot)
+            y = self.centre(first + offset)
             bottom = y - HALF_CONTACT
             if row.kind == "contact":
                 for x in contacts:
                     draw.diff_contact(canvas, x, bottom, li_along="x")
                 canvas.box(rules.LI, contacts[0] - LI_END, bottom, contacts[-1] + CONTACT + LI_END, bottom + CONTACT)
-                terminals.append(self._metal(canvas, slot, row.net, contacts[-1], bottom))
+                draw.metal_contact(canvas, contacts[-1], bottom, metal_along="x")
             elif row.kind == "gate":
                 half = row.length // 2
                 if row.length % (2 * draw.GRID):
@@ -279,29 +349,24 @@ class Stack:
                                       f"long, not an even count of grid steps")
                 canvas.box(rules.POLY, DIFF_LEFT - GATE_CAP, y - half, gate_contact, y + half)
                 draw.poly_contact(canvas, gate_contact, bottom, poly_along="x", li_along="x")
-                terminals.append(self._metal(canvas, slot, row.net, gate_contact, bottom))
-        return terminals
-
-    def _metal(self, canvas, slot, net, left, bottom):
-        draw.metal_contact(canvas, left, bottom, metal_along="x")
-        rail = net in self.rails
-        return Terminal(slot, net, left - MET1_END, left + CONTACT + MET1_END, rail)
+                draw.metal_contact(canvas, gate_contact, bottom, metal_along="x")
 
     def _tap(self, canvas, tap, slot):
-        bottom = self.centre(slot) - HALF_CONTACT
-        left = DIFF_LEFT + draw.tap_width() // 2
-        if tap.kind == "n":
-            draw.ntap(canvas, left, bottom, li_along="x")
-        elif tap.kind == "p":
-            draw.ptap(canvas, left, bottom, li_along="x")
-        else:
+        if tap.kind not in ("n", "p"):
             raise LayoutError(f"{self.name}: tap kind must be n or p, not {tap.kind!r}")
-        return self._metal(canvas, slot, tap.net, left, bottom)
+        bottom = self.centre(slot) - HALF_CONTACT
+        left = tap_contact()
+        right = DIFF_LEFT + draw.tap_width()
+        canvas.box(rules.TAP, DIFF_LEFT, bottom, right, bottom + CONTACT)
+        canvas.box(rules.NSDM if tap.kind == "n" else rules.PSDM, 0, bottom - IMPLANT, right + IMPLANT,
+                   bottom + CONTACT + IMPLANT)
+        draw.diff_contact(canvas, left, bottom, li_along="x")
+        draw.metal_contact(canvas, left, bottom, metal_along="x")
 
-    def _wells(self, canvas, placed):
+    def _wells(self, canvas):
         """One n-well across the slice over each run of pfet islands and well taps."""
         runs, current = [], None
-        for item, slot in placed:
+        for item, slot in self.placed:
             inside = isinstance(item, Island) and item.kind == "p" or isinstance(item, Tap) and item.kind == "n"
             if inside:
                 last = slot + (len(item.rows) if isinstance(item, Island) else 1) - 1
@@ -327,46 +392,21 @@ class Stack:
 
     # ---- routing
 
-    def _route(self, canvas, terminals, slots, height):
+    def _route(self, canvas, terminals, height):
         """Rails and buses across the slice; every other net on its own met2 track."""
-        by_net = {}
-        for terminal in terminals:
-            by_net.setdefault(terminal.net, []).append(terminal)
-        for net in self.buses:
-            if net not in by_net:
-                raise LayoutError(f"{self.name}: bus {net} has no row in the slice")
-            by_net[net][0].rail = True
-
-        spans = {}
-        for net, group in by_net.items():
-            if net in self.rails:
-                continue
-            tapped = [terminal.slot for terminal in group if not (terminal.rail and len(group) == 1)]
-            if net in self.bottom:
-                tapped.append(-1)
-            if net in self.top:
-                tapped.append(slots)
-            if not tapped:
-                continue
-            if len(tapped) < 2:
-                raise LayoutError(f"{self.name}: net {net} has one row and no pin, so it leads nowhere")
-            spans[net] = (min(tapped), max(tapped))
-        for net in (*self.bottom, *self.top):
-            if net not in by_net:
-                raise LayoutError(f"{self.name}: pin {net} has no row in the slice")
-
+        spans = self.spans(terminals)
         tracks = assign_tracks(self.name, spans, track_count(self.pitch), self.fixed)
         for net, (first, last) in spans.items():
             x = track_centre(self.pitch, tracks[net])
             low = 0 if first < 0 else self.centre(first) - PAD_ALONG
-            high = height if last >= slots else self.centre(last) + PAD_ALONG
+            high = height if last >= self.slots else self.centre(last) + PAD_ALONG
             canvas.box(rules.MET2, x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
 
         for terminal in terminals:
             y = self.centre(terminal.slot)
             if terminal.rail:
                 canvas.box(rules.MET1, 0, y - STUB // 2, self.pitch, y + STUB // 2)
-            if terminal.net in tracks and not (terminal.rail and terminal.net not in spans):
+            if terminal.net in spans:
                 x = track_centre(self.pitch, tracks[terminal.net])
                 left, right = min(terminal.left, x - STUB_REACH), max(terminal.right, x + STUB_REACH)
                 canvas.box(rules.MET1, left, y - STUB // 2, right, y + STUB // 2)
@@ -437,6 +477,11 @@ def spread(left, width):
         return [first + draw.floor_grid((last - first) / 2)]
     step = draw.floor_grid((last - first) / (count - 1))
     return [first + index * step for index in range(count - 1)] + [last]
+
+
+def tap_contact():
+    """Left edge of a tap's contact: the tap's left edge lies on the islands' left edge."""
+    return DIFF_LEFT + (draw.tap_width() - CONTACT) // 2
 
 
 def via(canvas, x, y):

@@ -358,8 +358,8 @@ def slice_netlist(name, periphery=PERIPHERY):
     return "\n".join(text) + "\n"
 
 
-def device_count(text):
-    """Transistors of the tile, each subcircuit counted by its instances."""
+def device_count(text, top=TILE):
+    """Transistors of the subcircuit `top`, each subcircuit counted by its instances."""
     children, current = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -373,7 +373,7 @@ def device_count(text):
 
     def count(name):
         return sum(1 if child in (NFET, PFET) else count(child) for child in children[name])
-    return count(TILE)
+    return count(top)
 
 
 def relative(path):
@@ -386,11 +386,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the SPICE netlist of the 8x8 dual-port tile")
     parser.add_argument("--periphery", default=str(PERIPHERY))
     parser.add_argument("--cell", default=str(CELL_SPICE), help="the cell's schematic netlist")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out", help="the tile's netlist to write")
     parser.add_argument("--slices", help="folder for the schematic netlist of every slice")
     args = parser.parse_args(argv)
+    if not args.out and not args.slices:
+        parser.error("give --out, --slices or both")
     try:
-        text = netlist(args.periphery, args.cell)
+        text = netlist(args.periphery, args.cell) if args.out else ""
         slices = {name: slice_netlist(name, args.periphery) for name in SLICES} if args.slices else {}
     except TileError as error:
         print(f"tile: {error}", file=sys.stderr)
@@ -399,6 +401,9 @@ def main(argv=None):
         path = Path(args.slices) / f"{name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(body)
+        print(f"tile: {path} ({device_count(body, name)} transistors)")
+    if not args.out:
+        return 0
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
