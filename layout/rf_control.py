@@ -4,8 +4,8 @@
 # Control block of one port
 # ==============================================================================
 
-# The block holds no pitch of the array, so its width is the least that holds
-# its widest series stack and routes it. Its
+# The block holds no pitch of the array: it is six stacks side by side, each
+# at the least width that holds its widest series stack and routes it. Its
 # inputs leave at the bottom edge and its outputs at the top, on met2; the
 # tile turns the block into its corner.
 
@@ -30,27 +30,30 @@ ROUNDS  = 5       # widenings before the block's width must have settled
 # Devices
 # ------------------------------------------------------------------------------
 
-def items(sizes, widest):
-    """Address and write-enable latches, clock chain, precharge, sense and write enables, delay chain, upwards."""
+def chunks(sizes, widest):
+    """The block's stacks, left to right: address latches, write-enable latch, clock chain, enables,
+    and the delay chain in two halves."""
     clock, delay = sizes["clock"], sizes["delay"]
-    groups = [gates.latch(f"LA{bit}", f"A{bit}", f"A{bit}T", f"A{bit}C", "CKN", "CKP", sizes["latch"])
-              for bit in range(tile.ADDRESS)]
-    groups.append(gates.latch("LWE", "WE", "WEL", "WELN", "CKN", "CKP", sizes["latch"]))
+    latches = [gates.latch(f"LA{bit}", f"A{bit}", f"A{bit}T", f"A{bit}C", "CKN", "CKP", sizes["latch"])
+               for bit in range(tile.ADDRESS)]
+    latches.append(gates.latch("LWE", "WE", "WEL", "WELN", "CKN", "CKP", sizes["latch"]))
     chain = (("CK1", "N1", "CLK", "first"), ("CK2", "WLCK", "N1", "word"), ("CK3", "N3", "WLCK", "chain"),
              ("CK4", "N4", "N3", "chain"), ("CK5", "CKN", "N4", "latch"), ("CK6", "CKP", "CKN", "latch"))
-    for name, out, into, stage in chain:
-        groups.append(gates.inverter(name, out, into, clock[f"{stage}_n"], clock[f"{stage}_p"], widest))
-    groups += [
+    clocks = [gates.inverter(name, out, into, clock[f"{stage}_n"], clock[f"{stage}_p"], widest)
+              for name, out, into, stage in chain]
+    stages, previous = [], "N1"
+    for stage in range(1, delay["stages"] + 1):
+        stages.append(gates.inverter(f"DL{stage}", f"D{stage}", previous, delay["n"], delay["p"], widest))
+        previous = f"D{stage}"
+    enables = [
         gates.nand("SEN", "SEB", ["CLK", "WELN"], sizes["sense_enable"]["n"], sizes["sense_enable"]["p"], widest),
         gates.nor("WEN", "WCK", ["N1", "WELN"], sizes["write_enable"]["n"], sizes["write_enable"]["p"], widest),
+        gates.nand("PCH", "PCHB", ["N1", previous], sizes["precharge_enable"]["n"], sizes["precharge_enable"]["p"],
+                   widest),
     ]
-    previous = "N1"
-    for stage in range(1, delay["stages"] + 1):
-        groups.append(gates.inverter(f"DL{stage}", f"D{stage}", previous, delay["n"], delay["p"], widest))
-        previous = f"D{stage}"
-    groups.append(gates.nand("PCH", "PCHB", ["N1", previous], sizes["precharge_enable"]["n"],
-                             sizes["precharge_enable"]["p"], widest))
-    return gates.arrange(groups)
+    half = len(stages) // 2
+    return [gates.arrange(group) for group in (latches[:2], latches[2:], clocks, enables, stages[:half],
+                                               stages[half:])]
 
 
 # ------------------------------------------------------------------------------
@@ -58,16 +61,16 @@ def items(sizes, widest):
 # ------------------------------------------------------------------------------
 
 def build(sizes):
-    """The control block at the least width that holds its widest series stack and routes it, as a
-    stack.Drawn. Parallel devices are folded to the widest island that this width holds."""
+    """The control block as a stack.Drawn, each stack at its least width; parallel devices are
+    folded to the widest finger that the narrowest width holding the series stacks allows."""
     widest = nm(FINGER)
     for _ in range(ROUNDS):
-        block = stack.Stack("rf_control", items(sizes, widest), bottom=INPUTS, top=OUTPUTS)
-        holds = stack.widest_island(block.pitch)
+        block = stack.Block("rf_control", chunks(sizes, widest), INPUTS, OUTPUTS)
+        holds = min(stack.widest_island(part.pitch) for part in block.stacks)
         if holds <= widest:
             return block.draw()
         widest = holds
-    raise LayoutError(f"rf_control: the block's width did not settle in {ROUNDS} rounds")
+    raise LayoutError(f"rf_control: the block's fingers did not settle in {ROUNDS} rounds")
 
 
 def main(argv=None):

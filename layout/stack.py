@@ -298,7 +298,8 @@ class Stack:
 
     # ---- drawing
 
-    def draw(self):
+    def draw(self, labels=True):
+        """The drawn stack; without `labels` it carries no pins, for a block that holds it."""
         layout = kdb.Layout()
         layout.dbu = rules.DATABASE
         cell = layout.create_cell(self.name)
@@ -319,7 +320,8 @@ class Stack:
         self._finish(canvas, height)
         drawn = Drawn(layout, cell, canvas, self.pitch, height, [self.centre(slot) for slot in range(self.slots)],
                       tracks)
-        self._pins(canvas, drawn, terminals)
+        if labels:
+            self._pins(canvas, drawn, terminals)
         return drawn
 
     def _island(self, canvas, island, first):
@@ -441,6 +443,130 @@ class Stack:
             canvas.box(rules.MET2_PIN, box.left, box.bottom, box.right, box.top)
             canvas.text(rules.MET2_LABEL, net, box.center().x, box.center().y)
             drawn.pins.setdefault(net, []).append((rules.MET2, box))
+
+
+# ------------------------------------------------------------------------------
+# Block of stacks
+# ------------------------------------------------------------------------------
+
+# Two met2 straps of each stack's supplies lie in every gap between stacks,
+# those of the left stack beside it and those of the right beside that one,
+# so that rails of the two stacks in one slot never meet.
+STRAPS = ("VDD", "VSS")
+GAP    = max(WELL_SPACE, 2 * (TRACK_MARGIN + (len(STRAPS) - 1) * TRACK + STUB_REACH) + MET1_SPACE)
+
+
+class Block:
+    """Stacks side by side, each at its least pitch, with a channel above them.
+
+    Each net that more than one stack uses, and each output, leaves its stacks at
+    their top edge on met2; a net of several stacks is joined by a met1 line of the
+    channel, and an output goes on to the block's top edge. An input leaves at the
+    bottom edge of the first stack that uses it.
+    """
+
+    def __init__(self, name, chunks, inputs, outputs):
+        self.name = name
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        bare = [Stack(f"{name}_{index}", items) for index, items in enumerate(chunks)]
+        uses = [{terminal.net for terminal in stack.terminals()} - set(STRAPS) for stack in bare]
+        for net in (*self.inputs, *self.outputs):
+            if not any(net in used for used in uses):
+                raise LayoutError(f"{name}: pin {net} has no row in the block")
+        self.shared = sorted({net for index, used in enumerate(uses) for net in used
+                              if any(net in other for other in uses[index + 1:])})
+        first = {net: next(index for index, used in enumerate(uses) if net in used) for net in self.inputs}
+        self.stacks = [Stack(f"{name}_{index}", items,
+                             bottom=[net for net in self.inputs if first[net] == index],
+                             top=sorted(net for net in used if net in self.shared or net in self.outputs))
+                       for index, (items, used) in enumerate(zip(chunks, uses))]
+
+    def draw(self):
+        layout = kdb.Layout()
+        layout.dbu = rules.DATABASE
+        cell = layout.create_cell(self.name)
+        canvas = draw.Canvas(layout, cell)
+        parts = [stack.draw(labels=False) for stack in self.stacks]
+        lefts, left = [], 0
+        for part in parts:
+            lefts.append(left)
+            left += part.width + GAP
+        width = left - GAP
+        tallest = max(part.height for part in parts)
+
+        # channel lines: supplies, then the shared nets
+        lines = list(STRAPS) + self.shared
+        line_y = {net: tallest + SLOT // 2 + index * SLOT for index, net in enumerate(lines)}
+        height = tallest + (len(lines) + 1) * SLOT
+        spans = {net: [] for net in lines}
+
+        for stack, part, x0 in zip(self.stacks, parts, lefts):
+            paste(canvas, part, x0)
+            for net in stack.top:
+                x = x0 + track_centre(part.width, part.tracks[net])
+                going_on = net in self.outputs and not spans.get(net)
+                high = height if going_on or net not in line_y else line_y[net] + PAD_ALONG
+                canvas.box(rules.MET2, x - MET2_WIDTH // 2, part.height, x + MET2_WIDTH // 2, high)
+                if net in line_y:
+                    via(canvas, x, line_y[net])
+                    spans[net].append(x)
+                if going_on:
+                    pin_box(canvas, net, x, height - SLOT, height)
+            for net in stack.bottom:
+                pin_box(canvas, net, x0 + track_centre(part.width, part.tracks[net]), 0, SLOT)
+
+        # supply straps in each gap, joined by the channel's supply lines
+        reach = TRACK_MARGIN + (len(STRAPS) - 1) * TRACK + STUB_REACH
+        for index, (stack, part, x0) in enumerate(zip(self.stacks, parts, lefts)):
+            rails = [terminal for terminal in stack.terminals() if terminal.net in STRAPS]
+            sides = [(x0 + part.width, 1)] if index < len(parts) - 1 else []
+            sides += [(x0, -1)] if index > 0 else []
+            for near, sense in sides:
+                for rail in rails:
+                    y = stack.centre(rail.slot)
+                    canvas.box(rules.MET1, min(near, near + sense * reach), y - STUB // 2,
+                               max(near, near + sense * reach), y + STUB // 2)
+                for order, net in enumerate(STRAPS):
+                    x = near + sense * (TRACK_MARGIN + order * TRACK)
+                    ours = [stack.centre(rail.slot) for rail in rails if rail.net == net]
+                    if not ours:
+                        raise LayoutError(f"{stack.name}: no {net} rail to strap")
+                    for y in ours:
+                        via(canvas, x, y)
+                    canvas.box(rules.MET2, x - MET2_WIDTH // 2, min(ours) - PAD_ALONG, x + MET2_WIDTH // 2,
+                               line_y[net] + PAD_ALONG)
+                    via(canvas, x, line_y[net])
+                    spans[net].append(x)
+
+        for net, xs in spans.items():
+            if len(xs) < 2 and net not in STRAPS:
+                raise LayoutError(f"{self.name}: channel net {net} reaches {len(xs)} stack")
+            if xs:
+                y = line_y[net]
+                canvas.box(rules.MET1, min(xs) - STUB_REACH, y - STUB // 2, max(xs) + STUB_REACH, y + STUB // 2)
+        for net in STRAPS:
+            xs = spans[net] or [width // 2]
+            y = line_y[net]
+            draw.pin(canvas, net, min(xs) - STUB_REACH, y - STUB // 2, max(xs) + STUB_REACH, y + STUB // 2)
+        canvas.box(rules.BOUNDARY, 0, 0, width, height)
+        return Drawn(layout, cell, canvas, width, height, [], {})
+
+
+def paste(canvas, part, dx):
+    """Every shape of a drawn stack, moved right by dx, into the canvas's cell."""
+    shift = kdb.Trans(dx, 0)
+    for index in part.layout.layer_indexes():
+        info = part.layout.get_info(index)
+        if (info.layer, info.datatype) == rules.BOUNDARY:
+            continue
+        canvas.shapes((info.layer, info.datatype)).insert(part.cell.shapes(index), shift)
+
+
+def pin_box(canvas, net, x, low, high):
+    """A met2 pin on a vertical track centred at x."""
+    canvas.box(rules.MET2_PIN, x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
+    canvas.text(rules.MET2_LABEL, net, x, (low + high) // 2)
 
 
 # ------------------------------------------------------------------------------
