@@ -129,14 +129,9 @@ $(PATTERN): $(PERIPHERY) redportsizer/pattern.py redportsizer/tile.py | venv
 # the periphery's slices drawn at the committed sizing's pitch, with their schematics
 slices: $(SLICE_GDS) $(SLICE_SPICE)
 
-$(SLICES)/rf_column_%.gds: $(SIZING) layout/rf_column.py $(SLICE_DRAW) | venv
-	$(PYTHON) layout/rf_column.py --sizing $(SIZING) --periphery $(PERIPHERY) --port $* --out $@
-
-$(SLICES)/rf_row_%.gds: $(SIZING) layout/rf_row.py $(SLICE_DRAW) | venv
-	$(PYTHON) layout/rf_row.py --sizing $(SIZING) --periphery $(PERIPHERY) --port $* --out $@
-
-$(SLICES)/rf_control.gds: layout/rf_control.py $(SLICE_DRAW) | venv
-	$(PYTHON) layout/rf_control.py --periphery $(PERIPHERY) --out $@
+$(SLICE_GDS) &: $(SIZING) layout/slices.py layout/rf_column.py layout/rf_row.py layout/rf_control.py \
+               $(SLICE_DRAW) | venv
+	$(PYTHON) layout/slices.py --sizing $(SIZING) --periphery $(PERIPHERY) --out $(SLICES)
 
 $(SLICE_SPICE) &: $(PERIPHERY) redportsizer/tile.py | venv
 	$(PYTHON) -m redportsizer.tile --periphery $(PERIPHERY) --slices $(SLICES)

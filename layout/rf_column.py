@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # rf_column.py
 # Column slice of one port at the cell's width
@@ -10,7 +9,6 @@
 # are tied on met2 just inside it, and the other port's bitlines end at the
 # edge.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -22,15 +20,13 @@ import gates
 import primitives as draw
 import rules
 import stack
-from dp8t_cell import Floorplan
 from primitives import LayoutError
-from redportsizer import sizing as sizing_file
-from redportsizer import tile
 
 # the array's bitlines of each port's column slice, as the slice's BL and BLN
 PORT_BITLINES = {"A": ("BLA", "BLBA"), "B": ("BLB", "BLBB")}
 BUSES         = ("PCHB", "WCK", "SEB", "CKN", "CKP")
 PORTS         = "BL BLN D Q CKN CKP PCHB WCK SEB VDD VSS"
+OPTIONS       = {"buses": BUSES, "bottom": ("D", "Q"), "free_top": 1}
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -154,11 +150,15 @@ def build(sizes, pitch, edge, port):
     pieces = {"BL": named[true][0], "BLN": named[false][0]}
     vdd, vss = named["VDD"][0], named["VSS"]
 
-    body = items(sizes, stack.widest_island(pitch))
+    for track, left, right in edge:
+        if left < 0 or right > pitch:
+            raise LayoutError(f"{name}: the array's met1 track {track} at {left}..{right} nm lies outside "
+                              f"a pitch of {pitch} nm")
+
     edge_slot = stack.Edge(tuple((net, *span) for net, span in pieces.items()))
-    fixed = bitline_tracks(name, pitch, pieces, [vdd]) if stack.track_count(pitch) > 0 else {}
-    column = stack.Stack(name, body + [edge_slot, stack.Free(1)], pitch=pitch, buses=BUSES, bottom=("D", "Q"),
-                         fixed=fixed, free_top=1)
+    column = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge_slot, stack.Free(1)], pitch=pitch,
+                         **OPTIONS)
+    column.fixed = bitline_tracks(name, pitch, pieces, [vdd])
     well_slot, bitline_slot, vss_slot = (slot for _, slot in column.placed[-3:])
     top = column.slots * stack.SLOT
     drawn = column.draw()
@@ -189,27 +189,12 @@ def build(sizes, pitch, edge, port):
     return drawn
 
 
+def least_pitch(sizes):
+    """The least width in nm that the column slice can be drawn at, its bitlines anywhere on its edge."""
+    edge = stack.Edge((("BL", 0, 0), ("BLN", 0, 0)))
+    return stack.least_pitch("rf_column", lambda widest: items(sizes, widest) + [edge, stack.Free(1)], **OPTIONS)
+
+
 def for_cell(sizes, plan, port):
     """The column slice of `port` at the width of the cell of floorplan `plan`."""
     return build(sizes, plan.width, array_tracks(plan), port)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the column slice of one port")
-    parser.add_argument("--sizing", required=True, help="the cell's sizing TOML file")
-    parser.add_argument("--periphery", default=str(tile.PERIPHERY), help="the periphery's sizing file")
-    parser.add_argument("--port", type=str.upper, choices=sorted(PORT_BITLINES), required=True)
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    arguments = parser.parse_args(argv)
-    try:
-        plan = Floorplan(sizing_file.load(arguments.sizing))
-        path = stack.save(for_cell(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
-    except (sizing_file.SizingError, tile.TileError, LayoutError) as error:
-        print(f"rf_column: {error}", file=sys.stderr)
-        return 1
-    print(f"rf_column: {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # rf_control.py
 # Control block of one port
@@ -9,7 +8,6 @@
 # inputs leave at the bottom edge and its outputs at the top, on met2; the
 # tile turns the block into its corner.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -71,22 +69,3 @@ def build(sizes):
             return block.draw()
         widest = holds
     raise LayoutError(f"rf_control: the block's fingers did not settle in {ROUNDS} rounds")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the control block of one port")
-    parser.add_argument("--periphery", default=str(tile.PERIPHERY), help="the periphery's sizing file")
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    arguments = parser.parse_args(argv)
-    try:
-        drawn = build(tile.load_periphery(arguments.periphery))
-        path = stack.save(drawn, arguments.out)
-    except (tile.TileError, LayoutError) as error:
-        print(f"rf_control: {error}", file=sys.stderr)
-        return 1
-    print(f"rf_control: {path} ({drawn.width / 1000:.3f} by {drawn.height / 1000:.3f} um)")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

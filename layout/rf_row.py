@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # rf_row.py
 # Row slice of one port at the cell's height
@@ -10,7 +9,6 @@
 # drops to poly in the last slot and meets the cell's wordline poly at the
 # edge, as wide as the cell draws it.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -22,13 +20,11 @@ import gates
 import primitives as draw
 import rules
 import stack
-from dp8t_cell import Floorplan
 from primitives import CONTACT, LayoutError
-from redportsizer import sizing as sizing_file
-from redportsizer import tile
 
 PORTS  = "P0 P1 P2 WLCK WL VDD VSS"
 INPUTS = ("P0", "P1", "P2", "WLCK")
+OPTIONS = {"bottom": INPUTS, "free_top": 1}
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -74,8 +70,7 @@ def build(sizes, pitch, word, port):
     span = (pitch - high, pitch - low) if port == "A" else (low, high)
     contact_left = draw.centred(*span, CONTACT)
     edge = stack.Edge((("WL", contact_left - stack.MET1_END, contact_left + CONTACT + stack.MET1_END),))
-    row = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge], pitch=pitch, bottom=INPUTS,
-                      free_top=1)
+    row = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge], pitch=pitch, **OPTIONS)
     y = row.centre(row.placed[-1][1])
     drawn = row.draw()
     canvas = drawn.canvas
@@ -97,27 +92,12 @@ def build(sizes, pitch, word, port):
     return stack.turn(drawn, trans)
 
 
+def least_pitch(sizes):
+    """The least height in nm that the row slice can be drawn at, its wordline anywhere on its edge."""
+    edge = stack.Edge((("WL", 0, 0),))
+    return stack.least_pitch("rf_row", lambda widest: items(sizes, widest) + [edge], **OPTIONS)
+
+
 def for_cell(sizes, plan, port):
     """The row slice of `port` at the height of the cell of floorplan `plan`."""
     return build(sizes, plan.height, wordline(plan, port), port)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the row slice of one port")
-    parser.add_argument("--sizing", required=True, help="the cell's sizing TOML file")
-    parser.add_argument("--periphery", default=str(tile.PERIPHERY), help="the periphery's sizing file")
-    parser.add_argument("--port", type=str.upper, choices=("A", "B"), required=True)
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    arguments = parser.parse_args(argv)
-    try:
-        plan = Floorplan(sizing_file.load(arguments.sizing))
-        path = stack.save(for_cell(tile.load_periphery(arguments.periphery), plan, arguments.port), arguments.out)
-    except (sizing_file.SizingError, tile.TileError, LayoutError) as error:
-        print(f"rf_row: {error}", file=sys.stderr)
-        return 1
-    print(f"rf_row: {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -73,6 +73,9 @@ DIFF_LEFT     = draw.ceil_grid(POLY_SPACE / 2) + GATE_CAP
 GATE_REACH    = CUT_TO_PDIFF + CONTACT + NPC_CUT
 EDGE_NPC      = draw.ceil_grid(NPC_SPACE / 2)
 
+# a finger width that folds no device
+UNFOLDED      = 10 ** 9
+
 # nearest centre of a track to either edge: its via's met1 pad keeps half the
 # met1 spacing from the edge
 TRACK_MARGIN  = STUB_REACH + draw.ceil_grid(MET1_SPACE / 2)
@@ -81,6 +84,26 @@ TRACK_MARGIN  = STUB_REACH + draw.ceil_grid(MET1_SPACE / 2)
 def widest_island(pitch):
     """The widest diffusion that a slice of this pitch holds with its gate contacts."""
     return pitch - DIFF_LEFT - GATE_REACH - EDGE_NPC
+
+
+def least_pitch(name, items_at, **options):
+    """The least pitch on the grid at which a stack holds its islands, folded for that pitch by
+    `items_at(widest)`, and routes them; found by halving between a pitch that holds no 0.42 um
+    island and the pitch of the unfolded stack."""
+    def holds(pitch):
+        return Stack(name, items_at(widest_island(pitch)), **options).least_pitch()[0] <= pitch
+
+    high = Stack(name, items_at(UNFOLDED), **options).least_pitch()[0]
+    low = DIFF_LEFT + GATE_REACH + EDGE_NPC + nm(0.42) - draw.GRID
+    while high - low > draw.GRID:
+        middle = draw.floor_grid((low + high) / 2)
+        if middle <= low:
+            middle = low + draw.GRID
+        if holds(middle):
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def track_count(pitch):
