@@ -10,11 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from redportsizer import bounds, gds, layout_study, sizing, sizing_table, views
+from redportsizer import bounds, gds, layout_study, sizing, sizing_table, tile, views
 
 ROOT      = Path(__file__).resolve().parent.parent
 PARETO    = "cells/dp8t/pareto.csv"
 CONFIG    = layout_study.CONFIG
+SLICES    = "signoff/study_slices.toml"
+SLICE_SCRIPT = ROOT / "layout" / "slices.py"
 CHECKS    = ("drc", "lvs")
 FRONT     = 3
 SECONDS   = 600
@@ -295,6 +297,61 @@ def check(entry, config=CONFIG):
     return verdict(entry.name, ran.stdout + ran.stderr)
 
 
+# ------------------------------------------------------------------------------
+# Periphery slices
+# ------------------------------------------------------------------------------
+
+class SliceError(ValueError):
+    """Slices that can't be drawn for a sizing, with the reason."""
+
+
+def draw_slices(entry, periphery=tile.PERIPHERY):
+    """Every slice drawn for one sizing beside its cell, with their schematics; the script's line on the
+    tile's outline. A sizing whose slices can't be drawn raises SliceError with the script's reason."""
+    folder = layout_study.folder_of(entry.name)
+    out = folder / "slices"
+    command = [sys.executable, str(SLICE_SCRIPT), "--sizing", str(folder / "sizing.toml"), "--periphery",
+               str(periphery), "--out", str(out)]
+    try:
+        drawn = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise LayoutCheckError(f"{entry.name}: the slices' script ran past {SECONDS} s") from None
+    if drawn.returncode != 0:
+        reason = (drawn.stderr.strip().splitlines() or ["no message"])[-1]
+        raise SliceError(reason.removeprefix("slices: "))
+    outline = [line for line in drawn.stdout.splitlines() if line.startswith("slices: tile ")]
+    if len(outline) != 1:
+        raise LayoutCheckError(f"{entry.name}: the slices' script printed no line on the tile's outline")
+    try:
+        for name in tile.SLICES:
+            (out / f"{name}.spice").write_text(tile.slice_netlist(name, periphery))
+    except tile.TileError as error:
+        raise SliceError(str(error)) from None
+    return outline[0].removeprefix("slices: ")
+
+
+def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):
+    """DRC, LVS, the implant enclosure and the rules that neither deck checks, of every slice of one sizing;
+    the outcome and the tile's outline, or None where the tile can't be drawn."""
+    try:
+        outline = draw_slices(entry, periphery)
+    except SliceError as error:
+        return Outcome(entry.name, False, (f"the tile can't be drawn: {error}",)), None
+    command = ["signoff", "run", config, "-D", f"sizing={entry.name}", "--only", ",".join(CHECKS)]
+    try:
+        ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
+    except FileNotFoundError:
+        raise LayoutCheckError("signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LayoutCheckError(f"{entry.name}: signoff of the slices ran past {SECONDS} s") from None
+    parts = [verdict(entry.name, ran.stdout + ran.stderr)]
+    for name in tile.SLICES:
+        drawn = layout_study.folder_of(entry.name) / "slices" / f"{name}.gds"
+        parts += [implant_outcome(name, drawn, enclosure), rules_outcome(name, drawn)]
+    lines = tuple(line for part in parts for line in part.lines)
+    return Outcome(entry.name, all(part.passed for part in parts), lines), outline
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DRC, LVS, contacts and implants of sizings across the bounds")
     parser.add_argument("--bounds", default=str(bounds.DEFAULT_PATH))
@@ -309,7 +366,8 @@ def main(argv=None):
             drawn = layout_study.folder_of(entry.name) / "gds" / f"{views.CELL}.gds"
             counted = contact_outcome(entry.name, drawn, script.contact_counts(entry.sizing))
             implanted = implant_outcome(entry.name, drawn, script.rules.IMPLANT_ENCLOSE_DIFF)
-            parts = (checked, counted, implanted, rules_outcome(entry.name, drawn))
+            periphery, outline = check_slices(entry, script.rules.IMPLANT_ENCLOSE_DIFF)
+            parts = (checked, counted, implanted, rules_outcome(entry.name, drawn), periphery)
             outcome = Outcome(entry.name, all(part.passed for part in parts),
                               tuple(line for part in parts for line in part.lines))
             outcomes.append(outcome)
@@ -320,6 +378,7 @@ def main(argv=None):
             enclosed = "  ".join(f"{implant} {figure:.3f}" for implant, figure in sorted(least.items()))
             print(f"layout_check: {entry.name:<16} {sizes}  least implant enclosure {enclosed}  "
                   f"{'clean' if outcome.passed else 'FAILED'}")
+            print(f"    {outline if outline else 'the tile can not be drawn'}")
             for line in outcome.lines:
                 print(f"    {line}")
     except (LayoutCheckError, layout_study.LayoutStudyError, bounds.BoundsError) as error:
@@ -328,7 +387,8 @@ def main(argv=None):
     failed = [outcome.name for outcome in outcomes if not outcome.passed]
     print(f"layout_check: {len(outcomes) - len(failed)} of {len(outcomes)} sizings clean in DRC, LVS and "
           f"the count of contacts, the implant enclosure of every diffusion and tap, and licon.1, "
-          f"licon.15 and difftap.11" + (f"; failed: {', '.join(failed)}" if failed else ""))
+          f"licon.15 and difftap.11, for the cell and every slice of the periphery"
+          + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 
 

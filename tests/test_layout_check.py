@@ -278,3 +278,43 @@ def test_gds_with_no_licon_fails_the_unchecked_rules_with_its_name(tmp_path):
     path = box_gds(tmp_path / "bare.gds", [("DIFF", (0, 0, 500, 500))])
     with pytest.raises(layout_check.LayoutCheckError, match="bare.gds: no licon shape"):
         layout_check.unchecked_rules(path)
+
+
+# ------------------------------------------------------------------------------
+# Periphery slices
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def drawn_sizing(tmp_path, monkeypatch):
+    """The committed sizing as layout-check writes it, in a folder of the test's own."""
+    from redportsizer import sizing, sizing_table
+    monkeypatch.setattr(layout_check.layout_study, "folder_of", lambda name: tmp_path / name)
+    entry = sizing_table.Entry("probe", sizing.load(), 0)
+    (tmp_path / "probe").mkdir()
+    (tmp_path / "probe" / "sizing.toml").write_text(sizing.DEFAULT_PATH.read_text())
+    return entry
+
+
+def test_slices_drawn_for_a_sizing_with_their_schematics(drawn_sizing, tmp_path):
+    outline = layout_check.draw_slices(drawn_sizing)
+    assert outline.startswith("tile 83.480 by 135.480 um")
+    assert sorted(path.name for path in (tmp_path / "probe" / "slices").iterdir()) == sorted(
+        [f"{name}.gds" for name in layout_check.tile.SLICES] + [f"{name}.spice" for name in layout_check.tile.SLICES])
+
+
+def test_sizing_whose_tile_cannot_be_drawn_is_named_with_the_reason(drawn_sizing, tmp_path):
+    periphery = tmp_path / "periphery.toml"
+    text = layout_check.tile.PERIPHERY.read_text()
+    periphery.write_text(text.replace("n        = [0.84, 0.15]\np        = [0.42, 0.15]",
+                                      "n        = [3.00, 0.15]\np        = [0.42, 0.15]"))
+    outcome, outline = layout_check.check_slices(drawn_sizing, 0.125, periphery)
+    assert not outcome.passed and outline is None
+    assert outcome.lines == ("the tile can't be drawn: rf_row_a: a pitch of 2.905 um is under the least 3.875 um "
+                             "that the slice needs (island DECN is 3.000 um wide)",)
+
+
+def test_garbled_periphery_fails_the_slices(drawn_sizing, tmp_path):
+    periphery = tmp_path / "periphery.toml"
+    periphery.write_text("[decoder\n")
+    outcome, _ = layout_check.check_slices(drawn_sizing, 0.125, periphery)
+    assert not outcome.passed and "not valid TOML" in outcome.lines[0]
