@@ -10,9 +10,10 @@ dp8t_tile8x8
 The 8x8 tile ``dp8t_tile8x8`` holds 8 words of 8 ``dp8t_cell`` bits and two
 independent ports, A and B. Its circuit exists at transistor level as a
 netlist, and the pattern bench and the timing rules below are met on that
-netlist at every pattern corner. The periphery is not drawn yet, so the rows of
-``signoff/pending`` that need the tile's layout, LEF, Verilog model and
-Liberty stay open.
+netlist at every pattern corner. The periphery is drawn as five slices, each
+clean alone in DRC and LVS (Section 10), but the tile is not assembled yet, so
+the rows of ``signoff/pending`` that need the tile's layout, LEF, Verilog
+model and Liberty stay open.
 
 1 Ports
 -------
@@ -647,3 +648,154 @@ root on 2026-12-24, as below, with ``mirror`` or ``step`` for each placement.
 The Magic session read the GDS, loaded ``dp8t_array``, set ``drc style
 drc(full)``, ran ``drc check`` and ``drc catchup``, and printed ``drc list
 count total``.
+
+10 Periphery layout
+-------------------
+
+The periphery is drawn as five slices by ``layout/slices.py``, each one a
+function of the periphery's sizes and of its pitch. The column slice of each
+port is as wide as the cell and lies below the array for port A and, mirrored
+in y, above it for port B. The row slice of each port is as high as the cell
+and lies on the array's left for port A and on its right for port B. The
+control block of one port lies in a corner. The slices are listed in the table
+below, with their sizes from ``make slices`` at commit adc6d68 (committed
+sizing and ``periphery.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Subcircuit
+     - Devices
+     - Size (um)
+     - Area (um2)
+     - Least pitch (um)
+   * - ``rf_column_a``, ``rf_column_b``
+     - ``rf_column``
+     - 37
+     - 3.650 x 56.120
+     - 204.8
+     - 2.875 (width)
+   * - ``rf_row_a``, ``rf_row_b``
+     - ``rf_row``
+     - 14
+     - 27.140 x 2.905
+     - 78.8
+     - 1.820 (height)
+   * - ``rf_control``
+     - ``rf_control``
+     - 92
+     - 26.860 x 38.180
+     - 1025.5
+     - none, drawn at its least width
+
+10.1 Drawing style
+~~~~~~~~~~~~~~~~~~
+
+Every slice is built by ``layout/stack.py`` as a column of diffusion islands
+across the slice, each a run of source, drain and gate rows of one device
+width, with the gates horizontal. Each row sits in its own slot of 0.46 um
+with its own met1 stub, which runs to the net's vertical met2 track; tracks
+lie 0.34 um apart and two nets share one only where their slots do not meet.
+VDD and VSS are met1 rails across the slice at every supply row, and the
+column slice's enables (PCHB, WCK, SEB, CKN, CKP) run across it on met1 at
+their lowest row, so that abutting slices join them. Gate contacts lie to the
+right of each island, so the widest island sets the least pitch together with
+the count of tracks. The gates of ``layout/gates.py`` place the pfets of
+neighbouring gates next to each other, so that they share one n-well across
+the slice, and end every run of one kind of island on its tap. A device wider
+than the slice holds is folded into equal fingers, except a series stack, which
+stacks in parallel would not match in LVS.
+
+Poly ends half the poly spacing and implants reach the slice's side edges, so
+a slice abuts a copy mirrored in x (the column slices) or in y (the row
+slices). In the column slice the cell's met1 tracks arrive at the top edge: BL
+and BLN of the port and VDD run on into the slice, both VSS tracks are tied on
+met2 just inside it, and the other port's bitlines end at the edge; the first
+n-well lies 1.765 um below the edge, farther than the n-well spacing of 1.27 um. In the row
+slice the wordline leaves the driver on met1, drops to poly in the last slot,
+and meets the cell's wordline poly at the edge at its width of 0.26 um. The
+control block is six stacks side by side (address latches, write-enable latch,
+clock chain, enables, and the delay chain in two halves), each at its least
+width. Nets of several stacks are joined by met1 lines of a channel above
+them, and each gap holds met2 straps of both neighbours' supplies.
+
+10.2 Sign-off and checks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slice is a cell of ``signoff/dp8t.toml`` with its own schematic netlist,
+typed by ``redportsizer/tile.py`` from the same blocks as the tile's netlist
+and named as its layout. Every slice is clean in the kit's KLayout deck and in
+Magic's ``drc(full)``, and matches its schematic in LVS with its pins, in
+``signoff run signoff/dp8t.toml --only drc,lvs,pex`` at adc6d68. The rails of
+the column and row slices are labelled in pieces that the tile joins (``joined
+= ["VDD", "VSS"]``); the control block ties its own. The fault
+``write_data_swapped`` exchanges the data gates of the column slice's write
+stacks, and LVS refuses both column slices with it (run on a patched copy at
+75002ef).
+
+``make layout-check`` draws the slices for every sizing it covers and judges
+them in DRC, LVS, the implant enclosure and the three rules that neither deck
+checks. The table below gives the tile's outline for each sizing from the run
+at 75002ef; every sizing's cell and slices were clean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Cell (um)
+     - Tile (um)
+     - Tile (um2)
+     - Control block in its corner
+   * - bounds_least
+     - 3.650 x 2.920
+     - 83.480 x 135.600
+     - 11,320
+     - fits
+   * - bounds_greatest
+     - 6.660 x 4.025
+     - 107.000 x 144.440
+     - 15,455
+     - wider than the row slice (26.860 against 26.220 um)
+   * - front_01
+     - 3.655 x 2.845
+     - 83.520 x 135.000
+     - 11,275
+     - fits
+   * - front_06
+     - 3.795 x 3.065
+     - 84.640 x 136.760
+     - 11,575
+     - fits
+   * - front_11
+     - 4.605 x 3.025
+     - 91.120 x 136.440
+     - 12,432
+     - fits
+
+Every cell width of the bounds is above the column slice's least pitch of
+2.875 um and every cell height above the row slice's 1.820 um, so every sizing
+of the bounds gives a tile. Where the control block is wider than the row
+slice, the tile's outline takes the block's width.
+
+A tile of these slices was also placed once outside CI, by a script that is
+not committed: a 4 x 4 array with column slices below and above and row slices
+on both sides, all mirrored as the tile will place them, at the committed
+sizing, bounds_least, bounds_greatest and front_06. All four were clean in both
+decks, and the same placement with one column slice moved 0.1 um in x failed
+with m1.1 and m1.2 in both.
+
+10.3 Area
+~~~~~~~~~
+
+The tile's outline at the committed sizing is 83.480 x 135.480 um
+(11,310 um2): the array of 29.200 x 23.240 um (679 um2), two row slices of
+27.140 um, and two column slices of 56.120 um, with the control blocks in two
+of the four corners. That is 5,660 bits per mm2 for the 64 bits, against the
+aim of 2,460 um2 (26,000 bits per mm2), so the tile misses the aim by a factor
+of 4.6, and the periphery takes 94 % of it. The drawing style gives every
+source, drain and gate row a slot of 0.46 um and its own stub, so the column
+slice is 122 slots high for 37 devices; a standard cell row holds the same
+devices in about a fifth of the height. The two corners without a control
+block (3,050 um2) hold nothing.
+
