@@ -156,10 +156,21 @@ def build(sizes, pitch, edge, port):
                               f"a pitch of {pitch} nm")
 
     edge_slot = stack.Edge(tuple((net, *span) for net, span in pieces.items()))
-    column = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge_slot, stack.Free(1)], pitch=pitch,
-                         **OPTIONS)
+    column = stack.Stack(name, items(sizes, stack.widest_island(pitch)) + [edge_slot, stack.Edge((("VSS", None, None),))],
+                         pitch=pitch, **OPTIONS)
     column.fixed = bitline_tracks(name, pitch, pieces, [vdd])
     well_slot, bitline_slot, vss_slot = (slot for _, slot in column.placed[-3:])
+
+    # both VSS tracks are tied on met2 in the top slot, and a track of its own takes them down to a rail
+    passing = [vdd, *pieces.values()]
+    pads = [vss_pad(name, span, passing) for span in vss]
+    centres = [(pad[0] + pad[1]) // 2 for pad in pads]
+    inside = [index for index in range(stack.track_count(pitch)) if index not in column.fixed.values()
+              and min(centres) <= stack.track_centre(pitch, index) <= max(centres)]
+    if not inside:
+        raise LayoutError(f"{name}: no free track lies between the VSS tracks at {min(centres)} and "
+                          f"{max(centres)} nm")
+    column.fixed["VSS"] = inside[0]
     top = column.slots * stack.SLOT
     drawn = column.draw()
     canvas = drawn.canvas
@@ -174,16 +185,11 @@ def build(sizes, pitch, edge, port):
 
     # both VSS tracks tied on met2
     y = column.centre(vss_slot)
-    passing = [vdd, *pieces.values()]
-    centres = []
-    for span in vss:
-        pad = vss_pad(name, span, passing)
-        x = (pad[0] + pad[1]) // 2
+    for span, pad, x in zip(vss, pads, centres):
         canvas.box(rules.MET1, span[0], y - stack.PAD_ALONG, span[1], top)
         canvas.box(rules.MET1, pad[0], y - stack.PAD_ALONG, pad[1], y + stack.PAD_ALONG)
         canvas.box(rules.VIA, x - stack.VIA // 2, y - stack.VIA // 2, x + stack.VIA // 2, y + stack.VIA // 2)
         draw.pin(canvas, "VSS", span[0], top - stack.SLOT, span[1], top)
-        centres.append(x)
     canvas.box(rules.MET2, min(centres) - stack.PAD_ACROSS, y - stack.PAD_ALONG,
                max(centres) + stack.PAD_ACROSS, y + stack.PAD_ALONG)
     return drawn
@@ -191,8 +197,8 @@ def build(sizes, pitch, edge, port):
 
 def least_pitch(sizes):
     """The least width in nm that the column slice can be drawn at, its bitlines anywhere on its edge."""
-    edge = stack.Edge((("BL", 0, 0), ("BLN", 0, 0)))
-    return stack.least_pitch("rf_column", lambda widest: items(sizes, widest) + [edge, stack.Free(1)], **OPTIONS)
+    edges = [stack.Edge((("BL", 0, 0), ("BLN", 0, 0))), stack.Edge((("VSS", None, None),))]
+    return stack.least_pitch("rf_column", lambda widest: items(sizes, widest) + edges, **OPTIONS)
 
 
 def for_cell(sizes, plan, port):

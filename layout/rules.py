@@ -26,12 +26,14 @@ VIA         = (68, 44)
 MET2        = (69, 20)
 MET2_LABEL  = (69, 5)
 MET2_PIN    = (69, 16)
+VIA2        = (69, 44)
+MET3        = (70, 20)
 NSDM        = (93, 44)
 PSDM        = (94, 20)
 NPC         = (95, 20)
 BOUNDARY    = (235, 4)
 
-DRAWN = (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC)
+DRAWN = (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3, NSDM, PSDM, NPC)
 
 # ------------------------------------------------------------------------------
 # Grid
@@ -129,3 +131,13 @@ MET2_SPACE             = 0.14   # m2.2
 MET2_ENCLOSE_VIA       = 0.055  # m2.4
 MET2_ENCLOSE_VIA_END   = 0.085  # m2.5
 MET2_AREA              = 0.0676 # m2.6
+
+# ------------------------------------------------------------------------------
+# Via 2 and metal 3
+# ------------------------------------------------------------------------------
+
+VIA2_SIZE              = 0.20   # via2.1a
+MET2_ENCLOSE_VIA2      = 0.085  # via2.4, via2.4a
+MET3_ENCLOSE_VIA2      = 0.085  # m3.4, via2.5
+MET3_WIDTH             = 0.30   # m3.1
+MET3_SPACE             = 0.30   # m3.2

@@ -174,7 +174,9 @@ class Free:
 
 @dataclass(frozen=True)
 class Edge:
-    """One slot of terminals whose met1 the caller draws: (net, left, right) each, in nm."""
+    """One slot of terminals that the caller draws: (net, left, right) of its met1 in nm, or (net, None,
+    None) where the caller's met2 covers the net's track there. A supply's edge terminal is tied by a
+    track to the nearest rail of the supply."""
     terminals: tuple
 
 
@@ -190,7 +192,7 @@ class NoTrack(LayoutError):
 class Terminal:
     slot:  int
     net:   str
-    left:  int           # met1 drawn at the terminal, in x
+    left:  int           # met1 drawn at the terminal, in x; None where the caller's met2 meets the track
     right: int
     rail:  bool = False  # a supply row or bus: met1 across the slice
 
@@ -273,7 +275,7 @@ class Stack:
             elif isinstance(item, Tap):
                 found.append(self._terminal(first, item.net, tap_contact()))
             elif isinstance(item, Edge):
-                found += [Terminal(first, net, left, right) for net, left, right in item.terminals]
+                found += [Terminal(first, net, left, right, False) for net, left, right in item.terminals]
         for net in self.buses:
             ours = [terminal for terminal in found if terminal.net == net]
             if not ours:
@@ -296,6 +298,11 @@ class Stack:
         spans = {}
         for net, group in by_net.items():
             if net in self.rails:
+                edges = [terminal.slot for terminal in group if not terminal.rail]
+                rails = [terminal.slot for terminal in group if terminal.rail]
+                if edges and rails:
+                    nearest = min(rails, key=lambda slot: abs(slot - edges[0]))
+                    spans[net] = (min(nearest, *edges), max(nearest, *edges))
                 continue
             tapped = [terminal.slot for terminal in group if not (terminal.rail and len(group) == 1)]
             tapped += [-1] if net in self.bottom else []
@@ -335,7 +342,7 @@ class Stack:
                 self._tap(canvas, item, slot)
         terminals = self.terminals()
         for terminal in terminals:
-            if terminal.right > self.pitch - TRACK_MARGIN + STUB_REACH:
+            if terminal.right is not None and terminal.right > self.pitch - TRACK_MARGIN + STUB_REACH:
                 raise PitchTooSmall(f"{self.name}: terminal {terminal.net} reaches x {terminal.right} nm, past "
                                     f"a pitch of {self.pitch / 1000:.3f} um")
         self._wells(canvas)
@@ -431,7 +438,9 @@ class Stack:
             y = self.centre(terminal.slot)
             if terminal.rail:
                 canvas.box(rules.MET1, 0, y - STUB // 2, self.pitch, y + STUB // 2)
-            if terminal.net in spans:
+            if terminal.net in self.rails and terminal.rail and terminal.slot not in spans.get(terminal.net, ()):
+                continue
+            if terminal.net in spans and terminal.left is not None:
                 x = track_centre(self.pitch, tracks[terminal.net])
                 left, right = min(terminal.left, x - STUB_REACH), max(terminal.right, x + STUB_REACH)
                 canvas.box(rules.MET1, left, y - STUB // 2, right, y + STUB // 2)
@@ -523,6 +532,7 @@ class Block:
         line_y = {net: tallest + SLOT // 2 + index * SLOT for index, net in enumerate(lines)}
         height = tallest + (len(lines) + 1) * SLOT
         spans = {net: [] for net in lines}
+        pins = {}
 
         for stack, part, x0 in zip(self.stacks, parts, lefts):
             paste(canvas, part, x0)
@@ -535,9 +545,10 @@ class Block:
                     via(canvas, x, line_y[net])
                     spans[net].append(x)
                 if going_on:
-                    pin_box(canvas, net, x, height - SLOT, height)
+                    pins.setdefault(net, []).append(pin_box(canvas, net, x, height - SLOT, height))
             for net in stack.bottom:
-                pin_box(canvas, net, x0 + track_centre(part.width, part.tracks[net]), 0, SLOT)
+                x = x0 + track_centre(part.width, part.tracks[net])
+                pins.setdefault(net, []).append(pin_box(canvas, net, x, 0, SLOT))
 
         # supply straps in each gap, joined by the channel's supply lines
         reach = TRACK_MARGIN + (len(STRAPS) - 1) * TRACK + STUB_REACH
@@ -570,10 +581,11 @@ class Block:
                 canvas.box(rules.MET1, min(xs) - STUB_REACH, y - STUB // 2, max(xs) + STUB_REACH, y + STUB // 2)
         for net in STRAPS:
             xs = spans[net] or [width // 2]
-            y = line_y[net]
-            draw.pin(canvas, net, min(xs) - STUB_REACH, y - STUB // 2, max(xs) + STUB_REACH, y + STUB // 2)
+            box = kdb.Box(min(xs) - STUB_REACH, line_y[net] - STUB // 2, max(xs) + STUB_REACH, line_y[net] + STUB // 2)
+            draw.pin(canvas, net, box.left, box.bottom, box.right, box.top)
+            pins[net] = [(rules.MET1, box)]
         canvas.box(rules.BOUNDARY, 0, 0, width, height)
-        return Drawn(layout, cell, canvas, width, height, [], {})
+        return Drawn(layout, cell, canvas, width, height, [], {}, pins)
 
 
 def paste(canvas, part, dx):
@@ -587,9 +599,10 @@ def paste(canvas, part, dx):
 
 
 def pin_box(canvas, net, x, low, high):
-    """A met2 pin on a vertical track centred at x."""
+    """A met2 pin on a vertical track centred at x, as (layer, box)."""
     canvas.box(rules.MET2_PIN, x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
     canvas.text(rules.MET2_LABEL, net, x, (low + high) // 2)
+    return rules.MET2, kdb.Box(x - MET2_WIDTH // 2, low, x + MET2_WIDTH // 2, high)
 
 
 # ------------------------------------------------------------------------------
