@@ -25,6 +25,7 @@ ARRAY_GDS   := build/array/dp8t_array.gds
 ARRAY_STUDY := build/array/dp8t_array8x8
 PERIPHERY   := cells/dp8t_tile8x8/periphery.toml
 TILE_SPICE  := build/tile/dp8t_tile8x8.spice
+TILE_GDS    := build/gds/dp8t_tile8x8.gds
 PATTERN     := build/pattern/pattern.sp
 SLICES      := build/slices
 SLICE_NAMES := rf_column_a rf_column_b rf_row_a rf_row_b rf_control
@@ -117,7 +118,11 @@ $(ARRAY_STUDY).spice: $(CELL_SPICE) redportsizer/array_study.py redportsizer/til
 # Tile netlist and pattern bench
 # ------------------------------------------------------------------------------
 
-tile: $(TILE_SPICE) $(PATTERN)
+tile: $(TILE_SPICE) $(PATTERN) $(TILE_GDS)
+
+$(TILE_GDS): $(CELL_GDS) $(SIZING) layout/dp8t_tile8x8.py layout/dp8t_array.py layout/slices.py layout/rf_column.py \
+             layout/rf_row.py layout/rf_control.py $(SLICE_DRAW) | venv
+	$(PYTHON) layout/dp8t_tile8x8.py --cell $(CELL_GDS) --sizing $(SIZING) --periphery $(PERIPHERY) --out $@
 
 $(TILE_SPICE): $(CELL_SPICE) $(PERIPHERY) redportsizer/tile.py | venv
 	$(PYTHON) -m redportsizer.tile --cell $(CELL_SPICE) --periphery $(PERIPHERY) --out $@

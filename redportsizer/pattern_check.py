@@ -279,6 +279,28 @@ def wordline_delay(waves, found, vdd):
     return max(delays)
 
 
+def access_times(waves, found, vdd):
+    """The longest CLK to Q delay of each port over its checked reads, between the clock pin's and the Q
+    pin's crossings of half the supply, in ns. A Q pin that never moves counts until the next rising edge."""
+    worst = {}
+    for access in found:
+        if not access.checked or access.op.kind != "read":
+            continue
+        clock = _needed(crossing(waves, f"clk_{access.port}", 0.5 * vdd, True, access.rise - 0.5, access.fall),
+                        f"cycle {access.cycle} port {access.port}: the clock never rises")
+        for bit in range(tile.BITS):
+            one = bool(access.expect_q >> bit & 1)
+            if access.before_q is not None and bool(access.before_q >> bit & 1) == one:
+                continue
+            moved = crossing(waves, f"q_{access.port}{bit}", 0.5 * vdd, one, clock, access.next)
+            delay = (access.next if moved is None else moved) - clock
+            worst[access.port] = max(worst.get(access.port, delay), delay)
+    for port in PORTS:
+        if port not in worst:
+            raise PatternCheckError(f"no checked read of port {port} moves its Q")
+    return worst
+
+
 def failed_rules(least):
     """Names of the rules whose least margin is under their limit."""
     return [name for name, _, limit in RULES if least[name] < limit]
@@ -297,5 +319,6 @@ def report(waves_path, expected_path, vdd, names=pattern.SCHEMATIC):
     lines = [f"errors = {wrong}", f"checked_bits = {checked}", f"trip_v = {trip:.4f}",
              f"wordline_delay_ns = {wordline_delay(waves, found, vdd):.4f}"]
     lines += [f"{name} = {least[name]:.4f}" for name, _, _ in RULES]
+    lines += [f"access_{port.lower()}_ns = {delay:.4f}" for port, delay in sorted(access_times(waves, found, vdd).items())]
     lines.append(f"rule_fails = {len(failed_rules(least))}")
     return lines

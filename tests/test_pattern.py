@@ -365,3 +365,59 @@ def test_write_and_long_read_margins_against_levels_placed_by_hand():
              if rule == "t5_margin_mv")
     assert t3 == pytest.approx(1e3 * (0.1 * VDD - 0.05 * VDD), abs=0.5)
     assert t5 == pytest.approx(300.0, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Access time
+# ------------------------------------------------------------------------------
+
+def access_waves(q_moves):
+    """Port A's clock rising through half the supply at 4.1 ns and 12.1 ns, and port B's at 4.1 ns;
+    each Q pin of port A moves as `q_moves` gives: {(access, bit): time or None}."""
+    time = np.arange(0.0, 20.0, 0.01)
+
+    def wave(*points):
+        return np.interp(time, [when for when, _ in points], [level * VDD for _, level in points])
+
+    vectors = {"clk_A": wave((0, 0), (4.0, 0), (4.2, 1), (8.0, 1), (8.1, 0), (12.0, 0), (12.2, 1), (20, 1)),
+               "clk_B": wave((0, 0), (4.0, 0), (4.2, 1), (20, 1))}
+    for bit in range(tile.BITS):
+        first, second = q_moves.get((0, bit)), q_moves.get((1, bit))
+        points = [(0, 0)]
+        if first is not None:
+            points += [(first - 0.05, 0), (first + 0.05, 1)]
+        if second is not None:
+            points += [(second - 0.05, 1 if first is not None else 0), (second + 0.05, 0 if first is not None else 1)]
+        vectors[f"q_A{bit}"] = wave(*points, (20, points[-1][1]))
+        vectors[f"q_B{bit}"] = wave((0, 0), (6.0, 0), (6.1, 1), (20, 1))
+    return pattern_check.Waves(time, vectors)
+
+
+def access_pair():
+    first = pattern.Access(0, "A", 4.0, 8.0, 12.0, Op("read", 0), 0xFF, True, 0x00, "")
+    second = pattern.Access(1, "A", 12.0, 16.0, 20.0, Op("read", 1), 0x00, True, 0xFF, "")
+    other = pattern.Access(0, "B", 4.0, 8.0, 20.0, Op("read", 2), 0xFF, True, 0x00, "")
+    return [first, other, second]
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_access_time_is_the_latest_q_of_either_read(slow):
+    moves = {(0, bit): 5.0 for bit in range(tile.BITS)} | {(1, bit): 13.0 for bit in range(tile.BITS)}
+    moves[(slow, 3)] = (5.9 if slow == 0 else 13.9)
+    worst = pattern_check.access_times(access_waves(moves), access_pair(), VDD)
+    assert worst["A"] == pytest.approx(1.8, abs=1e-3)              # Q at half the supply less CLK at half
+    assert worst["B"] == pytest.approx(6.05 - 4.1, abs=1e-3)
+
+
+def test_q_that_never_moves_counts_until_the_next_rising_edge():
+    moves = {(0, bit): 5.0 for bit in range(tile.BITS)} | {(1, bit): 13.0 for bit in range(tile.BITS)}
+    moves[(0, 5)] = None
+    moves[(1, 5)] = 13.0
+    worst = pattern_check.access_times(access_waves(moves), access_pair()[:2], VDD)
+    assert worst["A"] == pytest.approx(12.0 - 4.1, abs=1e-3)
+
+
+def test_port_with_no_checked_read_fails():
+    found = [access for access in access_pair() if access.port == "A"]
+    with pytest.raises(pattern_check.PatternCheckError, match="no checked read of port B moves its Q"):
+        pattern_check.access_times(access_waves({}), found, VDD)
