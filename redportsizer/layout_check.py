@@ -17,6 +17,7 @@ PARETO    = "cells/dp8t/pareto.csv"
 CONFIG    = layout_study.CONFIG
 SLICES    = "signoff/study_slices.toml"
 SLICE_SCRIPT = ROOT / "layout" / "slices.py"
+TILE_SCRIPT  = ROOT / "layout" / "dp8t_tile8x8.py"
 CHECKS    = ("drc", "lvs")
 FRONT     = 3
 SECONDS   = 600
@@ -306,8 +307,8 @@ class SliceError(ValueError):
 
 
 def draw_slices(entry, periphery=tile.PERIPHERY):
-    """Every slice drawn for one sizing beside its cell, with their schematics; the script's line on the
-    tile's outline. A sizing whose slices can't be drawn raises SliceError with the script's reason."""
+    """Every slice and the tile drawn for one sizing beside its cell, with their schematics; the tile
+    script's line on the tile's size. A sizing whose tile can't be drawn raises SliceError with the reason."""
     folder = layout_study.folder_of(entry.name)
     out = folder / "slices"
     command = [sys.executable, str(SLICE_SCRIPT), "--sizing", str(folder / "sizing.toml"), "--periphery",
@@ -319,20 +320,31 @@ def draw_slices(entry, periphery=tile.PERIPHERY):
     if drawn.returncode != 0:
         reason = (drawn.stderr.strip().splitlines() or ["no message"])[-1]
         raise SliceError(reason.removeprefix("slices: "))
-    outline = [line for line in drawn.stdout.splitlines() if line.startswith("slices: tile ")]
-    if len(outline) != 1:
-        raise LayoutCheckError(f"{entry.name}: the slices' script printed no line on the tile's outline")
+    command = [sys.executable, str(TILE_SCRIPT), "--cell", str(folder / "gds" / f"{views.CELL}.gds"), "--sizing",
+               str(folder / "sizing.toml"), "--periphery", str(periphery), "--out", str(out / f"{tile.TILE}.gds")]
+    try:
+        assembled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise LayoutCheckError(f"{entry.name}: the tile's script ran past {SECONDS} s") from None
+    if assembled.returncode != 0:
+        reason = (assembled.stderr.strip().splitlines() or ["no message"])[-1]
+        raise SliceError(reason.removeprefix(f"{tile.TILE}: "))
+    last = (assembled.stdout.strip().splitlines() or [""])[-1]
+    if "(" not in last:
+        raise LayoutCheckError(f"{entry.name}: the tile's script printed no size: {last!r}")
+    outline = "tile " + last.split("(", 1)[1].rstrip(")")
     try:
         for name in tile.SLICES:
             (out / f"{name}.spice").write_text(tile.slice_netlist(name, periphery))
+        (out / f"{tile.TILE}.spice").write_text(tile.netlist(periphery, folder / "xschem" / f"{views.CELL}.spice"))
     except tile.TileError as error:
         raise SliceError(str(error)) from None
-    return outline[0].removeprefix("slices: ")
+    return outline
 
 
 def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):
-    """DRC, LVS, the implant enclosure and the rules that neither deck checks, of every slice of one sizing;
-    the outcome and the tile's outline, or None where the tile can't be drawn."""
+    """DRC, LVS, the implant enclosure and the rules that neither deck checks, of every slice and the tile
+    of one sizing; the outcome and the tile's size, or None where the tile can't be drawn."""
     try:
         outline = draw_slices(entry, periphery)
     except SliceError as error:
@@ -345,7 +357,7 @@ def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):
     except subprocess.TimeoutExpired:
         raise LayoutCheckError(f"{entry.name}: signoff of the slices ran past {SECONDS} s") from None
     parts = [verdict(entry.name, ran.stdout + ran.stderr)]
-    for name in tile.SLICES:
+    for name in (*tile.SLICES, tile.TILE):
         drawn = layout_study.folder_of(entry.name) / "slices" / f"{name}.gds"
         parts += [implant_outcome(name, drawn, enclosure), rules_outcome(name, drawn)]
     lines = tuple(line for part in parts for line in part.lines)
@@ -387,7 +399,7 @@ def main(argv=None):
     failed = [outcome.name for outcome in outcomes if not outcome.passed]
     print(f"layout_check: {len(outcomes) - len(failed)} of {len(outcomes)} sizings clean in DRC, LVS and "
           f"the count of contacts, the implant enclosure of every diffusion and tap, and licon.1, "
-          f"licon.15 and difftap.11, for the cell and every slice of the periphery"
+          f"licon.15 and difftap.11, for the cell, every slice of the periphery and the tile"
           + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 

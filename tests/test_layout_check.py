@@ -290,16 +290,20 @@ def drawn_sizing(tmp_path, monkeypatch):
     from redportsizer import sizing, sizing_table
     monkeypatch.setattr(layout_check.layout_study, "folder_of", lambda name: tmp_path / name)
     entry = sizing_table.Entry("probe", sizing.load(), 0)
-    (tmp_path / "probe").mkdir()
-    (tmp_path / "probe" / "sizing.toml").write_text(sizing.DEFAULT_PATH.read_text())
+    folder = tmp_path / "probe"
+    (folder / "xschem").mkdir(parents=True)
+    (folder / "sizing.toml").write_text(sizing.DEFAULT_PATH.read_text())
+    gds.cell_script().write(sizing.load(), folder / "gds" / "dp8t_cell.gds")
+    (folder / "xschem" / "dp8t_cell.spice").write_text(layout_check.tile.CELL_SPICE.read_text())
     return entry
 
 
-def test_slices_drawn_for_a_sizing_with_their_schematics(drawn_sizing, tmp_path):
+def test_slices_and_tile_drawn_for_a_sizing_with_their_schematics(drawn_sizing, tmp_path):
     outline = layout_check.draw_slices(drawn_sizing)
-    assert outline.startswith("tile 83.480 by 135.480 um")
+    assert outline == "tile 93.580 by 135.480 um, 12678 um2"
+    names = [*layout_check.tile.SLICES, layout_check.tile.TILE]
     assert sorted(path.name for path in (tmp_path / "probe" / "slices").iterdir()) == sorted(
-        [f"{name}.gds" for name in layout_check.tile.SLICES] + [f"{name}.spice" for name in layout_check.tile.SLICES])
+        [f"{name}.gds" for name in names] + [f"{name}.spice" for name in names])
 
 
 def test_sizing_whose_tile_cannot_be_drawn_is_named_with_the_reason(drawn_sizing, tmp_path):
