@@ -56,9 +56,9 @@ def read_waves(path, names=pattern.SCHEMATIC):
     except ValueError as error:
         raise PatternCheckError(f"{path}: a line is not numbers ({error})") from None
     expressions = ["time", *(expression for _, expression in wanted)]
-    if header != expressions:
+    if [flat(name) for name in header] != [flat(name) for name in expressions]:
         missing = next((name for name, got in zip(expressions, header + [""] * len(expressions))
-                        if name != got), "")
+                        if flat(name) != flat(got)), "")
         raise PatternCheckError(f"{path}: header does not list the deck's vectors (first difference at {missing})")
     if table.shape[0] < 2 or table.shape[1] != len(expressions):
         raise PatternCheckError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
@@ -69,6 +69,13 @@ def read_waves(path, names=pattern.SCHEMATIC):
     if not np.all(np.isfinite(table)):
         raise PatternCheckError(f"{path}: holds a value that is not finite")
     return Waves(time, {name: table[:, index + 1] for index, (name, _) in enumerate(wanted)})
+
+
+def flat(expression):
+    """A probe as the flat extracted netlist names it: sign-off writes xdut.x1.n of the schematic as
+    xdut.x1_n."""
+    head, dot, rest = expression.partition("xdut.")
+    return head + dot + rest.replace(".", "_") if dot else expression
 
 
 def read_expected(path):
@@ -316,8 +323,10 @@ def report(waves_path, expected_path, vdd, names=pattern.SCHEMATIC):
                                 f"{last:.1f} ns")
     wrong, checked = errors(waves, found, vdd)
     least, trip = margins(waves, found, vdd)
-    lines = [f"errors = {wrong}", f"checked_bits = {checked}", f"trip_v = {trip:.4f}",
-             f"wordline_delay_ns = {wordline_delay(waves, found, vdd):.4f}"]
+    lines = [f"errors = {wrong}", f"checked_bits = {checked}", f"trip_v = {trip:.4f}"]
+    # the deck names a wordline's far end only where the netlist gives it a name of its own
+    if names.far:
+        lines.append(f"wordline_delay_ns = {wordline_delay(waves, found, vdd):.4f}")
     lines += [f"{name} = {least[name]:.4f}" for name, _, _ in RULES]
     lines += [f"access_{port.lower()}_ns = {delay:.4f}" for port, delay in sorted(access_times(waves, found, vdd).items())]
     lines.append(f"rule_fails = {len(failed_rules(least))}")

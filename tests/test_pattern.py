@@ -421,3 +421,30 @@ def test_port_with_no_checked_read_fails():
     found = [access for access in access_pair() if access.port == "A"]
     with pytest.raises(pattern_check.PatternCheckError, match="no checked read of port B moves its Q"):
         pattern_check.access_times(access_waves({}), found, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Waves of the extracted tile
+# ------------------------------------------------------------------------------
+
+def test_extracted_names_of_the_probes_are_read():
+    """Sign-off writes the schematic's xdut.xcola0.qi as xdut.xcola0_qi on the extracted tile."""
+    assert pattern_check.flat("v(xdut.xcola0.qi)") == "v(xdut.xcola0_qi)"
+    assert pattern_check.flat("v(xdut.xdp8t_array8x8.xr0c1.q)") == "v(xdut.xdp8t_array8x8_xr0c1_q)"
+    assert pattern_check.flat("v(trip_in)") == "v(trip_in)"
+
+
+def test_waves_with_the_extracted_names_are_read(tmp_path):
+    names = ["time", *(pattern_check.flat(expression) for _, expression in pattern.probes())]
+    width = len(names)
+    path = waves_file(tmp_path / "flat.dat", [[0.0] * width, [1e-9] + [0.0] * (width - 1)], header=names)
+    assert len(pattern_check.read_waves(path).time) == 2
+
+
+def test_waves_with_a_probe_of_another_net_fail(tmp_path):
+    names = ["time", *(pattern_check.flat(expression) for _, expression in pattern.probes())]
+    names[17] = "v(xdut.xcola0_qin)"
+    width = len(names)
+    path = waves_file(tmp_path / "other.dat", [[0.0] * width, [1e-9] + [0.0] * (width - 1)], header=names)
+    with pytest.raises(pattern_check.PatternCheckError, match="first difference at"):
+        pattern_check.read_waves(path)
