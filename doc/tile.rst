@@ -11,9 +11,10 @@ The 8x8 tile ``dp8t_tile8x8`` holds 8 words of 8 ``dp8t_cell`` bits and two
 independent ports, A and B. Its circuit exists at transistor level as a
 netlist, and the pattern bench and the timing rules below are met on that
 netlist at every pattern corner. The periphery is drawn as five slices, each
-clean alone in DRC and LVS (Section 10), but the tile is not assembled yet, so
-the rows of ``signoff/pending`` that need the tile's layout, LEF, Verilog
-model and Liberty stay open.
+clean alone in DRC and LVS (Section 10), and the tile is assembled from them
+as one layout, which sign-off judges whole and simulates with RC parasitics
+(Section 11). The rows of ``signoff/pending`` that need the tile's LEF,
+Verilog model and Liberty stay open.
 
 1 Ports
 -------
@@ -793,9 +794,108 @@ The tile's outline at the committed sizing is 83.480 x 135.480 um
 27.140 um, and two column slices of 56.120 um, with the control blocks in two
 of the four corners. That is 5,660 bits per mm2 for the 64 bits, against the
 aim of 2,460 um2 (26,000 bits per mm2), so the tile misses the aim by a factor
-of 4.6, and the periphery takes 94 % of it. The drawing style gives every
+of 4.6, and the periphery takes 94 % of it. The assembled tile of Section 11
+is wider again, by its bus column and routing channel. The drawing style gives every
 source, drain and gate row a slot of 0.46 um and its own stub, so the column
 slice is 122 slots high for 37 devices; a standard cell row holds the same
 devices in about a fifth of the height. The two corners without a control
 block (3,050 um2) hold nothing.
+
+11 Tile layout
+--------------
+
+``layout/dp8t_tile8x8.py`` draws the tile from the cell's GDS and the slices
+(``make tile`` writes ``build/gds/dp8t_tile8x8.gds``). The array lies in the
+middle, rows mirrored in y and columns mirrored in x. Port A's column slices
+lie below it and port B's above it, port A's row slices on its left and port
+B's on its right, and each port's control block in its lower left corner as
+that port sees it. Port B's periphery is placed and wired by the same code as
+port A's, in a frame turned by 180 degrees about the tile's centre.
+
+11.1 Floorplan and wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tile's parts at the committed sizing are given in the table below, from
+``make tile`` at 73d1dbf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+   * - Tile
+     - 93.580 x 135.480 (12,678 um2)
+   * - Array
+     - 29.200 x 23.240
+   * - Column slices, each port
+     - 8 x 3.650 x 56.120
+   * - Row slices, each port
+     - 27.140 x 8 x 2.905
+   * - Corner, each port (bus column, control block, channel)
+     - 32.190 x 56.120
+
+Each control block's outputs rise on met2 from its top edge and turn on met1,
+each at its own level above the block. The decoded address (A0T to A2C) and
+WLCK turn left to a bus column of seven met2 lines, which runs up beside the
+row slices. Each row slice's inputs leave it on met2 and drop to met1 in one of
+two via columns, so that pins 0.34 um apart never meet, and run on to their
+bus line; the bus lines are ordered so that neighbouring pins of a row never
+take neighbouring lines. The enables (PCHB, WCK, SEB, CKN, CKP) turn right to a
+channel of met2 lines beside the column slices, which run to the enables' met1
+lines across the column slices. The CLK, A, WE, D and Q pins of each port lie on
+met2 at its own edge of the tile (port A at the bottom, port B at the top).
+
+Both VSS tracks of every column are tied on met2 inside each column slice and
+taken to the slice's VSS rails, so the array's supplies are tied at both its
+edges. The column slices' rails end at both sides on met2 supply straps, the
+row slices' rails end at both ends on met2 lines that join those straps, and
+two met3 straps (VDD and VSS, 0.8 um wide) cross the tile above the column
+slices' bitlines between the straps at each side. The straps at the far side
+of each port's column slices reach the tile's edge, where VDD and VSS are
+pinned.
+
+11.2 Sign-off of the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tile is a cell of ``signoff/dp8t.toml`` with ``parasitics = "rc"``. It is
+clean in the kit's KLayout deck and in Magic's ``drc(full)``, and matches its
+netlist in LVS with 1,512 devices and its 44 ports
+(``signoff run`` with ``--only drc,lvs`` on a configuration of the tile alone,
+at 73d1dbf). The RC extraction (``signoff extract signoff/dp8t.toml
+dp8t_tile8x8`` at 9bcc56c) took 8 s and holds 11,731 resistors and 22,010 capacitors, of which VDD and VSS
+take 6,502 resistors. ``make layout-check`` assembles the tile for each sizing
+it covers; all five were clean in DRC and LVS at e4a3d28, at the sizes given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Tile (um)
+     - Tile (um2)
+   * - bounds_least
+     - 93.580 x 135.600
+     - 12,689
+   * - bounds_greatest
+     - 117.660 x 144.440
+     - 16,995
+   * - front_01
+     - 93.620 x 135.000
+     - 12,639
+   * - front_06
+     - 94.740 x 136.760
+     - 12,957
+   * - front_11
+     - 101.220 x 136.440
+     - 13,810
+
+The fault ``nwell_shift`` moves the cell's n-well up 50 nm, which leaves the
+rows mirrored in y closer than the n-well spacing. On a patched copy the
+tile's DRC failed with 24 nwell.2a violations in each deck (and Magic's check
+of the cell alone with diff/tap.10), so the fault now runs in every sign-off
+and its survivor row has left ``signoff/pending``.
+
+The tile is 12,678 um2, 5,050 bits per mm2, against the aim of 2,460 um2
+(26,000 bits per mm2), a factor of 5.2 over the aim; the array takes 5.4 % of
+it. Section 10.3 gives the reason.
 
