@@ -286,16 +286,21 @@ def verdict(name, printed):
     return Outcome(name, ended and not missing and not failed, tuple(failed))
 
 
-def check(entry, config=CONFIG):
-    layout_study.draw(entry)
+def run_checks(entry, config):
+    """Sign-off's DRC and LVS of one sizing's layouts in `config`, as an Outcome."""
     command = ["signoff", "run", config, "-D", f"sizing={entry.name}", "--only", ",".join(CHECKS)]
     try:
         ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
     except FileNotFoundError:
         raise LayoutCheckError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise LayoutCheckError(f"{entry.name}: signoff ran past {SECONDS} s") from None
+        raise LayoutCheckError(f"{entry.name}: signoff run {config} ran past {SECONDS} s") from None
     return verdict(entry.name, ran.stdout + ran.stderr)
+
+
+def check(entry, config=CONFIG):
+    layout_study.draw(entry)
+    return run_checks(entry, config)
 
 
 # ------------------------------------------------------------------------------
@@ -306,40 +311,39 @@ class SliceError(ValueError):
     """Slices that can't be drawn for a sizing, with the reason."""
 
 
+def _draw(entry, command, prefix):
+    """The last line that a drawing script printed; SliceError with its last error line where it failed."""
+    try:
+        drawn = subprocess.run([sys.executable, *command], cwd=ROOT, capture_output=True, text=True,
+                               timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise LayoutCheckError(f"{entry.name}: {Path(command[0]).name} ran past {SECONDS} s") from None
+    if drawn.returncode != 0:
+        reason = (drawn.stderr.strip().splitlines() or ["no message"])[-1]
+        raise SliceError(reason.removeprefix(prefix))
+    return (drawn.stdout.strip().splitlines() or [""])[-1]
+
+
 def draw_slices(entry, periphery=tile.PERIPHERY):
     """Every slice and the tile drawn for one sizing beside its cell, with their schematics; the tile
     script's line on the tile's size. A sizing whose tile can't be drawn raises SliceError with the reason."""
     folder = layout_study.folder_of(entry.name)
     out = folder / "slices"
-    command = [sys.executable, str(SLICE_SCRIPT), "--sizing", str(folder / "sizing.toml"), "--periphery",
-               str(periphery), "--out", str(out)]
-    try:
-        drawn = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LayoutCheckError(f"{entry.name}: the slices' script ran past {SECONDS} s") from None
-    if drawn.returncode != 0:
-        reason = (drawn.stderr.strip().splitlines() or ["no message"])[-1]
-        raise SliceError(reason.removeprefix("slices: "))
-    command = [sys.executable, str(TILE_SCRIPT), "--cell", str(folder / "gds" / f"{views.CELL}.gds"), "--sizing",
-               str(folder / "sizing.toml"), "--periphery", str(periphery), "--out", str(out / f"{tile.TILE}.gds")]
-    try:
-        assembled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LayoutCheckError(f"{entry.name}: the tile's script ran past {SECONDS} s") from None
-    if assembled.returncode != 0:
-        reason = (assembled.stderr.strip().splitlines() or ["no message"])[-1]
-        raise SliceError(reason.removeprefix(f"{tile.TILE}: "))
-    last = (assembled.stdout.strip().splitlines() or [""])[-1]
+    sizing_path = str(folder / "sizing.toml")
+    _draw(entry, [str(SLICE_SCRIPT), "--sizing", sizing_path, "--periphery", str(periphery), "--out", str(out)],
+          "slices: ")
+    last = _draw(entry, [str(TILE_SCRIPT), "--cell", str(folder / "gds" / f"{views.CELL}.gds"), "--sizing",
+                         sizing_path, "--periphery", str(periphery), "--out", str(out / f"{tile.TILE}.gds")],
+                 f"{tile.TILE}: ")
     if "(" not in last:
         raise LayoutCheckError(f"{entry.name}: the tile's script printed no size: {last!r}")
-    outline = "tile " + last.split("(", 1)[1].rstrip(")")
     try:
         for name in tile.SLICES:
             (out / f"{name}.spice").write_text(tile.slice_netlist(name, periphery))
         (out / f"{tile.TILE}.spice").write_text(tile.netlist(periphery, folder / "xschem" / f"{views.CELL}.spice"))
     except tile.TileError as error:
         raise SliceError(str(error)) from None
-    return outline
+    return "tile " + last.split("(", 1)[1].rstrip(")")
 
 
 def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):
@@ -349,14 +353,7 @@ def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):
         outline = draw_slices(entry, periphery)
     except SliceError as error:
         return Outcome(entry.name, False, (f"the tile can't be drawn: {error}",)), None
-    command = ["signoff", "run", config, "-D", f"sizing={entry.name}", "--only", ",".join(CHECKS)]
-    try:
-        ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
-    except FileNotFoundError:
-        raise LayoutCheckError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LayoutCheckError(f"{entry.name}: signoff of the slices ran past {SECONDS} s") from None
-    parts = [verdict(entry.name, ran.stdout + ran.stderr)]
+    parts = [run_checks(entry, config)]
     for name in (*tile.SLICES, tile.TILE):
         drawn = layout_study.folder_of(entry.name) / "slices" / f"{name}.gds"
         parts += [implant_outcome(name, drawn, enclosure), rules_outcome(name, drawn)]
