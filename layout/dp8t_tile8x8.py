@@ -174,9 +174,6 @@ def floorplan(cell, parts):
     channel = len(SUPPLIES) * POWER + len(ENABLES) * PITCH
     corner = max(bus_right + 2 * PIN_STEP + 2 * MARGIN + row_width,
                  control_left + control[0] + MARGIN + channel)
-    if control[1] + (len(ADDRESS) + len(ENABLES) + 4) * LEVEL > column_height:
-        raise LayoutError(f"{TILE_NAME}: the control block, {control[1] / 1000:.3f} um high, leaves no room for "
-                          f"its outputs' turns under a column slice {column_height / 1000:.3f} um high")
     return Plan(cell.width, cell.height, row_width, column_height, control, bus_left, control_left,
                 draw.ceil_grid(corner))
 
@@ -238,6 +235,23 @@ def pin_centre(drawn, net, index=0):
     return drawn.pins[net][index][1].center()
 
 
+def levels(plan, taken, count):
+    """`count` heights above the control block for the outputs' met1 turns, a level apart, none
+    within a level of the enables' lines, which reach into the channel at heights `taken`, and all
+    under the supply lines at the corner's top."""
+    found, y = [], plan.control[1] + LEVEL
+    ceiling = plan.column_height - (len(SUPPLIES) + 1) * LEVEL
+    while len(found) < count:
+        if y > ceiling:
+            raise LayoutError(f"{TILE_NAME}: the control block, {plan.control[1] / 1000:.3f} um high, leaves "
+                              f"room for {len(found)} of its {count} outputs' turns under a column slice "
+                              f"{plan.column_height / 1000:.3f} um high")
+        if all(abs(y - other) >= LEVEL for other in taken):
+            found.append(y)
+        y += LEVEL
+    return found
+
+
 def route_port(canvas, parts, other_row, plan, frame, names, flipped):
     """The wiring of one port in its frame; `other_row` is the other port's row slice as it lies on the
     right of this frame; `flipped` numbers the frame's words and bits from the far end, as port B's frame does."""
@@ -250,7 +264,8 @@ def route_port(canvas, parts, other_row, plan, frame, names, flipped):
 
     # control outputs: up to a level each, then along it on met1
     outputs = sorted(ADDRESS + ENABLES, key=lambda net: pin_centre(control, net).x)
-    level = {net: top + LEVEL + index * LEVEL for index, net in enumerate(outputs)}
+    level = dict(zip(outputs, levels(plan, [line.center().y for net in ENABLES for _, line in column.pins[net]],
+                                      len(outputs))))
     for net in outputs:
         x = plan.control_left + pin_centre(control, net).x
         y = level[net]

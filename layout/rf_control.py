@@ -29,14 +29,13 @@ ROUNDS  = 5       # widenings before the block's width must have settled
 # ------------------------------------------------------------------------------
 
 def chunks(sizes, widest):
-    """The block's stacks, left to right: address latches, write-enable latch, clock chain, enables,
-    and the delay chain in two halves."""
+    """The block's stacks, left to right: address latches, write-enable latch, clock chain, enables with
+    the latch clock's gate, and the delay chain in two halves."""
     clock, delay = sizes["clock"], sizes["delay"]
     latches = [gates.latch(f"LA{bit}", f"A{bit}", f"A{bit}T", f"A{bit}C", "CKN", "CKP", sizes["latch"])
                for bit in range(tile.ADDRESS)]
     latches.append(gates.latch("LWE", "WE", "WEL", "WELN", "CKN", "CKP", sizes["latch"]))
-    chain = (("CK1", "N1", "CLK", "first"), ("CK2", "WLCK", "N1", "word"), ("CK3", "N3", "WLCK", "chain"),
-             ("CK4", "N4", "N3", "chain"), ("CK5", "CKN", "N4", "latch"), ("CK6", "CKP", "CKN", "latch"))
+    chain = (("CK1", "N1", "CLK", "first"), ("CK2", "WLCK", "N1", "word"), ("CK5", "CKN", "CKP", "latch"))
     clocks = [gates.inverter(name, out, into, clock[f"{stage}_n"], clock[f"{stage}_p"], widest)
               for name, out, into, stage in chain]
     stages, previous = [], "N1"
@@ -48,6 +47,7 @@ def chunks(sizes, widest):
         gates.nor("WEN", "WCK", ["N1", "WELN"], sizes["write_enable"]["n"], sizes["write_enable"]["p"], widest),
         gates.nand("PCH", "PCHB", ["N1", previous], sizes["precharge_enable"]["n"], sizes["precharge_enable"]["p"],
                    widest),
+        gates.nand("CKG", "CKP", ["N1", f"D{delay['open']}"], clock["gate_n"], clock["gate_p"], widest),
     ]
     half = len(stages) // 2
     return [gates.arrange(group) for group in (latches[:2], latches[2:], clocks, enables, stages[:half],

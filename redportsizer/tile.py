@@ -30,7 +30,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # sizes each block needs, and the delay chain's stage count
 SIZES = {
     "latch":            ("pass_n", "pass_p", "store_n", "store_p", "keep_n", "keep_p", "out_n", "out_p"),
-    "clock":            ("first_n", "first_p", "word_n", "word_p", "chain_n", "chain_p", "latch_n", "latch_p"),
+    "clock":            ("first_n", "first_p", "word_n", "word_p", "gate_n", "gate_p", "latch_n", "latch_p"),
     "delay":            ("n", "p"),
     "precharge_enable": ("n", "p"),
     "sense_enable":     ("n", "p"),
@@ -73,7 +73,7 @@ def load_periphery(path=PERIPHERY):
         table = raw.get(block)
         if not isinstance(table, dict):
             raise TileError(f"{path}: no table [{block}]")
-        extra = sorted(set(table) - set(devices) - ({"stages"} if block == "delay" else set()))
+        extra = sorted(set(table) - set(devices) - ({"stages", "open"} if block == "delay" else set()))
         if extra:
             raise TileError(f"{path}: [{block}] has unknown key {extra[0]}")
         sizes[block] = {device: _size(path, block, device, table.get(device)) for device in devices}
@@ -82,7 +82,12 @@ def load_periphery(path=PERIPHERY):
     stages = raw["delay"].get("stages")
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 2 or stages % 2:
         raise TileError(f"{path}: [delay] stages must be an even count of 2 or more, not {stages!r}")
+    opening = raw["delay"].get("open")
+    if (not isinstance(opening, int) or isinstance(opening, bool) or opening < 2 or opening % 2
+            or opening > stages):
+        raise TileError(f"{path}: [delay] open must be an even stage from 2 to stages ({stages}), not {opening!r}")
     sizes["delay"]["stages"] = stages
+    sizes["delay"]["open"] = opening
     return sizes
 
 
@@ -193,17 +198,17 @@ CONTROL_PORTS = "CLK A0 A1 A2 WE A0T A0C A1T A1C A2T A2C CKN CKP WLCK PCHB SEB W
 
 def control(sizes):
     """Clock chain, address and write-enable latches, precharge, sense and write enables of one port.
-    N1 and WLCK follow CLK by one and two gates; the wordlines follow WLCK, and the latch clocks
-    follow it three and four gates later, after the sense enable, which CLK drives directly."""
+    N1 and WLCK follow CLK by one and two gates, and the wordlines follow WLCK. The latch clock CKP
+    is the NAND of N1 and the delay chain's stage `open` (N1 delayed), so the latches close two gates
+    after CLK rises and open only after the delay chain's first stages once CLK falls, well after the
+    sense enable, which CLK drives directly, is off."""
     clock, delay = sizes["clock"], sizes["delay"]
     lines = [
         f".subckt rf_control {CONTROL_PORTS}",
         *inverter("CK1", "N1", "CLK", clock["first_n"], clock["first_p"]),
         *inverter("CK2", "WLCK", "N1", clock["word_n"], clock["word_p"]),
-        *inverter("CK3", "N3", "WLCK", clock["chain_n"], clock["chain_p"]),
-        *inverter("CK4", "N4", "N3", clock["chain_n"], clock["chain_p"]),
-        *inverter("CK5", "CKN", "N4", clock["latch_n"], clock["latch_p"]),
-        *inverter("CK6", "CKP", "CKN", clock["latch_n"], clock["latch_p"]),
+        *nand("CKG", "CKP", ["N1", f"D{delay['open']}"], clock["gate_n"], clock["gate_p"]),
+        *inverter("CK5", "CKN", "CKP", clock["latch_n"], clock["latch_p"]),
     ]
     for bit in range(ADDRESS):
         lines.append(f"XLA{bit} A{bit} A{bit}T A{bit}C CKN CKP VDD VSS rf_latch")

@@ -42,13 +42,13 @@ def test_tile_ports_and_count(text):
     header = next(line for line in text.splitlines() if line.startswith(f".subckt {tile.TILE} "))
     assert header.split()[2:] == tile.tile_ports()
     assert len(tile.tile_ports()) == 2 * (1 + 3 + 1 + 8 + 8) + 2
-    # per port, counted by hand from the blocks: control 6 inverters, 4 latches of 10, 14 delay
-    # inverters and three 2-input gates; 8 rows of a NAND3, a NAND2 and two inverters; 8 columns
+    # per port, counted by hand from the blocks: control 3 inverters, 4 latches of 10, 10 delay
+    # inverters and four 2-input gates; 8 rows of a NAND3, a NAND2 and two inverters; 8 columns
     # of a latch, 3 precharge, 4 write, 2 sense gates of 4, two NOR2 and two inverters
-    control = 6 * 2 + 4 * 10 + 14 * 2 + 3 * 4
+    control = 3 * 2 + 4 * 10 + 10 * 2 + 4 * 4
     rows = 8 * (6 + 4 + 2 + 2)
     columns = 8 * (10 + 3 + 4 + 2 * 4 + 2 * 4 + 2 * 2)
-    assert tile.device_count(text) == 64 * 8 + 2 * (control + rows + columns) == 1512
+    assert tile.device_count(text) == 64 * 8 + 2 * (control + rows + columns) == 1492
 
 
 def test_array_has_one_cell_per_bit_and_word(text):
@@ -79,7 +79,10 @@ def test_first_line_says_it_is_generated(text):
     (lambda text: text.replace("pass_n   = [0.42, 0.15]", "pass_n   = [0.42, 0.145]"),
      "length 0.145 um is under the kit's 0.15 um"),
     (lambda text: text.replace("pass_n   = [0.42, 0.15]", "pass_n   = 0.42"), r"must be \[width, length\]"),
-    (lambda text: text.replace("stages   = 14", "stages   = 5"), "even count of 2 or more, not 5"),
+    (lambda text: text.replace("stages   = 10", "stages   = 5"), "even count of 2 or more, not 5"),
+    (lambda text: text.replace("open     = 4", "open     = 3"), r"open must be an even stage from 2 to stages \(10\), not 3"),
+    (lambda text: text.replace("open     = 4", "open     = 12"), "not 12"),
+    (lambda text: text.replace("open     = 4\n", ""), "not None"),
     (lambda text: text + "\n[spare]\nn = [1.0, 0.15]\n", r"unknown table \[spare\]"),
     (lambda text: text.replace("[latch]", "[latch\n"), "not valid TOML"),
 ])

@@ -122,3 +122,20 @@ def test_script_fails_on_a_garbled_periphery(tmp_path):
                                 str(sizing.DEFAULT_PATH), "--periphery", str(garbled), "--out",
                                 str(tmp_path / "t.gds")], capture_output=True, text=True)
     assert completed.returncode == 1 and "not valid TOML" in completed.stderr
+
+
+def plan_of(control_height, column_height=56120):
+    return dp8t_tile8x8.Plan(3650, 2905, 27140, column_height, (26860, control_height), 230, 2610, 32190)
+
+
+def test_output_turns_keep_a_level_from_the_enables_lines():
+    found = dp8t_tile8x8.levels(plan_of(40000), [41000], 4)
+    level = dp8t_tile8x8.LEVEL
+    assert found[0] == 40000 + level
+    assert all(abs(y - 41000) >= level for y in found)
+    assert all(later - earlier >= level for earlier, later in zip(found, found[1:]))
+
+
+def test_control_block_too_tall_for_its_outputs_turns_is_refused():
+    with pytest.raises(LayoutError, match="leaves room for 8 of its 12 outputs' turns"):
+        dp8t_tile8x8.levels(plan_of(51000), [], 12)
