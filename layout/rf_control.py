@@ -47,8 +47,12 @@ def chunks(sizes, widest):
         gates.nor("WEN", "WCK", ["N1", "WELN"], sizes["write_enable"]["n"], sizes["write_enable"]["p"], widest),
         gates.nand("PCH", "PCHB", ["N1", previous], sizes["precharge_enable"]["n"], sizes["precharge_enable"]["p"],
                    widest),
-        gates.nand("CKG", "CKP", ["N1", f"D{delay['open']}"], clock["gate_n"], clock["gate_p"], widest),
+        gates.nand("CKG", "CKP", ["N1", "TAP"], clock["gate_n"], clock["gate_p"], widest),
     ]
+    # the tap's buffer lies beside its stage, so the stage drives one short wire
+    tap = delay["open"]
+    stages.insert(tap, gates.inverter("TB1", "TAPN", f"D{tap}", delay["n"], delay["p"], widest))
+    stages.insert(tap + 1, gates.inverter("TB2", "TAP", "TAPN", clock["tap_n"], clock["tap_p"], widest))
     half = len(stages) // 2
     return [gates.arrange(group) for group in (latches[:2], latches[2:], clocks, enables, stages[:half],
                                                stages[half:])]

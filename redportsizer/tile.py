@@ -30,7 +30,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # sizes each block needs, and the delay chain's stage count
 SIZES = {
     "latch":            ("pass_n", "pass_p", "store_n", "store_p", "keep_n", "keep_p", "out_n", "out_p"),
-    "clock":            ("first_n", "first_p", "word_n", "word_p", "gate_n", "gate_p", "latch_n", "latch_p"),
+    "clock":            ("first_n", "first_p", "word_n", "word_p", "tap_n", "tap_p", "gate_n", "gate_p",
+                         "latch_n", "latch_p"),
     "delay":            ("n", "p"),
     "precharge_enable": ("n", "p"),
     "sense_enable":     ("n", "p"),
@@ -199,15 +200,19 @@ CONTROL_PORTS = "CLK A0 A1 A2 WE A0T A0C A1T A1C A2T A2C CKN CKP WLCK PCHB SEB W
 def control(sizes):
     """Clock chain, address and write-enable latches, precharge, sense and write enables of one port.
     N1 and WLCK follow CLK by one and two gates, and the wordlines follow WLCK. The latch clock CKP
-    is the NAND of N1 and the delay chain's stage `open` (N1 delayed), so the latches close two gates
-    after CLK rises and open only after the delay chain's first stages once CLK falls, well after the
-    sense enable, which CLK drives directly, is off."""
+    is the NAND of N1 and the delay chain's stage `open` (N1 delayed) buffered by two inverters, so
+    the latches close two gates after CLK rises and open only after the delay chain's first stages
+    once CLK falls, well after the sense enable, which CLK drives directly, is off. The buffer keeps
+    the NAND's load off the chain, which times the precharge."""
     clock, delay = sizes["clock"], sizes["delay"]
+    tap = f"D{delay['open']}"
     lines = [
         f".subckt rf_control {CONTROL_PORTS}",
         *inverter("CK1", "N1", "CLK", clock["first_n"], clock["first_p"]),
         *inverter("CK2", "WLCK", "N1", clock["word_n"], clock["word_p"]),
-        *nand("CKG", "CKP", ["N1", f"D{delay['open']}"], clock["gate_n"], clock["gate_p"]),
+        *inverter("TB1", "TAPN", tap, delay["n"], delay["p"]),
+        *inverter("TB2", "TAP", "TAPN", clock["tap_n"], clock["tap_p"]),
+        *nand("CKG", "CKP", ["N1", "TAP"], clock["gate_n"], clock["gate_p"]),
         *inverter("CK5", "CKN", "CKP", clock["latch_n"], clock["latch_p"]),
     ]
     for bit in range(ADDRESS):

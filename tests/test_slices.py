@@ -326,7 +326,7 @@ def test_arrange_takes_the_kinds_by_turns_and_ends_each_run_on_its_tap():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, devices", [("rf_column_a", 37), ("rf_column_b", 37), ("rf_row_a", 14),
-                                           ("rf_row_b", 14), ("rf_control", 82)])
+                                           ("rf_row_b", 14), ("rf_control", 86)])
 def test_each_slice_netlist_is_named_as_its_layout(name, devices):
     text = tile.slice_netlist(name)
     assert f".subckt {name} " in text

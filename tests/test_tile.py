@@ -42,13 +42,13 @@ def test_tile_ports_and_count(text):
     header = next(line for line in text.splitlines() if line.startswith(f".subckt {tile.TILE} "))
     assert header.split()[2:] == tile.tile_ports()
     assert len(tile.tile_ports()) == 2 * (1 + 3 + 1 + 8 + 8) + 2
-    # per port, counted by hand from the blocks: control 3 inverters, 4 latches of 10, 10 delay
+    # per port, counted by hand from the blocks: control 5 inverters, 4 latches of 10, 10 delay
     # inverters and four 2-input gates; 8 rows of a NAND3, a NAND2 and two inverters; 8 columns
     # of a latch, 3 precharge, 4 write, 2 sense gates of 4, two NOR2 and two inverters
-    control = 3 * 2 + 4 * 10 + 10 * 2 + 4 * 4
+    control = 5 * 2 + 4 * 10 + 10 * 2 + 4 * 4
     rows = 8 * (6 + 4 + 2 + 2)
     columns = 8 * (10 + 3 + 4 + 2 * 4 + 2 * 4 + 2 * 2)
-    assert tile.device_count(text) == 64 * 8 + 2 * (control + rows + columns) == 1492
+    assert tile.device_count(text) == 64 * 8 + 2 * (control + rows + columns) == 1500
 
 
 def test_array_has_one_cell_per_bit_and_word(text):
