@@ -410,8 +410,8 @@ schematic that covers it (``doc/tile.rst`` gives the runs).
      - high
      - The sense inputs are enabled only while the port's clock is high in a
        read cycle, by a NAND of CLK itself and the latched WE, and the input
-       latches open four gates later (rule T1a). Q is checked in the low
-       phase after every write.
+       latches open only after the fourth stage of the precharge delay chain
+       (rule T1a). Q is checked in the low phase after every write.
      - Every write cycle of the pattern bench is checked for Q held, the
        first write of each write round is of data opposite to Q, and WE
        changes 1.5 ns after every rising edge

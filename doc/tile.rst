@@ -69,21 +69,23 @@ transistors; both ports are alike.
      - Per port
      - Transistors
    * - Clock chain (``rf_control``)
-     - CLK drives N1, N1 drives WLCK, and WLCK drives two inverters and the
-       latch clocks CKN and CKP, so the latches open and close five and six
-       gates after CLK, and the wordline rises and falls four gates after it
+     - CLK drives N1 and N1 drives WLCK, so the wordline rises and falls four
+       gates after CLK. The latch clock CKP is the NAND of N1 and the fourth
+       stage of the precharge delay chain, and CKN its inverse, so the latches
+       close two gates after CLK rises and open only after four more stages
+       once it falls
      - 1
-     - 12
+     - 10
    * - Input latch (``rf_latch``)
      - transmission gate, transparent while CLK is low, storage inverter,
        keeper clocked on while CLK is high, output inverter
      - 12 (A0 to A2 and WE in ``rf_control``, D0 to D7 in the columns)
      - 10 each
    * - Precharge control (``rf_control``)
-     - PCHB is the NAND of N1 and N1 delayed by 14 inverters, so precharge
-       turns off two gates after CLK rises and on 16 gates after it falls
+     - PCHB is the NAND of N1 and N1 delayed by 10 inverters, so precharge
+       turns off two gates after CLK rises and on 12 gates after it falls
      - 1
-     - 32
+     - 24
    * - Sense enable (``rf_control``)
      - SEB is the NAND of CLK itself and the latched WE's complement, so the
        sense gates work only while CLK is high in a read cycle
@@ -121,8 +123,8 @@ transistors; both ports are alike.
      - 8
      - 4 each
 
-The tile holds 1,512 transistors: 512 in the array and 500 in each port
-(control 92, rows 112, columns 296), as ``make tile`` prints and
+The tile holds 1,492 transistors: 512 in the array and 490 in each port
+(control 82, rows 112, columns 296), as ``make tile`` prints and
 ``test_tile_ports_and_count`` in ``tests/test_tile.py`` counts by hand.
 Port A's bitlines are ``BLA`` (the cell's Q side) and ``BLBA``, port B's
 ``BLB`` and ``BLBB``, and the wordlines of word ``n`` are ``WLAn`` and
@@ -351,7 +353,12 @@ checks its expected reads against six cycles written by hand.
 
 The figures of the seven runs of the rows on the tile's schematic netlist are
 given in the table below (the sign-off run of the clean-clone CI at commit
-93d0efd, bound to two cores). Every run has no error, and every rule holds.
+93d0efd, bound to two cores), for the first design of the control block; the
+rows now run on the extracted tile (Section 12). With the latch clock of
+Section 12.2, the schematic meets every rule at all seven points, with least
+margins T1 0.053 ns and T1a's first part 0.138 ns (both at ff, 125 C) and T6
+0.998 ns (tt, 1.2 V), and no error (``signoff sim signoff/dp8t.toml pattern
+--schematic`` at cf7e293). Every run has no error, and every rule holds.
 The least margins are T1 (0.068 ns) and T1a's first part (0.074 ns), both at
 ff, 125 C and both a few gate delays of the periphery, which the
 periphery's wiring will move once it is drawn; they are measured again on the
@@ -859,7 +866,8 @@ pinned.
 
 The tile is a cell of ``signoff/dp8t.toml`` with ``parasitics = "rc"``. It is
 clean in the kit's KLayout deck and in Magic's ``drc(full)``, and matches its
-netlist in LVS with 1,512 devices and its 44 ports
+netlist in LVS with its 44 ports (1,512 devices then, 1,500 after the change of
+Section 12.2)
 (``signoff run`` with ``--only drc,lvs`` on a configuration of the tile alone,
 at 73d1dbf). The RC extraction (``signoff extract signoff/dp8t.toml
 dp8t_tile8x8`` at 9bcc56c) took 8 s and holds 11,731 resistors and 22,010 capacitors, of which VDD and VSS
@@ -898,4 +906,180 @@ and its survivor row has left ``signoff/pending``.
 The tile is 12,678 um2, 5,050 bits per mm2, against the aim of 2,460 um2
 (26,000 bits per mm2), a factor of 5.2 over the aim; the array takes 5.4 % of
 it. Section 10.3 gives the reason.
+
+12 Pattern bench on the extracted tile
+--------------------------------------
+
+Sign-off runs ``benches/pattern.sp`` on the tile's RC extraction at every
+point of the pattern rows. The figures of each point are given in the table
+below, from the sign-off run of the clean-clone CI at b4e9e5f (margins in ns,
+T3 and T5 in mV, access time CLK to Q in ns, the longer of the two ports
+first).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Errors
+     - T1
+     - T1a open
+     - T1a precharge
+     - T2
+     - T3
+     - T4
+     - T5
+     - T6
+     - Access A / B
+   * - tt, 27 C, 1.8 V
+     - 0
+     - 0.188
+     - 0.609
+     - 2.750
+     - 0.464
+     - 118.3
+     - 2.223
+     - 530.5
+     - 0.648
+     - 1.541 / 1.592
+   * - sf, 125 C, 1.8 V
+     - 0
+     - 0.164
+     - 0.561
+     - 2.806
+     - 0.382
+     - 118.2
+     - 2.277
+     - 518.3
+     - 0.634
+     - 1.492 / 1.506
+   * - fs, 125 C, 1.8 V
+     - 0
+     - 0.194
+     - 0.651
+     - 2.742
+     - 0.471
+     - 122.7
+     - 2.207
+     - 404.8
+     - 0.612
+     - 1.602 / 1.623
+   * - ff, 125 C, 1.8 V
+     - 0
+     - 0.153
+     - 0.448
+     - 3.053
+     - 0.302
+     - 129.3
+     - 2.430
+     - 453.8
+     - 0.684
+     - 1.318 / 1.328
+   * - ss, -40 C, 1.8 V
+     - 0
+     - 0.220
+     - 0.865
+     - 2.311
+     - 0.705
+     - 124.5
+     - 1.997
+     - 602.4
+     - 0.558
+     - 1.921 / 1.922
+   * - tt, 27 C, 1.4 V
+     - 0
+     - 0.330
+     - 1.233
+     - 1.614
+     - 1.012
+     - 109.0
+     - 1.411
+     - 426.6
+     - 0.253
+     - 2.587 / 2.604
+   * - tt, 27 C, 1.2 V (stretch)
+     - 124
+     - 0.621
+     - 1.949
+     - 0.186
+     - 1.698
+     - 93.5
+     - -4.185
+     - -610.2
+     - -0.296
+     - 7.950 / 7.950
+
+The rows array_pattern, _hot, _cold and _1v4 are met, with no error and every
+timing rule met at each of their points, and have left ``signoff/pending``.
+The stretch row at tt, 1.2 V is missed with 124 errors (Section 12.3).
+
+12.1 Access time
+~~~~~~~~~~~~~~~~
+
+At tt, 27 C, 1.8 V the access time of the extracted tile is 1.541 ns (port A) and 1.592 ns (port B), against
+0.627 ns on the schematic (``signoff sim signoff/dp8t.toml pattern
+--schematic`` at cf7e293), about 2.5 times as long. Every stage of the read is
+slower on the extracted tile, as the split of the longest read at tt gives
+(CLK to the wordline at half the supply, the wordline to the set-reset latch,
+the latch to Q): 0.62, 0.74 and 0.19 ns on the extracted tile at cf7e293,
+against 0.21, 0.31 and 0.08 ns on the schematic at 5952be0, whose read path
+is the same circuit. The schematic holds no wiring, and the extraction gives
+the clock path 30 fF on N1 and 56 fF on WLCK, which runs up the bus column to
+all eight rows, 12 to 14 fF on each bitline with its track in the column
+slice, and 45 fF on SEB across the eight columns. The drawing style of the
+slices (Section 10.3) makes these wires long.
+
+12.2 Changes from the first extracted run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run on the extracted tile (at 5952be0) met every row but
+found two rules broken at low supply: T6 at tt, 1.4 V by 0.173 ns and at
+1.2 V by 1.034 ns, because the input latches closed six gates after CLK
+through the heavily loaded WLCK, CKN and CKP, and T1a's second part at 1.2 V
+by 0.013 ns, because precharge came on 16 gates after CLK fell. The control
+block was changed in two steps. At cf7e293 the latch clock CKP became the NAND
+of N1 and the fourth stage of the precharge delay chain, so the latches close
+two gates after CLK rises and open only after the chain's fourth stage, and
+the chain was shortened from 14 to 10 stages. That run met every rule at every
+gating point, but at 1.2 V the chain's fourth stage, now driving the large
+NAND across the block, slowed the chain so much that precharge came on only at
+the next rising edge (72 errors). At b4e9e5f the tap is buffered by two small
+inverters, which brought precharge back in time at 1.2 V (T1a's second part
++0.19 ns).
+
+12.3 The stretch point at 1.2 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt, 1.2 V the extracted tile of b4e9e5f reads wrong 124 of 656 checked bits
+(T4 -4.19 ns, T5 -610 mV and T6 -0.30 ns), in the ``signoff sim
+signoff/dp8t.toml pattern --corner tt`` run at b4e9e5f. The input latches now
+open nine gates after CLK falls (N1, four chain stages, the tap's two buffers,
+the NAND and CKN's inverter), against five before, so at 1.2 V the latched
+address reaches the decoder late in the low phase and the read of the next
+cycle finds wrong or no rows. The first design read every bit right at 1.2 V
+(0 errors at 5952be0) but broke T6 at the gating point of 1.4 V. The stretch
+row gates nothing; it is a listed miss of the tile. Taking the tap from an
+earlier stage of the chain, and a setup rule for the latched address in the
+post script, are the next steps; neither was tried here.
+
+12.4 Cost against the plan's budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tile's RC extraction takes 8 s (Section 11.2). One pattern run on the
+extracted tile took 1,500 s on one core at tt, 1.8 V (``signoff sim
+signoff/dp8t.toml pattern --corner tt`` bound to one core, at 9bcc56c), of
+which 45 s is the operating point, and 3,570 time points were taken. The seven
+points thus take about 175 minutes of one core, about 88 minutes on two cores,
+against the plan's line of 12 minutes. On the 8-core machine sign-off runs the
+seven points side by side, and ``.ci/run`` runs sign-off beside the tests: the
+spec check took 1,784 s and sign-off 2,200 s from its start in the CI run of
+b4e9e5f. The 2-core overrun is written down here and in the README.
+
+Two ways of making the bench leaner were weighed. Looser ngspice settings
+(``reltol=2e-3`` and steps of up to 0.5 ns) cut the tt run to 975 s, but
+moved T2 from 0.640 to 0.376 ns, T6 from 0.371 to 0.272 ns and the access
+time from 1.50 to 1.63 ns against the same netlist at the bench's settings,
+so they were not taken. Fewer cycles can't give much: each port must write and
+read every word with both values, which takes the 32 cycles of the rounds, so
+only the four cycles that write the worst data for T5 could go, by starting
+from that state. That is about 9 % of the run and was not done.
 
