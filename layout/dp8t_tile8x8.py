@@ -59,6 +59,7 @@ WIRE       = nm(rules.MET2_WIDTH)
 STRAP      = nm(0.80)                       # met3 strap width
 VIA2       = nm(rules.VIA2_SIZE)
 VIA2_PAD   = VIA2 // 2 + nm(rules.MET2_ENCLOSE_VIA2)
+VIA2_COVER = VIA2 // 2 + nm(rules.MET3_ENCLOSE_VIA2)
 
 # the bus column's order keeps pins next to each other in a row off neighbouring lines
 ADDRESS    = ("A1T", "A1C", "WLCK", "A0T", "A0C", "A2T", "A2C")
@@ -105,7 +106,7 @@ class Frame:
     def via2(self, x, y):
         self.box(rules.VIA2, x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
         self.box(rules.MET2, x - VIA2_PAD, y - VIA2_PAD, x + VIA2_PAD, y + VIA2_PAD)
-        self.box(rules.MET3, x - VIA2_PAD, y - VIA2_PAD, x + VIA2_PAD, y + VIA2_PAD)
+        self.box(rules.MET3, x - VIA2_COVER, y - VIA2_COVER, x + VIA2_COVER, y + VIA2_COVER)
 
     def vertical(self, x, low, high):
         self.box(rules.MET2, x - WIRE // 2, min(low, high), x + WIRE // 2, max(low, high))

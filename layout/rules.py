@@ -66,8 +66,6 @@ TAP_AREA             = 0.07011  # nsd.10b, psd.10b
 # ------------------------------------------------------------------------------
 
 IMPLANT_ENCLOSE_DIFF = 0.125    # nsd.5a, psd.5a
-IMPLANT_WIDTH        = 0.38     # nsd.1, psd.1
-IMPLANT_SPACE        = 0.38     # nsd.2, psd.2
 
 # ------------------------------------------------------------------------------
 # Poly
@@ -95,7 +93,6 @@ POLY_LICON_SPACE_PDIFF = 0.235  # licon.9
 LICON_SPACE_GATE       = 0.055  # licon.11
 POLY_LICON_SPACE_DIFF  = 0.19   # licon.14
 NPC_ENCLOSE_POLY_LICON = 0.10   # licon.15
-NPC_WIDTH              = 0.27   # npc.1
 NPC_SPACE              = 0.27   # npc.2
 
 # ------------------------------------------------------------------------------
@@ -123,14 +120,12 @@ MET1_AREA              = 0.083  # m1.6
 # ------------------------------------------------------------------------------
 
 VIA_SIZE               = 0.15   # via.1a
-VIA_SPACE              = 0.17   # via.2
 MET1_ENCLOSE_VIA       = 0.055  # via.4a
 MET1_ENCLOSE_VIA_END   = 0.085  # via.5a
 MET2_WIDTH             = 0.14   # m2.1
 MET2_SPACE             = 0.14   # m2.2
 MET2_ENCLOSE_VIA       = 0.055  # m2.4
 MET2_ENCLOSE_VIA_END   = 0.085  # m2.5
-MET2_AREA              = 0.0676 # m2.6
 
 # ------------------------------------------------------------------------------
 # Via 2 and metal 3
@@ -139,5 +134,3 @@ MET2_AREA              = 0.0676 # m2.6
 VIA2_SIZE              = 0.20   # via2.1a
 MET2_ENCLOSE_VIA2      = 0.085  # via2.4, via2.4a
 MET3_ENCLOSE_VIA2      = 0.085  # m3.4, via2.5
-MET3_WIDTH             = 0.30   # m3.1
-MET3_SPACE             = 0.30   # m3.2
