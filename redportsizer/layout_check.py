@@ -312,7 +312,7 @@ class SliceError(ValueError):
 
 
 def _draw(entry, command, prefix):
-    """The last line that a drawing script printed; SliceError with its last error line where it failed."""
+    """Run a drawing script; SliceError with its last error line where it failed."""
     try:
         drawn = subprocess.run([sys.executable, *command], cwd=ROOT, capture_output=True, text=True,
                                timeout=SECONDS)
@@ -321,7 +321,6 @@ def _draw(entry, command, prefix):
     if drawn.returncode != 0:
         reason = (drawn.stderr.strip().splitlines() or ["no message"])[-1]
         raise SliceError(reason.removeprefix(prefix))
-    return (drawn.stdout.strip().splitlines() or [""])[-1]
 
 
 def draw_slices(entry, periphery=tile.PERIPHERY):
@@ -332,18 +331,17 @@ def draw_slices(entry, periphery=tile.PERIPHERY):
     sizing_path = str(folder / "sizing.toml")
     _draw(entry, [str(SLICE_SCRIPT), "--sizing", sizing_path, "--periphery", str(periphery), "--out", str(out)],
           "slices: ")
-    last = _draw(entry, [str(TILE_SCRIPT), "--cell", str(folder / "gds" / f"{views.CELL}.gds"), "--sizing",
-                         sizing_path, "--periphery", str(periphery), "--out", str(out / f"{tile.TILE}.gds")],
-                 f"{tile.TILE}: ")
-    if "(" not in last:
-        raise LayoutCheckError(f"{entry.name}: the tile's script printed no size: {last!r}")
+    _draw(entry, [str(TILE_SCRIPT), "--cell", str(folder / "gds" / f"{views.CELL}.gds"), "--sizing", sizing_path,
+                  "--periphery", str(periphery), "--out", str(out / f"{tile.TILE}.gds")], f"{tile.TILE}: ")
+    assembled = gds.open_layout(out / f"{tile.TILE}.gds", LayoutCheckError)
+    box = assembled.top_cell().dbbox()
     try:
         for name in tile.SLICES:
             (out / f"{name}.spice").write_text(tile.slice_netlist(name, periphery))
         (out / f"{tile.TILE}.spice").write_text(tile.netlist(periphery, folder / "xschem" / f"{views.CELL}.spice"))
     except tile.TileError as error:
         raise SliceError(str(error)) from None
-    return "tile " + last.split("(", 1)[1].rstrip(")")
+    return f"tile {box.width():.3f} by {box.height():.3f} um, {box.width() * box.height():.0f} um2"
 
 
 def check_slices(entry, enclosure, periphery=tile.PERIPHERY, config=SLICES):

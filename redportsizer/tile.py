@@ -80,16 +80,19 @@ def load_periphery(path=PERIPHERY):
         sizes[block] = {device: _size(path, block, device, table.get(device)) for device in devices}
     for block in sorted(set(raw) - set(SIZES)):
         raise TileError(f"{path}: unknown table [{block}]")
-    stages = raw["delay"].get("stages")
-    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 2 or stages % 2:
-        raise TileError(f"{path}: [delay] stages must be an even count of 2 or more, not {stages!r}")
-    opening = raw["delay"].get("open")
-    if (not isinstance(opening, int) or isinstance(opening, bool) or opening < 2 or opening % 2
-            or opening > stages):
-        raise TileError(f"{path}: [delay] open must be an even stage from 2 to stages ({stages}), not {opening!r}")
+    stages = _even(path, raw["delay"].get("stages"), None, "stages must be an even count of 2 or more")
     sizes["delay"]["stages"] = stages
-    sizes["delay"]["open"] = opening
+    sizes["delay"]["open"] = _even(path, raw["delay"].get("open"), stages,
+                                   f"open must be an even stage from 2 to stages ({stages})")
     return sizes
+
+
+def _even(path, value, most, what):
+    """An even whole number of 2 or more, and at most `most` where given, from the [delay] table."""
+    if (not isinstance(value, int) or isinstance(value, bool) or value < 2 or value % 2
+            or most is not None and value > most):
+        raise TileError(f"{path}: [delay] {what}, not {value!r}")
+    return value
 
 
 def _size(path, block, device, value):
