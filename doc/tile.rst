@@ -247,12 +247,12 @@ row 0 from its driver's end to its far cell (``wordline_delay_ns``).
 
 The clock of the pattern bench has a high width of 3.5 ns and a low width of
 4.5 ns (a period of 8 ns), and every input changes 1.5 ns after the rising
-edge of its port's clock, the hold time. These follow from the rules at ss,
--40 C and 1.2 V, the slowest point of the supply range, as given in the table
-below: the high width must hold T4 (the latch must switch before sensing
-ends) and the low width T1a's second part (the bitlines back above the trip
-point before sensing starts again), each with the margin that the table
-gives. These are the minimum pulse widths that the Liberty files will state.
+edge of its port's clock, the hold time for a CLK edge of 0.1 ns. The rule
+that each of them must hold is given in the table below. The high width must
+hold T4 (the latch must switch before sensing ends), the low width T1a's
+second part (the bitlines back above the trip point before sensing starts
+again) and the hold time T6. These are the minimum pulse widths that the
+Liberty files will state.
 
 .. list-table::
    :header-rows: 1
@@ -260,32 +260,21 @@ gives. These are the minimum pulse widths that the Liberty files will state.
    * - Width
      - Bench (ns)
      - Rule that sets it
-     - Margin on the schematic (ns)
-     - Margin on the extracted array (ns)
    * - high
      - 3.5
      - T4
-     - 1.37
-     - 0.76
    * - low
      - 4.5
      - T1a, second part
-     - 0.91
-     - 0.78
    * - hold
      - 1.5
      - T6
-     - 0.23
-     - 0.20
 
-The schematic figures come from a run of the bench at ss, -40 C, 1.2 V on the
-committed netlist outside sign-off (``ngspice -b`` on ``benches/pattern.sp``
-with the kit's ss library, at the commit that set the precharge devices to
-1.00 um), and the extracted ones from ``make tile-study`` at the same commit
-(Section 7). On the extracted array the high width is thus 22 % longer than the
-least that T4 allows and the low width 17 % longer than the least that T1a
-allows. The periphery's own wiring, which the tile's extraction will add, can
-only lengthen both, so they are measured again on the extracted tile.
+The widths and the hold time hold on the extracted tile at the pattern points
+of Section 12. With them the extracted tile fails its pattern at tt, 27 C,
+1.2 V (Section 12.3) and at ss, -40 C, 1.4 V, a crossing of the supply and
+temperature ranges that no pattern row names (``signoff/pending`` row
+``redportsizer:tile:pattern_ss_cold_1v4``).
 
 5 Pattern bench
 ---------------
@@ -506,8 +495,9 @@ which was stopped there, so the bench selects KLU.
 
 The figures of the two points are given in the table below (``make
 tile-study`` at commit 93d0efd, with T3 taken again from the same waveforms
-by the post script of the commit after it). The bench holds on the extracted
-array with no error and every rule met.
+by the post script of the commit after it). With the first control block and
+the periphery's schematic, the bench holds on the extracted array with no error
+and every rule met.
 
 .. list-table::
    :header-rows: 1
@@ -912,9 +902,10 @@ it. Section 10.3 gives the reason.
 
 Sign-off runs ``benches/pattern.sp`` on the tile's RC extraction at every
 point of the pattern rows. The figures of each point are given in the table
-below, from the sign-off run of the clean-clone CI at b4e9e5f (margins in ns,
-T3 and T5 in mV, access time CLK to Q in ns, the longer of the two ports
-first).
+below, from the sign-off run of the clean-clone CI at b4e9e5f, with every
+input from an ideal source with 0.1 ns edges and Q unloaded (margins in ns, T3
+and T5 in mV, access time CLK to Q in ns). A slower CLK edge leaves less of
+the hold time (T6), and a load on Q lengthens the access time.
 
 .. list-table::
    :header-rows: 1
