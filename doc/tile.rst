@@ -248,11 +248,8 @@ row 0 from its driver's end to its far cell (``wordline_delay_ns``).
 The clock of the pattern bench has a high width of 3.5 ns and a low width of
 4.5 ns (a period of 8 ns), and every input changes 1.5 ns after the rising
 edge of its port's clock, the hold time for a CLK edge of 0.1 ns. The rule
-that each of them must hold is given in the table below. The high width must
-hold T4 (the latch must switch before sensing ends), the low width T1a's
-second part (the bitlines back above the trip point before sensing starts
-again) and the hold time T6. These are the minimum pulse widths that the
-Liberty files will state.
+that each of them must hold is given in the table below. These are the
+minimum pulse widths that the Liberty files will state.
 
 .. list-table::
    :header-rows: 1
@@ -262,19 +259,20 @@ Liberty files will state.
      - Rule that sets it
    * - high
      - 3.5
-     - T4
+     - T4 (the latch must switch before sensing ends)
    * - low
      - 4.5
-     - T1a, second part
+     - T1a, second part (the bitlines back above the trip point before sensing
+       starts again)
    * - hold
      - 1.5
      - T6
 
-The widths and the hold time hold on the extracted tile at the pattern points
-of Section 12. With them the extracted tile fails its pattern at tt, 27 C,
-1.2 V (Section 12.3) and at ss, -40 C, 1.4 V, a crossing of the supply and
-temperature ranges that no pattern row names (``signoff/pending`` row
-``redportsizer:tile:pattern_ss_cold_1v4``).
+The extracted tile meets these rules with this clock at the pattern points of
+Section 12 but its stretch point. With the same clock it fails its pattern at
+that point, tt, 27 C, 1.2 V (Section 12.3), and at ss, -40 C, 1.4 V, a
+crossing of the supply and temperature ranges that no pattern row names
+(``signoff/pending`` row ``redportsizer:tile:pattern_ss_cold_1v4``).
 
 5 Pattern bench
 ---------------
